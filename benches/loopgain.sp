@@ -1,0 +1,122 @@
+Sopab buffer loop gain, broken at the sense input by Tian's method
+.include circuits/sopab_core.spice
+
+* ONE LOOP UNDER TEST
+* vt and it form the probe. inj = 0 injects a voltage, inj = 1 a current. The DC path stays closed.
+.param inj=0
+.subckt leg src pad pd_h pdb_h vdda vssa
+rsrc src inp 10k
+camux inp vssa 150f                ; estimated amux wire and switch capacitance
+xcore inp inn drv pd_h pdb_h vdda vssa sopab_core
+xpad drv sense pad vdda vssa sopab_pad
+vt inn probe dc 0 ac {1-inj}
+vam probe sense dc 0
+it vssa probe dc 0 ac {inj}
+.ends leg
+
+* SUPPLIES AND INPUTS
+vdda vdda 0 {vdd}
+vpd pd_h 0 0
+vpdb pdb_h 0 {vdd}
+vlow low 0 0.3
+vhigh high 0 1.6
+
+* LOADS AT THE PAD
+xlo5 low plo5 pd_h pdb_h vdda 0 leg
+xhi5 high phi5 pd_h pdb_h vdda 0 leg
+clo5 plo5 0 5p
+chi5 phi5 0 5p
+rlo5 plo5 0 1meg
+rhi5 phi5 0 1meg
+
+xlo10 low plo10 pd_h pdb_h vdda 0 leg
+xhi10 high phi10 pd_h pdb_h vdda 0 leg
+clo10 plo10 0 10p
+chi10 phi10 0 10p
+rlo10 plo10 0 1meg
+rhi10 phi10 0 1meg
+
+xlo20 low plo20 pd_h pdb_h vdda 0 leg
+xhi20 high phi20 pd_h pdb_h vdda 0 leg
+clo20 plo20 0 20p
+chi20 phi20 0 20p
+rlo20 plo20 0 1meg
+rhi20 phi20 0 1meg
+
+xlo50 low plo50 pd_h pdb_h vdda 0 leg
+xhi50 high phi50 pd_h pdb_h vdda 0 leg
+clo50 plo50 0 50p
+chi50 phi50 0 50p
+rlo50 plo50 0 1meg
+rhi50 phi50 0 1meg
+
+* 50 ohm cable of 20 pF with the tester's 30 pF at its far end
+xlocab low plocab pd_h pdb_h vdda 0 leg
+xhicab high phicab pd_h pdb_h vdda 0 leg
+tlocab plocab 0 elocab 0 z0=50 td=1n
+thicab phicab 0 ehicab 0 z0=50 td=1n
+clocab elocab 0 30p
+chicab ehicab 0 30p
+rlocab elocab 0 1meg
+rhicab ehicab 0 1meg
+
+.control
+set num_threads=1
+set legs = ( lo5 hi5 lo10 hi10 lo20 hi20 lo50 hi50 locab hicab )
+
+* VOLTAGE INJECTION
+* Tv = -v(sense)/v(inn)
+ac dec 100 1 2g
+foreach leg $legs
+  let tv_$leg = -v(x{$leg}.sense)/v(x{$leg}.inn)
+end
+
+* CURRENT INJECTION
+* Ti = i(into sense)/i(into inn)
+alterparam inj=1
+reset
+ac dec 100 1 2g
+
+* CROSSINGS
+* lowest margin of each leg over all its 0 dB crossings, 1000 where it has none
+let lowest = vector(10)*0 + 1000
+let index = 0
+foreach leg $legs
+  let tv = ac1.tv_$leg
+  let ti = -i(v.x{$leg}.vam)/i(v.x{$leg}.vt)
+  let loop = (tv*ti - 1)/(tv + ti + 2)
+  let worst = 1000
+  let gain = mag(loop)
+  let phase = cph(loop)*180/pi
+  let last = length(gain) - 1
+  let g0 = gain[0,last-1]
+  let g1 = gain[1,last]
+  let p0 = phase[0,last-1]
+  let p1 = phase[1,last]
+  let step = g0 - g1
+  let hit = ((g0 - 1)*(g1 - 1) le 0)*(abs(step) gt 0)
+  let w = (g0 - 1)/(step + (step eq 0))
+  let margin = 180 + p0 + w*(p1 - p0)
+  let worst = vecmin(hit*margin + (1 - hit)*1000)
+  let lowest[index] = worst
+  let index = index + 1
+end
+
+* FIGURES
+* a load without a crossing leaves its figure unprinted
+let pair = lowest[0,1]
+if vecmax(pair) lt 1000
+  let pm_5p = vecmin(pair)
+  echo "pm_5p_deg = $&pm_5p"
+end
+let pair = lowest[6,7]
+if vecmax(pair) lt 1000
+  let pm_50p = vecmin(pair)
+  echo "pm_50p_deg = $&pm_50p"
+end
+if vecmax(lowest) lt 1000
+  let pm_min = vecmin(lowest)
+  echo "pm_min_deg = $&pm_min"
+end
+.endc
+.end

@@ -1,0 +1,60 @@
+.subckt sopab_ota inp inn drv vbp vcp vcn vbn pd_h pdb_h vdda vssa
+
+* INPUT PAIR
+xmt cs vbp vdda vdda sg13_hv_pmos w=120u l=1u ng=20 as=60p ad=60p ps=250u pd=250u  ; 5 x the bias reference, 20 uA
+* inp drains into the output-side fold, so inp is the non-inverting input
+xm1 fo inp cs cs sg13_hv_pmos w=80u l=1.25u ng=8 as=40p ad=40p ps=170u pd=170u     ; 100 um2, gm/Id about 15
+xm2 fi inn cs cs sg13_hv_pmos w=80u l=1.25u ng=8 as=40p ad=40p ps=170u pd=170u     ; matches xm1
+
+* FOLDED CASCODE
+xm3 fi vbn vssa vssa sg13_hv_nmos w=44u l=3u ng=5 as=22p ad=22p ps=98u pd=98u      ; 35 uA, Vov 0.2 V, 132 um2
+xm4 fo vbn vssa vssa sg13_hv_nmos w=44u l=3u ng=5 as=22p ad=22p ps=98u pd=98u      ; matches xm3
+* wide and short so gmc stays above 3 gm1 at every corner
+xm5 mi vcn fi vssa sg13_hv_nmos w=60u l=0.5u ng=6 as=30p ad=30p ps=130u pd=130u    ; 25 uA, gm/Id above 20
+xm6 o1 vcn fo vssa sg13_hv_nmos w=60u l=0.5u ng=6 as=30p ad=30p ps=130u pd=130u    ; matches xm5
+
+* CASCODE MIRROR LOAD
+* wide, so their Vdsat and the mirror's fit inside the output device's Vsg
+xm7 mi vcp pi vdda sg13_hv_pmos w=80u l=1u ng=8 as=40p ad=40p ps=170u pd=170u      ; Vdsat 0.15 V
+xm8 o1 vcp po vdda sg13_hv_pmos w=80u l=1u ng=8 as=40p ad=40p ps=170u pd=170u      ; matches xm7
+xm9 pi mi vdda vdda sg13_hv_pmos w=50u l=2.4u ng=5 as=25p ad=25p ps=110u pd=110u   ; 25 uA, Vov 0.23 V, 120 um2
+xm10 po mi vdda vdda sg13_hv_pmos w=50u l=2.4u ng=5 as=25p ad=25p ps=110u pd=110u  ; matches xm9
+
+* ISOLATION
+* keeps o1 off the output gate in power-down, where g2 is pulled to nw and o1 sits in a vdda well
+xmiso g2 isog o1 nw sg13_hv_pmos w=10u l=0.5u ng=2 as=5p ad=5p ps=21u pd=21u      ; about 1 kohm on, pole far above crossover
+
+* OUTPUT STAGE
+xmo drv g2 vdda nw sg13_hv_pmos w=150u l=1.5u ng=15 as=75p ad=75p ps=310u pd=310u ; 120 uA, Vov 0.25 V, long for leakage at 125 C
+xmon drv vbn vssa vssa sg13_hv_nmos w=150u l=3u ng=15 as=75p ad=75p ps=310u pd=310u ; 30 x the bias reference
+
+* COMPENSATION
+* bottom plate on drv, the low-impedance side
+xcc fo drv cap_cmim w=63u l=63u                                                    ; 6 pF
+
+* SWITCHED WELL
+* xmwc holds nw hard on vdda in operation. With xmwa alone, whose gate follows drv, the DC solution failed at -40 C.
+xmwa nw drv vdda nw sg13_hv_pmos w=4u l=0.5u as=2p ad=2p ps=9u pd=9u              ; carries only well leakage
+xmwb nw vdda drv nw sg13_hv_pmos w=4u l=0.5u as=2p ad=2p ps=9u pd=9u              ; matches xmwa
+xmwc nw isog vdda nw sg13_hv_pmos w=20u l=0.5u ng=2 as=10p ad=10p ps=41u pd=41u   ; low well impedance to vdda
+
+* POWER-DOWN
+xsg2 g2 pdb_h nw nw sg13_hv_pmos w=2u l=0.5u as=1p ad=1p ps=5u pd=5u              ; switches, small and static
+xisp isog pdb_h nw nw sg13_hv_pmos w=1u l=0.5u as=0.5p ad=0.5p ps=3u pd=3u        ; isolation gate to nw in power-down
+xisn isog pdb_h vssa vssa sg13_hv_nmos w=1u l=0.5u as=0.5p ad=0.5p ps=3u pd=3u    ; and to vssa in operation
+xsmi mi pdb_h vdda vdda sg13_hv_pmos w=2u l=0.5u as=1p ad=1p ps=5u pd=5u          ; mirror off
+xso1 o1 pdb_h vdda vdda sg13_hv_pmos w=2u l=0.5u as=1p ad=1p ps=5u pd=5u          ; o1 defined, xmiso off from both sides
+* every inner node is held in power-down, the folds near their working level so Cc does not kick drv on wake-up
+xscs cs pd_h vssa vssa sg13_hv_nmos w=2u l=0.5u as=1p ad=1p ps=5u pd=5u
+xsfi fi pd_h vssa vssa sg13_hv_nmos w=2u l=0.5u as=1p ad=1p ps=5u pd=5u
+xsfo fo pd_h vssa vssa sg13_hv_nmos w=2u l=0.5u as=1p ad=1p ps=5u pd=5u
+xspi pi pdb_h vdda vdda sg13_hv_pmos w=2u l=0.5u as=1p ad=1p ps=5u pd=5u
+xspo po pdb_h vdda vdda sg13_hv_pmos w=2u l=0.5u as=1p ad=1p ps=5u pd=5u
+
+* ESTIMATED LOADS
+* estimated wire, from the planned floorplan, and for nw the output device's well
+cfo fo vssa 20f
+co1 o1 vssa 20f
+cg2 g2 vssa 30f
+cnw nw vssa 50f
+.ends sopab_ota

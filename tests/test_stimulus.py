@@ -1,0 +1,84 @@
+import re
+import tempfile
+import unittest
+from pathlib import Path
+
+import sys
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import stimulus  # noqa: E402
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+
+
+def edges(text, name):
+    """Times where the named source goes from 0 to vddl and back, from a generated file."""
+    block = re.search(rf"(?ms)^v{name} .*?^\+ \)", text)[0]
+    words = " ".join(line.lstrip("+ ") for line in block.split("\n")[1:]).replace("pwl(", "").replace(")", "").split()
+    points = [(float(words[n]), words[n + 1]) for n in range(0, len(words) - 1, 2)]
+    rises = [points[n - 1][0] for n in range(1, len(points)) if points[n - 1][1] == "0" and points[n][1] != "0"]
+    falls = [points[n - 1][0] for n in range(1, len(points)) if points[n - 1][1] != "0" and points[n][1] == "0"]
+    return rises, falls
+
+
+class Generated(unittest.TestCase):
+    def test_committed_files_are_current(self):
+        with tempfile.TemporaryDirectory() as folder:
+            stimulus.main(folder)
+            for name in ("channels.stim", "settle.stim", "power.stim"):
+                self.assertEqual((Path(folder) / name).read_text(), (BENCHES / name).read_text(), name)
+
+
+class Selection(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = Path(self.folder.name) / "one.stim"
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def sources(self, code, high=40e-9):
+        stimulus.write(self.path, [(1e-6, code, high)])
+        return self.path.read_text()
+
+    def test_five_clocks_then_stop(self):
+        rises, falls = edges(self.sources(0b1011), "tck")
+        self.assertEqual(len(rises), 5)
+        self.assertEqual(len(falls), 5)
+        for rise, fall in zip(rises, falls):
+            self.assertAlmostEqual(fall - rise, 40e-9, delta=1e-12)
+        for first, second in zip(rises, rises[1:]):
+            self.assertAlmostEqual(second - first, 100e-9, delta=1e-12)
+
+    def test_long_load_pulse(self):
+        rises, falls = edges(self.sources(0b1011, 500e-9), "tck")
+        self.assertAlmostEqual(falls[-1] - rises[-1], 500e-9, delta=1e-12)
+        self.assertAlmostEqual(falls[0] - rises[0], 40e-9, delta=1e-12)
+
+    def test_bits_msb_first(self):
+        text = self.sources(0b1011)
+        clock, _ = edges(text, "tck")
+        data_rises, data_falls = edges(text, "tdi")
+
+        def level(time):
+            last = max([t for t in data_rises + data_falls if t < time], default=None)
+            return int(last in data_rises) if last is not None else 0
+
+        self.assertEqual([level(time) for time in clock[:4]], [1, 0, 1, 1])
+        text = self.sources(0b1100)
+        clock, _ = edges(text, "tck")
+        data_rises, data_falls = edges(text, "tdi")
+        self.assertEqual([level(time) for time in clock[:4]], [1, 1, 0, 0])
+
+    def test_load_covers_the_fifth_edge_only(self):
+        text = self.sources(0b1011)
+        clock, clock_falls = edges(text, "tck")
+        load_rises, load_falls = edges(text, "tld")
+        self.assertEqual(len(load_rises), 1)
+        self.assertLess(clock_falls[3], load_rises[0])
+        self.assertLess(load_rises[0], clock[4])
+        self.assertGreater(load_falls[0], clock_falls[4])
+        self.assertIn(f".csparam tload0={clock[4]:.4e}", text)
+
+
+if __name__ == "__main__":
+    unittest.main()
