@@ -11,10 +11,13 @@ Sopab startup: supply ramps in both orders and power-down releases, bias current
 
 * SEQUENCE
 * One transient, because the co-simulated register cannot be loaded twice in one run. Times in us:
-*    0     vdda up, latches of channels 2 and 5 closed, vddl at 0 for 20 us, then a 1 ms vddl ramp
+*    0     vdda up and vddl at 0, with channel 5's latch woken closed; vddl stays at 0 for 20 us, then ramps
+*          over 1 ms, so the monitor must open the switch and keep it open while the register leaves reset
 * 1050     pd pulse of 100 ns
 * 1070     pd high for 40 us, then released
-* 1130     both supplies off
+* 1128     channel 5 selected through the register
+* 1140     vddl falls while vdda stays and channel 5 is closed
+* 1170     vdda falls
 * 1200     vdda ramps in 1 us, vddl follows 20 us later
 * 1250     both supplies off
 * 1300     vddl up, vdda ramps in 1 us
@@ -24,13 +27,18 @@ Sopab startup: supply ramps in both orders and power-down releases, bias current
 * 2500     vdda ramps in 1 ms, vddl follows 20 us later
 
 * SUPPLIES
-vdda vdda 0 pwl(0 {vdd} 1130u {vdd} 1131u 0 1200u 0 1201u {vdd} 1250u {vdd} 1251u 0 1305u 0 1306u {vdd}
+vdda vdda 0 pwl(0 {vdd} 1170u {vdd} 1171u 0 1200u 0 1201u {vdd} 1250u {vdd} 1251u 0 1305u 0 1306u {vdd}
 + 1350u {vdd} 1351u 0 1405u 0 2405u {vdd} 2450u {vdd} 2451u 0 2500u 0 3500u {vdd})
-vddl vddl 0 pwl(0 0 20u 0 1020u {vddl} 1130u {vddl} 1131u 0 1221u 0 1222u {vddl} 1250u {vddl} 1251u 0
+vddl vddl 0 pwl(0 0 21u 0 1021u {vddl} 1140u {vddl} 1141u 0 1221u 0 1222u {vddl} 1250u {vddl} 1251u 0
 + 1300u 0 1301u {vddl} 1350u {vddl} 1351u 0 1400u 0 1401u {vddl} 2450u {vddl} 2451u 0 3520u 0 3521u {vddl})
-.csparam tevent0=1020u tevent1=1050.1u tevent2=1110u tevent3=1222u tevent4=1306u tevent5=2405u tevent6=3521u
-.csparam tstart0=20u tstart1=1050u tstart2=1070u tstart3=1201u tstart4=1305u tstart5=1405u tstart6=2500u
+.csparam tevent0=1021u tevent1=1050.1u tevent2=1110u tevent3=1222u tevent4=1306u tevent5=2405u tevent6=3521u
+.csparam tstart0=21u tstart1=1050u tstart2=1070u tstart3=1201u tstart4=1305u tstart5=1405u tstart6=2500u
 .csparam tend0=1048u tend1=1068u tend2=1128u tend3=1248u tend4=1348u tend5=2448u tend6=3548u
+
+* A LATCH WOKEN CLOSED
+* Only one, since two forced closed would count two by the bench's own doing. The operating point holds it, and
+* the transient releases it at 0 with the monitor already in its vddl-missing state.
+.ic v(xdut.xmux.xls5.y)={vdd} v(xdut.xmux.xls5.x)=0
 
 * OBSERVED NODES
 * supplied from vdda like the chip's own nodes, each behind 10 kohm
@@ -52,10 +60,14 @@ rs6 s6 ain6 10k
 rs7 s7 ain7 10k
 
 * TESTER
-* tck, tdi and tld stay low, so the register leaves reset parked
-vtck tck 0 0
-vtdi tdi 0 0
-vtld tld 0 0
+* tck, tdi and tld stay low but for one load of channel 5 ({en, ch} = 1101, MSB first) after the bias
+* window of the pd release: tck rises at 1128.2 us and every 200 ns after, 40 ns high, tld high for the fifth
+vtck tck 0 pwl(0 0 1128.2u 0 1128.202u {vddl} 1128.24u {vddl} 1128.242u 0 1128.4u 0 1128.402u {vddl}
++ 1128.44u {vddl} 1128.442u 0 1128.6u 0 1128.602u {vddl} 1128.64u {vddl} 1128.642u 0 1128.8u 0
++ 1128.802u {vddl} 1128.84u {vddl} 1128.842u 0 1129u 0 1129.002u {vddl} 1129.04u {vddl} 1129.042u 0)
+vtdi tdi 0 pwl(0 0 1128.155u 0 1128.157u {vddl} 1128.555u {vddl} 1128.557u 0 1128.755u 0 1128.757u {vddl}
++ 1128.955u {vddl} 1128.957u 0)
+vtld tld 0 pwl(0 0 1128.955u 0 1128.957u {vddl} 1129.1u {vddl} 1129.102u 0)
 vpd pd 0 pwl(0 0 1050u 0 1050.002u {vddl} 1050.1u {vddl} 1050.102u 0 1070u 0 1070.002u {vddl} 1110u {vddl}
 + 1110.002u 0)
 xtap tck tdi tld pd por_l sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 park vddl 0 sopab_tap_cosim
@@ -64,16 +76,13 @@ xdut ain0 ain1 ain2 ain3 ain4 ain5 ain6 ain7 pad sel0 sel1 sel2 sel3 sel4 sel5 s
 cload pad 0 20p
 rload pad 0 1meg
 
-* LATCHES OF CHANNELS 2 AND 5 START CLOSED
-.ic v(xdut.xmux.xls2.y)={vdd} v(xdut.xmux.xls2.x)=0 v(xdut.xmux.xls5.y)={vdd} v(xdut.xmux.xls5.x)=0
-
 .control
 set num_threads=1
 save i(vdda) v(ain0) v(ain1) v(ain2) v(ain3) v(ain4) v(ain5) v(ain6) v(ain7) v(xdut.xmux.enpark)
 + v(xdut.xmux.en0) v(xdut.xmux.en1) v(xdut.xmux.en2) v(xdut.xmux.en3) v(xdut.xmux.en4) v(xdut.xmux.en5)
 + v(xdut.xmux.en6) v(xdut.xmux.en7) v(xdut.xmux.enb0) v(xdut.xmux.enb1) v(xdut.xmux.enb2) v(xdut.xmux.enb3)
 + v(xdut.xmux.enb4) v(xdut.xmux.enb5) v(xdut.xmux.enb6) v(xdut.xmux.enb7)
-tran 1n 3548u 0 100n uic
+tran 1n 3548u 0 100n
 
 * BIAS CURRENT WITHIN 5 %
 * the last exit from the band, counted from the end of the supply ramp or from the pd release

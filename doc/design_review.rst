@@ -86,7 +86,7 @@ Second reading
        about 0.95 V, so two latches that woke on close their channels for about 0.1 ms.
      - high
      - The monitor resets every switch latch with its own NMOS instead of only gating its output.
-     - startup, two latches started on and vddl ramped over 1 ms
+     - startup: channel 5's latch woken closed with vdda up, vddl at 0 for 20 us and then ramped over 1 ms
    * - An unpowered chip with a positive ESD pulse on the pad: p-type secondary clamps returned to the switched pad
        well rise with the pad and take no current, so the gate behind Rsn sees the pulse.
      - high
