@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each entry is a failure met while designing, with its cause and the fix that went in. Figures come from schematic
-simulations at the corner named.
+simulations at the corner named, made in December 2026: an entry that names a bench was run with `signoff sim
+signoff/sopab.toml BENCH --corner CORNER`; the others come from a block's own ngspice deck run while designing it,
+which is not committed.
 
 Register
 --------
