@@ -5,6 +5,7 @@ Sopab startup: supply ramps in both orders and power-down releases, bias current
 .include circuits/sopab_pdls.spice
 .include circuits/sopab_core.spice
 .include circuits/sopab.spice
+.include benches/startup.stim
 
 * lowest hv thresholds of the kit, ff at 125 C
 .csparam vtn=0.44 vtp=0.44
@@ -60,14 +61,7 @@ rs6 s6 ain6 10k
 rs7 s7 ain7 10k
 
 * TESTER
-* tck, tdi and tld stay low but for one load of channel 5 ({en, ch} = 1101, MSB first) after the bias
-* window of the pd release: tck rises at 1128.2 us and every 200 ns after, 40 ns high, tld high for the fifth
-vtck tck 0 pwl(0 0 1128.2u 0 1128.202u {vddl} 1128.24u {vddl} 1128.242u 0 1128.4u 0 1128.402u {vddl}
-+ 1128.44u {vddl} 1128.442u 0 1128.6u 0 1128.602u {vddl} 1128.64u {vddl} 1128.642u 0 1128.8u 0
-+ 1128.802u {vddl} 1128.84u {vddl} 1128.842u 0 1129u 0 1129.002u {vddl} 1129.04u {vddl} 1129.042u 0)
-vtdi tdi 0 pwl(0 0 1128.155u 0 1128.157u {vddl} 1128.555u {vddl} 1128.557u 0 1128.755u 0 1128.757u {vddl}
-+ 1128.955u {vddl} 1128.957u 0)
-vtld tld 0 pwl(0 0 1128.955u 0 1128.957u {vddl} 1129.1u {vddl} 1129.102u 0)
+* tck, tdi and tld stay low but for one load of channel 5 after the bias window of the pd release
 vpd pd 0 pwl(0 0 1050u 0 1050.002u {vddl} 1050.1u {vddl} 1050.102u 0 1070u 0 1070.002u {vddl} 1110u {vddl}
 + 1110.002u 0)
 xtap tck tdi tld pd por_l sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 park vddl 0 sopab_tap_cosim

@@ -24,7 +24,7 @@ class Generated(unittest.TestCase):
     def test_committed_files_are_current(self):
         with tempfile.TemporaryDirectory() as folder:
             stimulus.main(folder)
-            for name in ("channels.stim", "settle.stim", "power.stim"):
+            for name in ("channels.stim", "settle.stim", "power.stim", "startup.stim"):
                 self.assertEqual((Path(folder) / name).read_text(), (BENCHES / name).read_text(), name)
 
 
@@ -36,8 +36,8 @@ class Selection(unittest.TestCase):
     def tearDown(self):
         self.folder.cleanup()
 
-    def sources(self, code, high=40e-9):
-        stimulus.write(self.path, [(1e-6, code, high)])
+    def sources(self, code, high=40e-9, start=1e-6):
+        stimulus.write(self.path, [(start, code, high)])
         return self.path.read_text()
 
     def test_five_clocks_then_stop(self):
@@ -48,6 +48,13 @@ class Selection(unittest.TestCase):
             self.assertAlmostEqual(fall - rise, 40e-9, delta=1e-12)
         for first, second in zip(rises, rises[1:]):
             self.assertAlmostEqual(second - first, 100e-9, delta=1e-12)
+
+    def test_late_start_keeps_nanoseconds(self):
+        # the start-up bench loads its channel 1.1 ms into the run
+        rises, falls = edges(self.sources(0b1101, start=1.128155e-3), "tck")
+        self.assertEqual(len(rises), 5)
+        for rise, fall in zip(rises, falls):
+            self.assertAlmostEqual(fall - rise, 40e-9, delta=1e-12)
 
     def test_long_load_pulse(self):
         rises, falls = edges(self.sources(0b1011, 500e-9), "tck")
@@ -77,7 +84,7 @@ class Selection(unittest.TestCase):
         self.assertLess(clock_falls[3], load_rises[0])
         self.assertLess(load_rises[0], clock[4])
         self.assertGreater(load_falls[0], clock_falls[4])
-        self.assertIn(f".csparam tload0={clock[4]:.4e}", text)
+        self.assertIn(f".csparam tload0={clock[4]:.6e}", text)
 
 
 if __name__ == "__main__":
