@@ -89,10 +89,10 @@ The co-simulated register loads once a run
   ngspice run. The start-up bench runs every case in one transient, with both supplies switched off between cases.
 
 Start-up bench began in a state that no supply gives
-  The first start-up bench set vdda to its full value at time 0 with 'uic', every node but two latches at 0. The
-  monitor's detector node started at 0 as well, so for the first nanoseconds the monitor read vddl as present, the
-  reset stayed off, and the two latches set closed by the bench counted two switches at once (most_closed of 2 at
-  tt). At ff_hot the same step stopped ngspice at 1.25 ps with 'timestep too small'. The bench now solves the
+  The first start-up bench set vdda to its full value at time 0 with 'uic', every node but two latches at 0, and
+  gave most_closed of 2 at tt. The likely cause, read from the circuit and not traced in a waveform: the monitor's
+  detector node started at 0 as well, so for the first nanoseconds the monitor read vddl as present, the reset stayed
+  off, and the two latches set closed by the bench counted two switches at once. At ff_hot the same step stopped ngspice at 1.25 ps with 'timestep too small'. The bench now solves the
   operating point with vdda up and vddl at 0, so the monitor starts in its vddl-missing state, and forces one latch
   closed (two would count two by the bench's own doing); a second case closes channel 5 through the register and
   then removes vddl. Every later case ramps from 0. The rewritten bench gives most_closed of 1 at all three corners.
