@@ -42,11 +42,12 @@ Every figure below comes from the schematic (junction areas and estimated wire l
 `signoff sim signoff/sopab.toml BENCH --corner CORNER` run of the bench named, made on 2026-12-25. Corners: tt is
 3.3 V, 27 C, vddl 1.2 V; ss_cold is 3.0 V, -40 C, vddl 1.08 V, passives wcs; ff_hot is 3.6 V, 125 C, vddl 1.32 V,
 passives bcs. `make test` runs them all again and judges them; its report is build/signoff/sopab/report.json.
+The `make test` run of 2026-12-25 in CI gave these figures to the digits shown.
 
 | row | bench figure | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|---|
 | function_tt, function | channels worst_error_mv | at most 15 mV | 0.0037 | 0.0015 | 0.0126 | met |
-| break_before_make | channels bbm_gap_ns | at least 10 ns | 40.94 | 40.97 | 41.05 | met |
+| break_before_make | channels bbm_gap_ns | at least 10 ns | 40.93 | 40.97 | 41.05 | met |
 | settle | settle settle_us | at most 2 us | 0.916 | 1.109 | 0.776 | met |
 | pm_5p | loopgain pm_5p_deg | at least 55 deg | 85.5 | 87.5 | 82.8 | met |
 | pm_50p | loopgain pm_50p_deg | at least 55 deg | 66.0 | 70.6 | 60.6 | met |
