@@ -3,7 +3,7 @@ RTL = rtl/sopab_tap.sv
 PYTHON_EXE ?= python3
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl synth stimulus unit rules layout picture results signoff test crossings
+.PHONY: all rtl synth stimulus unit rules layout picture results plots signoff test crossings
 
 # the whole channel at typical
 all: rtl layout
@@ -43,6 +43,15 @@ doc/sopab_core.png: build/gds/sopab_core.gds layout/picture.py
 # the README's results table, from the last signoff run of each configuration
 results:
 	python3 doc/results.py
+
+# the datasheet's curves at the CI corners, from their benches; Debian's matplotlib under /usr/bin/python3
+PLOTS = build/plots
+plots: rtl layout
+	dpkg -s python3-matplotlib >/dev/null 2>&1 || apt-get install -y -q python3-matplotlib
+	signoff sim signoff/sopab.toml settle --corner tt,ss_cold,ff_hot --out $(PLOTS)/settle
+	signoff sim signoff/sopab.toml loopgain --corner tt --out $(PLOTS)/loopgain
+	signoff sim signoff/sopab.toml psrr --corner tt,ss_cold,ff_hot --out $(PLOTS)/psrr
+	/usr/bin/python3 doc/plots.py $(PLOTS) doc
 
 signoff: rtl layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -52,6 +52,7 @@ foreach leg $legs
   let margin = 180 + p0 + w*(p1 - p0)
   let worst = vecmin(hit*margin + (1 - hit)*1000)
   let lowest[index] = worst
+  wrdata loop_{$leg}.dat gain phase
   let dcgain[index] = db(gain[0])
   let index = index + 1
 end

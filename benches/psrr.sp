@@ -57,6 +57,7 @@ foreach vin 0.3 1.6
   let r4 = vecmin(rej)
   let top = length(rej) - 1
   let r5 = rej[top]
+  wrdata psrr_{$vin}.dat rej
   if r0 lt $dc
     set dc = "$&r0"
   end

@@ -43,6 +43,7 @@ rload pad 0 1meg
 set num_threads=1
 save v(pad)
 tran 1n 58u 0 5n
+wrdata settle.dat v(pad)
 
 * LAST EXIT FROM THE 1 MV BAND
 * loads 1, 2, 4 and 5 of each set are the changes of 1 V; the final value is read 3.3 us after the load edge

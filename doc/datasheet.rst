@@ -1,10 +1,26 @@
 Sopab datasheet
 ===============
 
-Sopab puts one of eight internal nodes on one pad for the production tester. Figures in this sheet come from
-`signoff run signoff/sopab.toml` of 2026-12-25, with the buffer and its bias (sopab_core) simulated from their
-extracted layout and the mux, shifters, monitor and pad network from their schematics; the README's results table
-gives each at every corner.
+Sopab puts one of eight internal nodes of the chip on one analog pad for the production tester. A serial register
+in the 1.2 V domain picks the channel, level shifters drive eight transmission gates on the 3.3 V side, and a
+unity-gain buffer (a two-stage OTA with a PMOS input pair and Ahuja compensation) drives the pad through a series
+resistor and the ESD network. The buffer senses at the pad, after the series resistor. With en = 0 the buffer input
+is parked at vssa, and with pd high every switch is open and the pad is high impedance. A vddl monitor holds the
+switches open, the buffer off and the register in reset while the logic supply is missing.
+
+::
+
+    ain0..7 --(10 kohm)--[sopab_tg x 8]--+-- amux --> sopab_ota --> drv --[Rs]--+-- pad --> tester 5 to 50 pF, 1 Mohm
+                                          |                ^                    |
+                       vssa --[park]------+                +---- sense --[Rsn]--+    ESD diodes and clamps on
+                              ^ en, enb                    |                         pad, drv and sense
+                        sopab_ls x 9                    sopab_bias (beta multiplier, start-up)
+                              ^ sel[7:0], park
+    tck tdi tld pd --> sopab_tap (1.2 V)      sopab_vlok: vddl monitor, holds switches open and the register in reset
+
+The buffer and its bias (sopab_core) are drawn and every figure below that involves them is simulated from the
+extracted layout. The mux, shifters, monitor and pad network are simulated from their schematics with junction areas
+and estimated wire loads. The register is RTL; it acts in every macro bench through ngspice's d_cosim with Icarus.
 
 Ports
 -----
@@ -56,9 +72,9 @@ Tester procedure
 
 1. Bring up vdda and vddl in either order, with any ramp from 1 us to 1 ms. While vddl is missing the macro holds
    every switch open, the buffer off and the register in reset.
-2. Release pd and wait 10 us. The supply current settles within 5.8 us of the release or of the end of a supply ramp
-   at every corner, and until the bias is up the output stage is held off, so the pad stays below 0.3 V (startup
-   bench, 5 pF).
+2. Release pd and wait 10 us. The supply current settles within the startup row's time after the release or after
+   the end of a supply ramp, and until the bias is up the output stage is held off, so the pad stays below 0.3 V
+   (wake_pad row, 5 pF).
 3. Shift the word {en, ch[2:0]} into tdi, MSB first, with tld low, one bit on each rising edge of tck. en = 0 parks
    the buffer input at vssa, so the pad reads below 0.3 V.
 4. Hold tld high for one rising edge of tck. Every switch opens at that edge. The new channel connects when tck falls
@@ -74,119 +90,286 @@ Tester procedure
 Electrical figures
 ------------------
 
-Worst of tt, ss_cold and ff_hot unless a corner is named.
+Each row of the specification and each of our own, with the figure nearest its limit over tt, ss_cold and ff_hot
+(and over every sample, temperature or supply that the row runs), the corner where it occurs and what was
+simulated. The README's results table gives every corner. A row marked pending or missed is on signoff/pending with
+its reason.
+
+.. figures: written by doc/results.py from the signoff reports; edit that script, not this table
+
+From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, run on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
-   :widths: 44 18 18 20
+   :widths: 16 40 14 12 18
 
-   * - Figure
+   * - Row
+     - Figure
      - Limit
      - Worst
-     - Corner
-   * - Error at the pad 3 us after load, each channel
-     - 15 mV
-     - 0.013 mV
-     - ss_cold
-   * - Break-before-make gap at 40 ns tck high
-     - 10 ns min
-     - 40.9 ns
-     - tt
-   * - Settling to 1 mV after a 1 V channel change, 20 pF
-     - 2 us
-     - 1.14 us
-     - ss_cold
-   * - Phase margin, 5 pF and 50 pF, every 0 dB crossing
-     - 55 deg min
+     - Where, from
+   * - settle
+     - channel change through the register between channels 1 V apart, from the load edge to within 1 mV of the final value, 10 kohm sources, 20 pF and 1 Mohm at the pad, worst of four changes up and down at both ends of the input range
+     - at most 2 us
+     - 1.137 us
+     - ss_cold, extracted core
+   * - pm_5p
+     - loop phase margin with 5 pF and 1 Mohm at the pad
+     - at least 55 deg
+     - 81.85 deg
+     - ff_hot, extracted core
+   * - pm_50p
+     - loop phase margin with 50 pF and 1 Mohm at the pad
+     - at least 55 deg
      - 67.7 deg
-     - ff_hot, 50 pF
-   * - DC loop gain (our own row)
-     - 90 dB min
-     - 92.7 dB
-     - ff_hot
-   * - Supply rejection, DC and 100 kHz
-     - 60 and 30 dB min
-     - 91.1 and 60.0 dB
-     - ff_hot, ss_cold
-   * - Supply rejection, 1 MHz (stretch)
-     - 30 dB min
-     - 41.7 dB
-     - ss_cold
-   * - Supply rejection, lowest from DC to 100 MHz (our own aim, not met)
-     - 30 dB min
-     - 26.5 dB
-     - ff_hot
-   * - Offset, mux input to pad, mean plus and minus 3 sigma of 50 mismatch samples
-     - 15 mV
-     - -3.65 and 3.41 mV
-     - tt; ss_cold and ff_hot in doc/crossings.rst
-   * - Feedthrough from an open channel, 1 Vpp at 1 MHz
-     - -50 dB max
-     - -88.3 dB
-     - ff_hot
-   * - Pad leakage with pd high, pad 0 to 3.6 V, 125 C
-     - 100 nA
-     - 53.5 nA
-     - ff_hot, vdda 3.0 V
-   * - Supply power, channel selected, tck stopped
-     - 1.2 mW
-     - 0.960 mW
-     - tt only
-   * - Supply current within 5 % after a ramp or pd release
-     - 10 us
-     - 5.76 us
-     - ss_cold
-   * - Bias branch current 10 us after a ramp or pd release (our own row)
+     - ff_hot, extracted core
+   * - psrr_dc
+     - rejection of the 3.3 V supply at the pad, DC
+     - at least 60 dB
+     - 91.08 dB
+     - ff_hot, extracted core
+   * - psrr_100k
+     - rejection of the 3.3 V supply at the pad, 100 kHz
+     - at least 30 dB
+     - 59.97 dB
+     - ss_cold, extracted core
+   * - psrr_1m
+     - rejection of the 3.3 V supply at the pad, 1 MHz
+     - at least 30 dB
+     - 41.72 dB (stretch row)
+     - ss_cold, extracted core
+   * - offset
+     - untrimmed input-referred offset from mux input to pad, the largest of 0.3, 0.95 and 1.6 V inputs in each sample
+     - within 15 mV
+     - -3.647 mV
+     - tt, 3sigma of 50 samples, extracted core
+   * - feedthrough
+     - 1 Vpp at 1 MHz on an open channel through 10 kohm, seen at the pad while another channel is selected
+     - at most -50 dB
+     - -88.28 dB
+     - ff_hot, extracted core
+   * - leakage
+     - largest pad current when powered down, pad swept from 0 to 3.6 V, at both ends of the analog supply
+     - at most 100 nA
+     - 53.47 nA
+     - ff_hot temp=125 vdd=3.0, extracted core
+   * - power
+     - both supplies, a channel selected and the buffer settled, taken from a transient
+     - at most 1.2 mW
+     - 0.9595 mW
+     - tt, extracted core
+   * - function_tt
+     - each of the eight channels, selected through the serial register, read at the pad 3 us after load
+     - at most 15 mV
+     - 0.0051 mV
+     - tt, extracted core
+   * - function
+     - each of the eight channels, selected through the serial register, read at the pad 3 us after load
+     - at most 15 mV
+     - 0.0126 mV
+     - ss_cold, extracted core
+   * - break_before_make
+     - shortest time between one switch ceasing to conduct and the next starting, taken from the gate voltages where either device conducts at its channel voltage
+     - at least 10 ns
+     - 40.94 ns
+     - tt, extracted core
+   * - stability
+     - lowest loop phase margin over every 0 dB crossing, at 5, 10, 20 and 50 pF and a 50 pF tester cable, with the pad's ESD and bond-pad capacitance
+     - at least 55 deg
+     - 67.68 deg
+     - ff_hot, extracted core
+   * - startup
+     - longest of 1 us and 1 ms supply ramps and power-down releases until the bias current is within 5 % of its final value
+     - at most 10 us
+     - 5.758 us
+     - ss_cold, extracted core
+   * - one_channel_at_most
+     - most switches conducting at once while either supply comes up first and while pd toggles
+     - at most 1
+     - 1
+     - tt, extracted core
+   * - model_agreement
+     - real-number model's 1 mV settling time against the transistors' at the same corner, extracted once drawn
+     - within 10 %
+     - not measured (pending)
+     - not run
+   * - logic_bench
+     - failed checks of the self-checking bench around the model
+     - at most 0
+     - not measured (pending)
+     - not run
+   * - logic_checks
+     - checks made by the self-checking bench
+     - at least 100
+     - not measured (pending)
+     - not run
+   * - logic_reset
+     - outputs unknown after reset
+     - at most 0
+     - not measured (pending)
+     - not run
+   * - flow_setup
+     - worst setup slack over the slow and fast corners
+     - at least 0 ns
+     - not measured (pending)
+     - not run
+   * - flow_hold
+     - worst hold slack over the slow and fast corners
+     - at least 0 ns
+     - not measured (pending)
+     - not run
+   * - flow_violations
+     - routing and DRC violations of the routed register
+     - at most 0
+     - not measured (pending)
+     - not run
+   * - vlok_trip_up
+     - vddl at which the monitor releases, below the lowest vddl of 1.08 V with 80 mV to spare
+     - at most 1 V
+     - 0.8947 V
+     - ss_cold, schematic
+   * - vlok_trip_down
+     - vddl at which the monitor holds everything again, no lower than half of the nominal vddl
+     - at least 0.6 V
+     - 0.6923 V
+     - ff_hot, schematic
+   * - vlok_hysteresis
+     - trip-point hysteresis, so that ripple on a slow vddl ramp cannot toggle the reset
+     - at least 20 mV
+     - 70.64 mV
+     - ss_cold, schematic
+   * - vlok_idle
+     - monitor current from vdda with vddl present
+     - at most 1 uA
+     - 0.2751 uA
+     - ff_hot, schematic
+   * - shifter_rise
+     - select input to switch enable, closing, within half of the shortest tck high time
+     - at most 20 ns
+     - 2.05 ns
+     - ss_cold, schematic
+   * - shifter_fall
+     - select input to switch enable, opening, within half of the shortest tck high time
+     - at most 20 ns
+     - 1.015 ns
+     - ss_cold, schematic
+   * - shifter_reset
+     - monitor reset to switch open with the select input still high
+     - at most 20 ns
+     - 0.893 ns
+     - ss_cold, schematic
+   * - switch_ron
+     - largest on-resistance of a channel switch from 0.3 to 1.6 V, half of the largest source impedance
+     - at most 5000 ohm
+     - 3208 ohm
+     - ss_cold, schematic
+   * - core_current
+     - core supply current after a 1 us vdda ramp with pd low, buffer following 0.95 V; near zero if the bias does not start, above 1 mA if its start-up kick stays on
+     - 150 to 600 uA
+     - 204.4 uA
+     - ss_cold temp=-40, extracted core
+   * - pad_rs
+     - series resistor from the buffer to the pad
+     - at most 100 ohm
+     - 88.65 ohm
+     - ss_cold, schematic
+   * - pad_rsn
+     - sense-line resistor, which limits the current of the sense clamps into the input gate
+     - at least 500 ohm
+     - 934.1 ohm
+     - ff_hot, schematic
+   * - esd_gate
+     - peak of the input pair's gate (the sense line) over vssa during a 2 kV human-body discharge of either polarity into the unpowered pad, with the kit's rail clamp on vdda
+     - at most 5.3 V
+     - 3.172 V
+     - ff_hot, extracted core
+   * - esd_drv_vdda
+     - peak across the output PMOS, drv to vdda, during a 2 kV human-body discharge of either polarity into the unpowered pad
+     - at most 5.3 V
+     - 3.068 V
+     - ss_cold, extracted core
+   * - esd_drv_vssa
+     - peak across the output NMOS sink, drv to vssa, during a 2 kV human-body discharge of either polarity into the unpowered pad
+     - at most 5.3 V
+     - 3.305 V
+     - ff_hot, extracted core
+   * - sink_saturation
+     - output sink's Vds above its Vdsat with the pad at 0.3 V, from a replica read at the core's nodes
+     - at least 100 mV
+     - 112.1 mV
+     - ff_hot, extracted core
+   * - saturation
+     - least Vds above Vdsat of the amplifier's other signal devices, inputs at 0.3 and 1.6 V
+     - at least 100 mV
+     - 114.8 mV
+     - ss_cold, extracted core
+   * - bias_current
+     - beta multiplier branch current 10 us after every supply ramp and power-down release, read on a replica of its resistor
      - 2 to 8 uA
-     - 2.96 to 6.17 uA
-     - ss_cold, ff_hot
-   * - Highest pad voltage on wake-up, input parked, 5 pF (our own row)
-     - 300 mV
-     - 40 mV
-     - ss_cold
-   * - Pad 2 to 4 us after a 1 V change, 60 mVpp on vdda (below, our own row)
-     - 1 mV
-     - 0.45 mV
-     - ff_hot
-   * - Peak on the input gate and across the output devices, 2 kV human-body discharge into the unpowered pad (our own rows)
-     - 5.3 V
-     - 3.31 V
-     - ff_hot, drv to vssa
-   * - Switches conducting at once during supply ramps and pd
-     - 1
-     - 1
-     - every corner
+     - 2.964 uA
+     - ss_cold, extracted core
+   * - wake_pad
+     - highest pad voltage from each supply ramp or power-down release to the end of its window, 5 pF and 1 Mohm, input parked
+     - at most 300 mV
+     - 40.05 mV
+     - ss_cold, extracted core
+   * - dc_loop_gain
+     - lowest loop gain at 1 Hz over every load and both inputs, so the gain error stays below 0.05 mV at 1.6 V
+     - at least 90 dB
+     - 92.69 dB
+     - ff_hot, extracted core
+   * - psrr_worst
+     - lowest rejection of the 3.3 V supply at the pad from DC to 100 MHz, inputs at 0.3 and 1.6 V
+     - at least 30 dB
+     - 26.55 dB (pending)
+     - ff_hot, extracted core
+   * - disturbance
+     - pad's largest distance from its final value 2 to 4 us after a 1 V channel change up and down, with 60 mVpp on vdda (16 and 48 MHz tones of 20 mVpp each and 20 mVpp at 50 kHz)
+     - at most 1 mV
+     - 0.4545 mV
+     - ff_hot, extracted core
+   * - pm_50p
+     - loop phase margin of the core as a unity follower through the pad network, 50 pF and 1 Mohm at the pad, lowest over every 0 dB crossing
+     - at least 55 deg
+     - 67.7 deg
+     - ff_hot, extracted core
+
+.. end of figures
 
 Supply disturbance
 ------------------
 
-Above the loop's 4 MHz crossover the rejection rests on the output stage alone and falls to its lowest, 26.5 dB at
-ff_hot, between 10 and 100 MHz. The largest disturbance on vdda that keeps the pad within 1 mV of its final value
-follows from the lowest rejection of the three corners in each band (psrr bench, inputs at 0.3 and 1.6 V), for a
-single tone. The peaks of several tones add.
+Above the loop's crossover the rejection rests on the output stage alone and falls to its lowest between 10 and
+100 MHz. The table gives, for each band, the lowest rejection of the three corners (psrr bench, inputs at 0.3 and
+1.6 V) and the largest single tone on vdda that keeps the pad within 1 mV of its final value. The peaks of several
+tones add.
+
+.. disturbance: written by doc/results.py from the psrr runs; edit that script, not this table
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 30 40
+   :widths: 34 33 33
 
    * - Band
      - Lowest rejection
-     - Largest disturbance on vdda
+     - Largest tone on vdda
    * - 100 kHz
-     - 60.0 dB
-     - 2.0 Vpp
+     - 60.0 dB (ss_cold)
+     - 2 Vpp
    * - 1 MHz
-     - 41.7 dB
+     - 41.7 dB (ss_cold)
      - 244 mVpp
    * - 10 MHz
-     - 27.6 dB
-     - 48 mVpp
+     - 27.6 dB (ff_hot)
+     - 47.8 mVpp
    * - 100 MHz
-     - 37.8 dB
+     - 37.8 dB (ss_cold)
      - 156 mVpp
    * - anywhere from DC to 100 MHz
-     - 26.5 dB
-     - 42 mVpp
+     - 26.5 dB (ff_hot)
+     - 42.5 mVpp
 
-The disturb bench holds the pad to 0.45 mV from 2 to 4 us after a 1 V channel change with 20 mVpp at 16 MHz,
+.. end of disturbance
+
+The disturb row holds the pad within 1 mV from 2 to 4 us after a 1 V channel change with 20 mVpp at 16 MHz,
 20 mVpp at 48 MHz and 20 mVpp at 50 kHz on vdda at once.

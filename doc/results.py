@@ -14,6 +14,18 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ff_hot")
 BEGIN = "<!-- results: written by doc/results.py from the signoff reports; edit that script, not this table -->"
 END = "<!-- end of results -->"
+FIGURES_BEGIN = ".. figures: written by doc/results.py from the signoff reports; edit that script, not this table"
+FIGURES_END = ".. end of figures"
+DISTURBANCE_BEGIN = ".. disturbance: written by doc/results.py from the psrr runs; edit that script, not this table"
+DISTURBANCE_END = ".. end of disturbance"
+# what a command bench simulates, since it leaves no netlist of its own to read
+COMMAND_SOURCES = {"model": "model against extracted core", "logic": "RTL and model", "reset": "RTL",
+                   "flow": "routed register"}
+# rejection bands of the datasheet, by the psrr bench's printed names
+BANDS = (("100 kHz", "f100k_db"), ("1 MHz", "f1m_db"), ("10 MHz", "f10m_db"), ("100 MHz", "f100m_db"),
+         ("anywhere from DC to 100 MHz", "worst_db"))
+# the pad may move 1 mV from its final value
+PAD_BAND_MV = 1.0
 
 
 class ResultError(Exception):
@@ -54,6 +66,40 @@ def values_of(folder):
     return values
 
 
+def entries_of(folder):
+    """row -> list of (where, value) from signoff's values.csv."""
+    path = folder / "spec" / "values.csv"
+    if not path.exists():
+        raise ResultError(f"{path} is missing: run signoff first")
+    entries = {}
+    with path.open() as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise ResultError(f"{path} has no row, where and value columns")
+        for entry in reader:
+            try:
+                entries.setdefault(entry["row"], []).append((entry["where"], float(entry["value"])))
+            except ValueError as error:
+                raise ResultError(f"{path}: {entry}") from error
+    return entries
+
+
+def printed(folder, bench, corner):
+    """Every 'name = number' line that a bench's run printed at a corner."""
+    path = folder / "spec" / bench / corner / "run.log"
+    if not path.exists():
+        raise ResultError(f"{path} is missing: run signoff first")
+    figures = {}
+    for line in path.read_text(errors="replace").splitlines():
+        found = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if found:
+            try:
+                figures[found[1]] = float(found[2])
+            except ValueError:
+                continue
+    return figures
+
+
 def states_of(folder):
     path = folder / "report.json"
     if not path.exists():
@@ -89,6 +135,16 @@ def worst(row, numbers):
     return max(numbers, key=abs)
 
 
+def margin(row, value):
+    """How far a value lies inside its bounds; the least is the worst."""
+    room = []
+    if "min" in row:
+        room.append(value - row["min"])
+    if "max" in row:
+        room.append(row["max"] - value)
+    return min(room)
+
+
 def limit_text(row):
     unit = f" {row['unit']}" if row.get("unit") else ""
     if "min" in row and "max" in row:
@@ -104,13 +160,9 @@ def number(value):
     return f"{value:.4g}" if abs(value) < 1e5 else f"{value:.3g}"
 
 
-def source(folder, figure):
-    """extracted where the bench's netlist holds the extracted core, else schematic."""
-    return bench_source(folder, figure.split(".")[0])
-
-
 @functools.cache
 def bench_source(folder, bench):
+    """extracted core where the bench's netlist holds the extracted core, else schematic."""
     netlists = list((folder / "spec" / bench).glob("*/cells.spice"))
     if not netlists:
         return "not run"
@@ -141,10 +193,74 @@ def table(configs):
                 else:
                     cells.append(number(worst(row, numbers)))
             state = states.get(row_name, "not run")
-            netlist = source(folder, row["figure"]) if any(cells) else ""
+            netlist = source_of(folder, config, row["figure"]) if any(cells) else ""
             lines.append(f"| {name}: {row_name} | {row['figure']} | {limit_text(row)} | " + " | ".join(cells)
                          + f" | {netlist} | {state} |")
     return lines, sorted(dates)
+
+
+def source_of(folder, config, figure):
+    bench = figure.split(".")[0]
+    benches = {entry["name"]: entry for entry in tomllib.loads((ROOT / config).read_text()).get("bench", [])}
+    if "command" in benches.get(bench, {}):
+        if bench not in COMMAND_SOURCES:
+            raise ResultError(f"command bench {bench} has no entry in COMMAND_SOURCES")
+        return COMMAND_SOURCES[bench]
+    return bench_source(folder, bench)
+
+
+def figures_table(configs):
+    """The datasheet's list-table: each row's worst figure, where it was met and what was simulated."""
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 16 40 14 12 18", "",
+             "   * - Row", "     - Figure", "     - Limit", "     - Worst", "     - Where, from"]
+    for config in configs:
+        folder = ROOT / "build" / "signoff" / Path(config).stem
+        entries = entries_of(folder)
+        states, _ = states_of(folder)
+        for row_name, row in rows_of(config).items():
+            found = entries.get(row_name)
+            if found:
+                where, value = min(found, key=lambda entry: margin(row, entry[1]))
+                unit = f" {row['unit']}" if row.get("unit") else ""
+                worst_text = f"{number(value)}{unit}"
+                origin = f"{where}, {source_of(folder, config, row['figure'])}"
+            else:
+                worst_text, origin = "not measured", "not run"
+            state = states.get(row_name, "not run")
+            if state.endswith("(stretch)"):
+                worst_text += " (stretch row" + (", missed)" if state.startswith("missed") else ")")
+            elif state != "met":
+                worst_text += f" ({state})"
+            about = " ".join(row.get("about", row["figure"]).split())
+            lines += [f"   * - {row_name}", f"     - {about}", f"     - {limit_text(row)}", f"     - {worst_text}",
+                      f"     - {origin}"]
+    return lines
+
+
+def disturbance_table(folder):
+    """Lowest rejection of the three corners in each band, and the tone on vdda that moves the pad by 1 mV."""
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 34 33 33", "", "   * - Band",
+             "     - Lowest rejection", "     - Largest tone on vdda"]
+    figures = {corner: printed(folder, "psrr", corner) for corner in CORNERS}
+    for band, name in BANDS:
+        readings = []
+        for corner in CORNERS:
+            if name not in figures[corner]:
+                raise ResultError(f"the psrr run at {corner} printed no {name}")
+            readings.append((figures[corner][name], corner))
+        lowest, corner = min(readings)
+        tone_mvpp = 2 * PAD_BAND_MV * 10 ** (lowest / 20)
+        tone = f"{tone_mvpp / 1000:.2g} Vpp" if tone_mvpp >= 1000 else f"{tone_mvpp:.3g} mVpp"
+        lines += [f"   * - {band}", f"     - {lowest:.1f} dB ({corner})", f"     - {tone}"]
+    return lines
+
+
+def replace_block(path, begin, end, block):
+    text = path.read_text()
+    if begin not in text or end not in text:
+        raise ResultError(f"{path.name} has no {begin} ... {end} block")
+    head, rest = text.split(begin, 1)
+    path.write_text(head + "\n".join([begin, ""] + block + ["", end]) + rest.split(end, 1)[1])
 
 
 def main(arguments):
@@ -154,16 +270,18 @@ def main(arguments):
     except (ResultError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"results: {error}", file=sys.stderr)
         return 1
-    readme = ROOT / "README.md"
-    text = readme.read_text()
-    if BEGIN not in text or END not in text:
-        print(f"results: README.md has no {BEGIN} ... {END} block", file=sys.stderr)
-        return 1
     runs = ", ".join(f"`signoff run {config}`" for config in configs)
-    block = [BEGIN, "", f"From {runs}, run on {' and '.join(dates)}.", ""] + lines + ["", END]
-    head, rest = text.split(BEGIN, 1)
-    tail = rest.split(END, 1)[1]
-    readme.write_text(head + "\n".join(block) + tail)
+    stamp = f"From {runs}, run on {' and '.join(dates)}."
+    try:
+        figures = figures_table(configs)
+        disturbance = disturbance_table(ROOT / "build" / "signoff" / Path(configs[0]).stem)
+        replace_block(ROOT / "README.md", BEGIN, END, [stamp, ""] + lines)
+        datasheet = ROOT / "doc" / "datasheet.rst"
+        replace_block(datasheet, FIGURES_BEGIN, FIGURES_END, [stamp, ""] + figures)
+        replace_block(datasheet, DISTURBANCE_BEGIN, DISTURBANCE_END, disturbance)
+    except (ResultError, KeyError, tomllib.TOMLDecodeError) as error:
+        print(f"results: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

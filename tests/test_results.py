@@ -39,6 +39,22 @@ class Rendering(unittest.TestCase):
         (self.root / "README.md").write_text(f"# Amp\n\n{results.BEGIN}\n{results.END}\n\nmore\n")
         self.spec = self.root / "build" / "signoff" / "amp" / "spec"
         self.spec.mkdir(parents=True)
+        (self.root / "doc").mkdir()
+        (self.root / "doc" / "datasheet.rst").write_text(
+            f"Amp\n===\n\n{results.FIGURES_BEGIN}\n{results.FIGURES_END}\n\n"
+            f"{results.DISTURBANCE_BEGIN}\n{results.DISTURBANCE_END}\n\nend\n")
+        self.rejection({"tt": 60.0, "ss_cold": 50.0, "ff_hot": 55.0})
+
+    def rejection(self, worst_db, garble=None):
+        """psrr run logs at every corner, each band 10 dB above the worst figure except the worst itself."""
+        for corner in results.CORNERS:
+            folder = self.spec / "psrr" / corner
+            folder.mkdir(parents=True, exist_ok=True)
+            lines = ["Circuit: psrr", "dc_db = 100"]
+            for _, name in results.BANDS:
+                value = worst_db[corner] + (0 if name == "worst_db" else 10)
+                lines.append(f"{name} = {'abc' if name == garble else value}")
+            (folder / "run.log").write_text("\n".join(lines) + "\n")
 
     def tearDown(self):
         results.ROOT = self.saved
@@ -82,6 +98,61 @@ class Rendering(unittest.TestCase):
     def test_garbled_values_fail(self):
         self.write([], [])
         (self.spec / "values.csv").write_text("row,where,value\ngain,tt,high\n")
+        self.assertEqual(results.main(["signoff/amp.toml"]), 1)
+
+    def entry(self, name):
+        """The datasheet's list-table entry of a row, as its five cells."""
+        lines = (self.root / "doc" / "datasheet.rst").read_text().splitlines()
+        start = lines.index(f"   * - {name}")
+        return [line.split("- ", 1)[1] for line in lines[start:start + 5]]
+
+    def band(self, label):
+        lines = (self.root / "doc" / "datasheet.rst").read_text().splitlines()
+        start = lines.index(f"   * - {label}")
+        return [line.split("- ", 1)[1] for line in lines[start:start + 3]]
+
+    def test_datasheet_names_the_worst_corner_in_both_orders(self):
+        items = [{"name": "gain", "status": "pass"}, {"name": "noise", "status": "pass"},
+                 {"name": "current", "status": "pass"}]
+        for order in (1, -1):
+            gains = [("gain", "tt", 62.0), ("gain", "ss_cold", 55.0)][::order]
+            noises = [("noise", "tt", 3.0), ("noise", "ff_hot", 7.5)][::order]
+            currents = [("current", "tt", 2.5), ("current", "ff_hot", 7.0)][::order]
+            self.write(gains + noises + currents, items)
+            self.assertEqual(results.main(["signoff/amp.toml"]), 0)
+            self.assertEqual(self.entry("gain")[3:], ["55 dB", "ss_cold, not run"])
+            self.assertEqual(self.entry("noise")[3:], ["7.5 uV", "ff_hot, not run"])
+            # 2.5 lies 0.5 inside its lower bound, 7.0 lies 1.0 inside its upper one
+            self.assertEqual(self.entry("current")[3:], ["2.5", "tt, not run"])
+
+    def test_datasheet_marks_a_row_that_is_not_met(self):
+        items = [{"name": "gain", "status": "fail", "text": "40 dB"},
+                 {"name": "noise", "status": "fail", "pending": "not built"}]
+        self.write([("gain", "tt", 40.0)], items)
+        self.assertEqual(results.main(["signoff/amp.toml"]), 0)
+        self.assertEqual(self.entry("gain")[3], "40 dB (missed)")
+        self.assertEqual(self.entry("noise")[3:], ["not measured (pending)", "not run"])
+
+    def test_disturbance_follows_the_lowest_corner(self):
+        self.write([("gain", "tt", 60.0)], [{"name": "gain", "status": "pass"}])
+        for lowest in ("tt", "ff_hot"):
+            worst = {corner: 60.0 for corner in results.CORNERS}
+            worst[lowest] = 40.0
+            self.rejection(worst)
+            self.assertEqual(results.main(["signoff/amp.toml"]), 0)
+            # 40 dB keeps a 1 mV band against 100 mV of peak, 200 mVpp
+            self.assertEqual(self.band("anywhere from DC to 100 MHz")[1:], [f"40.0 dB ({lowest})", "200 mVpp"])
+            # 50 dB at 100 kHz: 632 mVpp
+            self.assertEqual(self.band("100 kHz")[1:], [f"50.0 dB ({lowest})", "632 mVpp"])
+
+    def test_garbled_rejection_fails(self):
+        self.write([("gain", "tt", 60.0)], [{"name": "gain", "status": "pass"}])
+        self.rejection({corner: 60.0 for corner in results.CORNERS}, garble="f10m_db")
+        self.assertEqual(results.main(["signoff/amp.toml"]), 1)
+
+    def test_missing_rejection_run_fails(self):
+        self.write([("gain", "tt", 60.0)], [{"name": "gain", "status": "pass"}])
+        (self.spec / "psrr" / "ff_hot" / "run.log").unlink()
         self.assertEqual(results.main(["signoff/amp.toml"]), 1)
 
     def test_readme_without_markers_fails(self):

@@ -1,0 +1,130 @@
+#!/usr/bin/python3
+"""Draws the datasheet's curves from the data files that `make plots` leaves in build/plots."""
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+# the settle bench's four changes of 1 V with the shortest load pulse: loads 1, 2, 4 and 5 of its stimulus
+CHANGES = ((1, "0.3 to 1.3 V", "-"), (2, "1.3 to 0.3 V", "--"), (4, "0.6 to 1.6 V", "-."), (5, "1.6 to 0.6 V", ":"))
+FINAL = (3.1e-6, 3.3e-6)
+STIMULUS = Path(__file__).resolve().parent.parent / "benches" / "settle.stim"
+
+
+class PlotError(Exception):
+    pass
+
+
+def columns(path):
+    """The columns of an ngspice wrdata file."""
+    if not path.exists():
+        raise PlotError(f"{path} is missing: run make plots")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2:
+        raise PlotError(f"{path} holds no curve")
+    return data
+
+
+def run_folder(root, bench, corner):
+    return root / bench / "spec" / bench / corner
+
+
+def load_edges():
+    """The settle stimulus's load edges by number, from its .csparam lines."""
+    edges = dict(re.findall(r"^\.csparam tload(\d+)=(\S+)$", STIMULUS.read_text(), re.MULTILINE))
+    if not edges:
+        raise PlotError(f"{STIMULUS} names no load edge")
+    return {int(number): float(value) for number, value in edges.items()}
+
+
+def settle(root, target):
+    edges = load_edges()
+    figure, (step_axis, error_axis) = plt.subplots(1, 2, figsize=(10, 3.8))
+    for corner in CORNERS:
+        data = columns(run_folder(root, "settle", corner) / "settle.dat")
+        time, pad = data[:, 0], data[:, 1]
+        for load, label, style in CHANGES:
+            edge = edges[load]
+            window = (time >= edge + FINAL[0]) & (time <= edge + FINAL[1])
+            final = np.mean(pad[window])
+            shown = (time >= edge) & (time <= edge + 3e-6)
+            after = (time[shown] - edge) * 1e6
+            step_axis.plot(after, pad[shown], style, color=COLOURS[corner],
+                           label=corner if load == 1 else None)
+            error_axis.semilogy(after, np.abs(pad[shown] - final) * 1e3, style, color=COLOURS[corner],
+                                label=label if corner == "tt" else None)
+    error_axis.axhline(1, color="0.3")
+    for axis in (step_axis, error_axis):
+        axis.axvline(2, color="0.4", linestyle="--")
+        axis.set_xlabel("time after the load edge (us)")
+        axis.grid(alpha=0.3, which="both")
+    error_axis.set_ylim(1e-3, 1e3)
+    step_axis.set_ylabel("pad (V)")
+    error_axis.set_ylabel("distance from final value (mV)")
+    step_axis.legend(loc="center right")
+    error_axis.legend(loc="upper right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target / "settle.png", dpi=90)
+
+
+def loopgain(root, target):
+    figure, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    for leg, label, style in (("lo5", "5 pF, 0.3 V", "-"), ("hi5", "5 pF, 1.6 V", ":"),
+                              ("lo50", "50 pF, 0.3 V", "-"), ("hi50", "50 pF, 1.6 V", ":")):
+        data = columns(run_folder(root, "loopgain", "tt") / f"loop_{leg}.dat")
+        colour = "tab:blue" if leg.endswith("5") and not leg.endswith("50") else "tab:orange"
+        gain_axis.semilogx(data[:, 0], 20 * np.log10(data[:, 1]), style, color=colour, label=label)
+        phase_axis.semilogx(data[:, 2], data[:, 3], style, color=colour)
+    gain_axis.axhline(0, color="0.4")
+    gain_axis.set_ylabel("loop gain (dB)")
+    gain_axis.set_ylim(-60, 120)
+    gain_axis.legend()
+    phase_axis.set_ylabel("phase (deg)")
+    phase_axis.set_xlabel("frequency (Hz)")
+    for axis in (gain_axis, phase_axis):
+        axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(target / "loopgain.png", dpi=90)
+
+
+def rejection(root, target):
+    figure, axis = plt.subplots(figsize=(7, 3.6))
+    for corner in CORNERS:
+        for vin, style in (("0.3", "-"), ("1.6", ":")):
+            data = columns(run_folder(root, "psrr", corner) / f"psrr_{vin}.dat")
+            axis.semilogx(data[:, 0], data[:, 1], style, color=COLOURS[corner], label=f"{corner}, {vin} V")
+    axis.plot([1, 1e5], [60, 30], "kv", label="limits at DC and 100 kHz")
+    axis.axhline(30, color="0.4", linestyle="--", label="own aim, DC to 100 MHz")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("rejection of vdda at the pad (dB)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=7, ncol=3)
+    figure.tight_layout()
+    figure.savefig(target / "rejection.png", dpi=90)
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        print("usage: plots.py RUNS TARGET", file=sys.stderr)
+        return 2
+    root, target = Path(arguments[0]), Path(arguments[1])
+    try:
+        settle(root, target)
+        loopgain(root, target)
+        rejection(root, target)
+    except (PlotError, ValueError) as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -22,26 +22,13 @@ the register from vddl (1.2 V), over -40 to 125 C.
                                                   |                              +----------------+
 ```
 
-| block | file | what it is |
-|---|---|---|
-| sopab_tap | rtl/sopab_tap.sv | 4-bit shift register {en, ch[2:0]}, load on tld, switch closes on the next falling tck, park when en is 0, clear on pd and por |
-| sopab_ls | circuits/sopab_ls.spice | 1.2 to 3.3 V latch shifter with a reset that forces it open |
-| sopab_vlok | circuits/sopab_vlok.spice | vddl monitor on vdda: holds switches open, buffer off and register in reset while vddl is missing |
-| sopab_pdls | circuits/sopab_pdls.spice | pd shifted to vdda, forced to power-down while vddl is missing |
-| sopab_tg | circuits/sopab_tg.spice | hv NMOS and PMOS channel switch |
-| sopab_mux | circuits/sopab_mux.spice | eight channels and the park switch |
-| sopab_bias | circuits/sopab_bias.spice | beta multiplier on rppd with start-up and power-down |
-| sopab_ota | circuits/sopab_ota.spice | PMOS pair in its own well, folded cascode, PMOS output stage, Cc to the Ahuja node, switched output well |
-| sopab_core | circuits/sopab_core.spice, layout/sopab_core.py | bias and OTA, the drawn core |
-| sopab_pad | circuits/sopab_pad.spice | primary and secondary ESD diodes, RC-triggered clamps on drv and sense, Rs of at most 100 ohm in rppd, sense after Rs |
-| sopab | circuits/sopab.spice | the analog top |
-
 ## Results
 
 The core (sopab_bias and sopab_ota, the cell sopab_core) is drawn by layout/sopab_core.py and every bench simulates
 its extracted layout; the mux, shifters, monitor and pad network are simulated from their schematics, with junction
 areas and estimated wire loads. The netlist column of the table says which: extracted core, or schematic where the
-bench holds no part of the core. Corners: tt is 3.3 V, 27 C, vddl 1.2 V; ss_cold is 3.0 V, -40 C, vddl 1.08 V,
+bench holds no part of the core. The model's row compares the real-number model with the extracted core, the logic
+rows run the register's RTL in Icarus, and the flow rows judge the routed register. Corners: tt is 3.3 V, 27 C, vddl 1.2 V; ss_cold is 3.0 V, -40 C, vddl 1.08 V,
 passives wcs; ff_hot is 3.6 V, 125 C, vddl 1.32 V, passives bcs. Each cell is the worst value at that corner (a
 range for a window, mean plus and minus 3 sigma for the offset). Rows of the project's own are in
 signoff/sopab.toml, the specification's in the locked limits files.
@@ -108,6 +95,24 @@ check of LU.b and the wide-metal spacing rules (layout/rules.py, `make rules`) f
 The crossing corners and the mismatch runs outside CI are recorded in doc/crossings.rst. The offset row runs its 50
 mismatch samples at typical in CI; runs at ss_cold and ff_hot are recorded there. signoff/pending lists what is
 not met or not built yet, with its reason; CI prints it.
+
+## Blocks
+
+| block | file | what it is |
+|---|---|---|
+| sopab_tap | rtl/sopab_tap.sv | 4-bit shift register {en, ch[2:0]}, load on tld, switch closes on the next falling tck, park when en is 0, clear on pd and por |
+| sopab_ls | circuits/sopab_ls.spice | 1.2 to 3.3 V latch shifter with a reset that forces it open |
+| sopab_vlok | circuits/sopab_vlok.spice | vddl monitor on vdda: holds switches open, buffer off and register in reset while vddl is missing |
+| sopab_pdls | circuits/sopab_pdls.spice | pd shifted to vdda, forced to power-down while vddl is missing |
+| sopab_tg | circuits/sopab_tg.spice | hv NMOS and PMOS channel switch |
+| sopab_mux | circuits/sopab_mux.spice | eight channels and the park switch |
+| sopab_bias | circuits/sopab_bias.spice | beta multiplier on rppd with start-up and power-down |
+| sopab_ota | circuits/sopab_ota.spice | PMOS pair in its own well, folded cascode, PMOS output stage, Cc to the Ahuja node, switched output well |
+| sopab_core | circuits/sopab_core.spice, layout/sopab_core.py | bias and OTA, the drawn core |
+| sopab_pad | circuits/sopab_pad.spice | primary and secondary ESD diodes, RC-triggered clamps on drv and sense, Rs of at most 100 ohm in rppd, sense after Rs |
+| sopab | circuits/sopab.spice | the analog top |
+
+The datasheet, doc/datasheet.rst, gives the ports, the tester procedure, the model and the curves.
 
 ## Sign-off
 
