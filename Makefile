@@ -60,3 +60,19 @@ crossings: rtl layout
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) > build/crossings/$$bench.log 2>&1; \
 	  grep -E "^(row|$$bench) " build/crossings/$$bench.log || exit 1; \
 	done
+
+# THE REGISTER THROUGH THE STOCK OPENROAD FLOW
+FLOW_GDS = build/flow/results/ihp-sg13g2/sopab_tap/base/6_final.gds
+
+.PHONY: flow flow-picture
+
+flow:
+	flow/run.sh build/flow
+
+$(FLOW_GDS): $(RTL) flow/run.sh $(wildcard flow/*.mk flow/*.sdc flow/*.tcl)
+	flow/run.sh build/flow
+
+flow-picture: doc/sopab_tap.png
+
+doc/sopab_tap.png: $(FLOW_GDS) layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@ 600
