@@ -67,6 +67,28 @@ Ports
      - in
      - power-down, active high, asynchronous; clears the register
 
+Port timing
+-----------
+
+The register's inputs are timed against tck, and its outputs go to the level shifters of the 3.3 V side. The
+flow's constraints (flow/constraint.sdc) hold exactly these figures at the slow and fast corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Port
+     - Timing
+   * - tck
+     - 10 MHz at most (100 ns period), high time 40 ns at least; the load pulse's high time is 40 to 500 ns
+   * - tdi, tld
+     - valid from 10 ns before to 10 ns after each rising edge of tck
+   * - pd
+     - asynchronous; the tester waits 10 us after releasing it before the first clock
+   * - sel[7:0], park (inner)
+     - settled within 10 ns of the tck edge that launches them, so that with the level shifter's 20 ns at least
+       10 ns of the 40 ns break-before-make gap remains
+
 Tester procedure
 ----------------
 
@@ -373,3 +395,40 @@ tones add.
 
 The disturb row holds the pad within 1 mV from 2 to 4 us after a 1 V channel change with 20 mVpp at 16 MHz,
 20 mVpp at 48 MHz and 20 mVpp at 50 kHz on vdda at once.
+
+Register
+--------
+
+sopab_tap is a 4-bit shift register {en, ch[2:0]} with registered one-hot outputs. A rising edge of tck with tld
+high loads the decoded channel into the rising-edge register, which opens the old switch at once, and the
+falling-edge register closes the new one half a clock later. An output is high only where both registers agree.
+pd, and the power-on reset from the vddl monitor, clear both registers asynchronously and open every switch.
+
+The register goes through the kit's stock OpenROAD flow (flow/run.sh) at the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty corners with a 5 % derate. The routed block, run by `make flow` on 2026-12-25, is 97.1 by
+97.1 um with 98 cells, 22 of them flops; its slack and violations are the flow rows above. The self-checking
+testbench (tb/sopab_tap_tb.sv) runs the register with the model, and the reset test (tb/sopab_tap_reset.sv) counts
+unknown outputs after pd or por.
+
+.. image:: sopab_tap.png
+   :width: 300
+
+Curves
+------
+
+Each curve is drawn by `make plots` (doc/plots.py) from the bench runs it names, with the core simulated from its
+extracted layout.
+
+.. image:: settle.png
+
+The four 1 V channel changes of the settle bench with the shortest load pulse at tt, ss_cold and ff_hot, 20 pF and
+1 Mohm (settle bench). The settle row's worst figure comes from the same changes with a 500 ns load pulse, which
+closes the new channel 460 ns later.
+
+.. image:: loopgain.png
+
+Loop gain with 5 and 50 pF at the pad, inputs at 0.3 and 1.6 V, at tt (loopgain bench).
+
+.. image:: rejection.png
+
+Rejection of vdda at the pad at tt, ss_cold and ff_hot, inputs at 0.3 and 1.6 V (psrr bench).
