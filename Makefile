@@ -60,3 +60,21 @@ crossings: rtl layout
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) > build/crossings/$$bench.log 2>&1; \
 	  grep -E "^(row|$$bench) " build/crossings/$$bench.log || exit 1; \
 	done
+
+# LOGIC BENCHES
+# Both compile from the project root and run in the bench's folder. The logic bench compiles the
+# real-number model from SOPAB_MODEL, which may name another file with the same ports.
+SOPAB_MODEL ?= model/sopab_model.sv
+LOGIC_DIR ?= $(or $(SIGNOFF_DIR),build/logic)
+
+.PHONY: logic reset
+
+logic:
+	@mkdir -p $(LOGIC_DIR)
+	@iverilog -g2012 -o $(LOGIC_DIR)/logic.vvp tb/sopab_tap_tb.sv $(RTL) $(SOPAB_MODEL)
+	@cd $(LOGIC_DIR) && vvp -n logic.vvp
+
+reset:
+	@mkdir -p $(LOGIC_DIR)
+	@iverilog -g2012 -o $(LOGIC_DIR)/reset.vvp tb/sopab_tap_reset.sv $(RTL)
+	@cd $(LOGIC_DIR) && vvp -n reset.vvp
