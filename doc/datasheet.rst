@@ -99,8 +99,9 @@ Tester procedure
    (wake_pad row, 5 pF).
 3. Shift the word {en, ch[2:0]} into tdi, MSB first, with tld low, one bit on each rising edge of tck. en = 0 parks
    the buffer input at vssa, so the pad reads below 0.3 V.
-4. Hold tld high for one rising edge of tck. Every switch opens at that edge. The new channel connects when tck falls
-   again, so the tck high time of the load pulse is also the break-before-make gap.
+4. Hold tld high for one rising edge of tck. The closed switch opens at that edge, and the new channel connects when
+   tck falls again, so the tck high time of the load pulse is also the break-before-make gap. Loading the channel
+   that is already selected leaves its switch closed.
 5. Keep the high time of that load pulse between 40 ns and 500 ns. Within that range the pad is within 1 mV of its
    final value 2 us after the rising edge of the load pulse; the settle bench runs every change at 40 ns and at
    500 ns high. A longer high time delays the connection by as much; no bench runs it. The final value differs from
