@@ -60,3 +60,8 @@ crossings: rtl layout
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) > build/crossings/$$bench.log 2>&1; \
 	  grep -E "^(row|$$bench) " build/crossings/$$bench.log || exit 1; \
 	done
+
+# the model bench at typical with 18, 20 and 22 pF at the pad, outside CI; figures go to doc/model.rst
+.PHONY: model-loads
+model-loads: rtl layout
+	signoff sim -j 2 signoff/sopab.toml model --corner tt --at cload=18p,20p,22p

@@ -190,3 +190,13 @@ single tone. The peaks of several tones add.
 
 The disturb bench holds the pad to 0.45 mV from 2 to 4 us after a 1 V channel change with 20 mVpp at 16 MHz,
 20 mVpp at 48 MHz and 20 mVpp at 50 kHz on vdda at once.
+
+Real-number model
+-----------------
+
+model/sopab_model.sv models the mux and the buffer for the chip's simulations. It takes the observed nodes, vdda,
+the register's switch enables, park and pd, gives the pad voltage, and reads a parameter file for each corner. Its
+1 mV settling time after each of the four 1 V channel changes is within 5.4 % of the transistors' at tt, ss_cold
+and ff_hot, and its supply rejection at 100 kHz, 1 MHz and 10 MHz within 1.7 dB, from `signoff sim
+signoff/sopab.toml model --corner tt,ss_cold,ff_hot`. The note Sopab real-number model gives its equations and its
+parameters at each corner.

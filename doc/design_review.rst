@@ -143,12 +143,16 @@ its extracted layout and the other blocks from their schematics, as tt / ss_cold
    * - A model with only a crossover, a second pole and a hard slew limit cannot place the last 1 mV exit of a
        ringing step within 10 %.
      - medium
-     - Still open and listed: the model is not written yet.
-     - model bench, pending
+     - Fixed. The model's crossover and output pole pair are fitted to the measured loop gain, with the pole of
+       Rs and the load at its measured place. A rise is tail-limited through a tanh, a fall is clipped without
+       rounding, and the input pair's gate-source capacitance couples amux to the tail node. All four changes are
+       compared one by one.
+     - model settle_error_pct: 2.6 / 2.1 / 5.4 %; at tt with 18, 20 and 22 pF 2.2, 2.6 and 7.0 %
    * - A first-order supply term fitted at 100 kHz makes the model gain supply ripple at 100 MHz.
      - medium
-     - Still open and listed: the model is not written yet.
-     - model bench, pending
+     - Fixed. The open-loop supply gain at 10 MHz is added at drv inside the loop, and the gain at 1 Hz at the
+       input, so the rejection falls with the loop gain and levels off at the output stage's figure.
+     - model psrr differences at 100 kHz, 1 MHz and 10 MHz: within 1.7 dB at every corner
    * - The procedure promised the pad within 1 mV of the channel, but the offset keeps most parts further off.
      - medium
      - Fixed in the datasheet: the pad is within 1 mV of its final value, which differs from the channel by the

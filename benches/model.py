@@ -1,0 +1,403 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import stimulus  # noqa: E402
+
+ROOT = Path.cwd()
+BENCHES = Path(__file__).resolve().parent
+
+# CHANNELS
+# as in the settle bench: ch1 0.3 V, ch2 1.3 V, ch3 0.6 V, ch4 1.6 V, the rest mid-range, each behind 10 kohm
+CHANNELS = (0.95, 0.3, 1.3, 0.6, 1.6, 0.95, 0.95, 0.95)
+SOURCE_OHMS = 10e3
+
+# TESTER SEQUENCE
+# ch1, then the changes ch1 to ch2 and back, ch3, then ch3 to ch4 and back. A selection that only sets up the
+# next change gets 2 us, a measured one 4 us, so the final value is read before the next word is shifted in.
+ORDER = (1, 2, 1, 3, 4, 3)
+MEASURED = (False, True, True, False, True, True)
+FIRST = 10e-6             # the tester waits 10 us after releasing pd
+RELEASE = 200e-9          # pd falls, as in the settle bench
+NAMES = ("rise_low", "fall_low", "rise_high", "fall_high")
+
+# SUPPLY RIPPLE
+RIPPLE_HZ = {"100k": 100e3, "1m": 1e6, "10m": 10e6}
+RIPPLE_V = 0.01
+RIPPLE_SETTLE = 4e-6      # after the channel is selected
+RIPPLE_WINDOW = 20e-6     # two periods at 100 kHz, whole periods at every frequency
+
+# 1 mV band, final value averaged 3.1 to 3.3 us after the load edge, as in the settle bench
+BAND = 1e-3
+FINAL = (3.1e-6, 3.3e-6)
+
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+# MEASUREMENTS
+
+def spice_number(text):
+    """A number as SPICE writes it, with an optional scale suffix (20p, 1meg, 3.3)."""
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?[a-z]*\s*", text.lower())
+    if not match:
+        raise ValueError(f"not a number: {text!r}")
+    return float(match[1]) * UNITS.get(match[2], 1.0)
+
+
+def printed_values(text, names):
+    """The values of 'name = number' lines in a simulator's output, for each of the names; every one is required."""
+    found = {}
+    for name, word in re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$", text):
+        if name in names:
+            found[name] = float(word)
+    missing = [name for name in names if name not in found or not math.isfinite(found[name])]
+    if missing:
+        raise ValueError(f"no finite value printed for {', '.join(missing)}")
+    return found
+
+
+def time_average(time, volts, start, stop):
+    """Mean of a piecewise-linear waveform from start to stop."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise ValueError(f"the window {start:g} to {stop:g} s lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, volts)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2 / (stop - start))
+
+
+def settling_time(time, volts, load):
+    """Seconds from the load edge to the last exit from the 1 mV band around the final value."""
+    final = time_average(time, volts, load + FINAL[0], load + FINAL[1])
+    inside = (time >= load) & (time <= load + FINAL[1])
+    times, excess = time[inside], np.abs(volts[inside] - final) - BAND
+    if excess[-1] > 0:
+        raise ValueError(f"the waveform is outside the band at the end of the change at {load:g} s")
+    crossings = np.nonzero((excess[:-1] > 0) & (excess[1:] <= 0))[0]
+    if len(crossings) == 0:
+        raise ValueError(f"the waveform never leaves the band after the load edge at {load:g} s")
+    k = crossings[-1]
+    exit_time = times[k] + (times[k + 1] - times[k]) * excess[k] / (excess[k] - excess[k + 1])
+    return exit_time - load
+
+
+def first_crossing(time, volts, start, level, rising):
+    """First time after start where the waveform reaches level, going up or down, interpolated."""
+    after = time >= start
+    times, values = time[after], (volts[after] - level) * (1 if rising else -1)
+    beyond = np.nonzero(values >= 0)[0]
+    if len(beyond) == 0 or beyond[0] == 0:
+        raise ValueError(f"the waveform does not cross {level:g} V after {start:g} s")
+    k = beyond[0]
+    return times[k - 1] + (times[k] - times[k - 1]) * values[k - 1] / (values[k - 1] - values[k])
+
+
+def slew_rate(time, volts, start, low, high):
+    """Mean slope from 30 to 70 % of a step from low to high after start, signed."""
+    span = high - low
+    marks = [first_crossing(time, volts, start, low + share * span, span > 0) for share in (0.3, 0.7)]
+    return 0.4 * span / (marks[1] - marks[0])
+
+
+def lift(time, node, pad, start, low, high):
+    """Mean of the input node above its final value while the pad slews from 30 to 70 % of a step after start."""
+    span = high - low
+    marks = [first_crossing(time, pad, start, low + share * span, span > 0) for share in (0.3, 0.7)]
+    return time_average(time, node, *marks) - high
+
+
+def crossover(frequency, loop):
+    """First frequency where the loop gain falls through 1, interpolated on log scales."""
+    gain = np.abs(loop)
+    below = np.nonzero((gain[:-1] >= 1) & (gain[1:] < 1))[0]
+    if len(below) == 0:
+        raise ValueError("the loop gain never falls through 0 dB")
+    k = below[0]
+    share = math.log(gain[k]) / math.log(gain[k] / gain[k + 1])
+    return math.exp(math.log(frequency[k]) + share * math.log(frequency[k + 1] / frequency[k]))
+
+
+def loop_model(frequency, dc_gain, unity, pair, quality, tau_pad):
+    """Integrator with finite gain, output pole pair and the pole of Rs with the load."""
+    s = 2j * math.pi * np.asarray(frequency)
+    w_u, w_0 = 2 * math.pi * unity, 2 * math.pi * pair
+    return dc_gain / (1 + s * dc_gain / w_u) / (1 + s / (quality * w_0) + (s / w_0) ** 2) / (1 + s * tau_pad)
+
+
+def fit_loop(frequency, loop, tau_pad, low=1 / 3, high=5.0):
+    """(dc_gain, unity, pair, quality) of loop_model, fitted to the measured loop gain from low to high times its
+    crossover, in log magnitude and phase."""
+    frequency, loop = np.asarray(frequency, float), np.asarray(loop, complex)
+    if len(frequency) < 10 or not np.all(np.isfinite(loop)) or frequency[0] > 10:
+        raise ValueError("the loop gain is not a finite sweep from 10 Hz or below")
+    at_one_hz = abs(interpolate(frequency, loop, 1.0))
+    found = crossover(frequency, loop)
+    band = (frequency > low * found) & (frequency < high * found)
+    points, measured = frequency[band], loop[band]
+
+    def gain(unity):
+        # the dominant pole lies near 1 Hz, so the gain there is a little below the DC gain
+        return at_one_hz / math.sqrt(1 - min(at_one_hz / unity, 0.5) ** 2)
+
+    def residual(x):
+        ratio = np.log(loop_model(points, gain(math.exp(x[0])), *np.exp(x), tau_pad) / measured)
+        # the phase of a ratio near 1 needs no unwrapping
+        return np.concatenate([ratio.real, np.angle(np.exp(1j * ratio.imag))])
+
+    x = np.log([found, 8 * found, 1.0])
+    for _ in range(100):
+        r = residual(x)
+        jacobian = np.stack([(residual(x + step) - r) / 1e-6 for step in np.eye(3) * 1e-6], axis=1)
+        change = np.linalg.lstsq(jacobian, -r, rcond=None)[0]
+        x += np.clip(change, -0.5, 0.5)
+        if np.max(np.abs(change)) < 1e-9:
+            break
+    else:
+        raise ValueError("the fit of the loop gain did not converge")
+    unity, pair, quality = np.exp(x)
+    dc_gain = gain(unity)
+    return dc_gain, unity, pair, quality
+
+
+def amplitude(time, volts, frequency, start, periods):
+    """Amplitude of the component at frequency, correlated over whole periods from start."""
+    if periods < 1 or periods != int(periods):
+        raise ValueError("the window must hold whole periods")
+    stop = start + periods / frequency
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"the window {start:g} to {stop:g} s lies outside the waveform")
+    inside = (time >= start) & (time <= stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, volts) * np.exp(-2j * math.pi * frequency * points)
+    integral = np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2
+    return float(abs(2 * integral / (stop - start)))
+
+
+def interpolate(frequency, response, at):
+    """A complex response at one frequency, interpolated on a log frequency scale."""
+    if not frequency[0] <= at <= frequency[-1]:
+        raise ValueError(f"the sweep does not reach {at:g} Hz")
+    scale = np.log(frequency)
+    return complex(np.interp(math.log(at), scale, response.real), np.interp(math.log(at), scale, response.imag))
+
+
+def worst(values):
+    """The value of largest magnitude, sign kept."""
+    if not values:
+        raise ValueError("no values")
+    return max(values, key=abs)
+
+
+def read_columns(path, columns):
+    """A wrdata or trace file as an array of the given number of columns, every value finite."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != columns or len(data) < 2 or not np.all(np.isfinite(data)):
+        raise ValueError(f"{path} does not hold {columns} finite columns")
+    return data
+
+
+# RUNS
+
+def run(command, log, folder):
+    """Runs a tool in the run folder with its output in log; a failure or an error line stops the bench."""
+    with open(folder / log, "w") as stream:
+        done = subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = (folder / log).read_text(errors="replace")
+    errors = [line for line in text.split("\n") if re.search(
+        r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|aborted|Timestep too small|no such vector|failed!|"
+        r"Unable to open|cannot open|Undefined parameter|not a valid", line)]
+    if done.returncode or errors:
+        cause = errors[0].strip() if errors else f"exit {done.returncode}"
+        raise RuntimeError(f"{command[0]} failed in {folder / log}: {cause}")
+    return text
+
+
+def ngspice(deck, folder):
+    """Copies a deck of benches/ into the run folder, where it finds model.spice, and runs it."""
+    text = (BENCHES / deck).read_text()
+    (folder / deck).write_text(text)
+    return run(["ngspice", "-b", deck], deck.replace(".sp", ".log"), folder)
+
+
+def loads():
+    """Start of each selection and the load edge of each."""
+    starts, edges, start = [], [], FIRST
+    for measured in MEASURED:
+        starts.append(start)
+        edges.append(start + stimulus.SETUP + 4 * stimulus.PERIOD)
+        start += 4e-6 if measured else 2e-6
+    return starts, edges, start - 0.2e-6
+
+
+def tester_events(path, starts, codes):
+    """The register's pins as time-ordered events at the middle of each tester edge, and the channel voltages."""
+    events = [(0.0, f"ain{k}", volts) for k, volts in enumerate(CHANNELS)]
+    events.append((RELEASE + stimulus.EDGE / 2, "pd", 0))
+    for start, code in zip(starts, codes):
+        clock, data, load, _ = stimulus.selection(start, code)
+        for pin, points in (("tck", clock), ("tdi", data), ("tld", load)):
+            events += [(time + stimulus.EDGE / 2, pin, level) for time, level in points]
+    events.sort(key=lambda event: event[0])
+    Path(path).write_text("".join(f"{time * 1e9:.3f} {pin} {level}\n" for time, pin, level in events))
+
+
+def prepare(folder, cload):
+    """The include files of the decks and the compiled register, in the run folder."""
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    lines = [f'.include "{os.environ["SIGNOFF_HEADER"]}"']
+    if not re.search(r"(?im)^\.param\s+cload\s*=", header):
+        lines.append(f".param cload={cload:g}")
+    lines.append(f'.include "{os.environ["SIGNOFF_NETLIST"]}"')
+    lines.append(f'.include "{os.environ["PDK_ROOT"]}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"')
+    lines.append(".include tap.spice")
+    (folder / "model.spice").write_text("\n".join(lines) + "\n")
+
+    # ngspice lowers the case of a path in sim_args, so the register is compiled into the run folder
+    tap = (BENCHES / "sopab_tap.inc").read_text().replace("$ROOT/build/sopab_tap.vvp", "./sopab_tap.vvp")
+    (folder / "tap.spice").write_text(tap)
+    run(["iverilog", "-g2012", "-o", str(folder / "sopab_tap.vvp"), str(ROOT / "rtl/sopab_tap.sv")], "iverilog_tap.log",
+        folder)
+    run(["iverilog", "-g2012", "-o", str(folder / "model_tb.vvp"), str(BENCHES / "model_tb.sv"),
+         str(ROOT / "model/sopab_model.sv"), str(ROOT / "rtl/sopab_tap.sv")], "iverilog_model.log", folder)
+
+    sources = []
+    for k, volts in enumerate(CHANNELS):
+        sources += [f"vs{k} s{k} 0 {volts}", f"rs{k} s{k} ain{k} {SOURCE_OHMS:g}"]
+    (folder / "sources.spice").write_text("\n".join(sources) + "\n")
+
+    # The same changes on the block alone, 3 us apart. Each step's starting level is set 1.5 us ahead of it.
+    levels = [CHANNELS[channel] for channel in ORDER]
+    steps = [(2e-6 + 3e-6 * n, before, after) for n, (before, after) in
+             enumerate((levels[k - 1], levels[k]) for k in range(1, len(ORDER)) if MEASURED[k])]
+    words, level = [f"0 {steps[0][1]}"], steps[0][1]
+    for start, before, after in steps:
+        words += [f"{start - 1.5e-6:g} {level}", f"{start - 1.5e-6 + 1e-9:g} {before}", f"{start:g} {before}",
+                  f"{start + 1e-9:g} {after}"]
+        level = after
+    lines = ["vsrc src 0 pwl("] + [f"+ {' '.join(words[n:n + 4])}" for n in range(0, len(words), 4)] + ["+ )"]
+    lines.append(f".csparam tstop={steps[-1][0] + 3e-6:g}")
+    (folder / "steps.spice").write_text("\n".join(lines) + "\n")
+    return steps
+
+
+def model_run(folder, name, events, stop, supply, ripple_hz=0.0, start=0.0):
+    """Runs the model behind the register and returns its pad trace in seconds and volts."""
+    arguments = ["vvp", "-n", "model_tb.vvp", "+sopab_params=model.params", f"+events={events}", f"+trace={name}.txt",
+                 f"+vdda={supply}", f"+stop_ns={stop * 1e9:.3f}", f"+from_ns={start * 1e9:.3f}"]
+    if ripple_hz:
+        arguments += [f"+ripple_hz={ripple_hz}", f"+ripple_v={RIPPLE_V}"]
+    run(arguments, f"{name}.log", folder)
+    data = read_columns(folder / f"{name}.txt", 3)
+    return data[:, 0] * 1e-9, data[:, 1]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    supply = float(os.environ["SIGNOFF_VDD"])
+    cload = spice_number(os.environ.get("SIGNOFF_CLOAD", "20p"))
+    steps = prepare(folder, cload)
+    starts, edges, stop = loads()
+    tester_events(folder / "settle.events", starts, [8 | channel for channel in ORDER])
+    selections = [(start, 8 | channel, stimulus.HIGH) for start, channel in zip(starts, ORDER)]
+    stimulus.write(folder / "model.stim", selections)
+    (folder / "model.stim").write_text((folder / "model.stim").read_text() + f".csparam tstop={stop:g}\n")
+
+    # BLOCKS
+    blocks = printed_values(ngspice("model_blocks.sp", folder), [
+        "vos", "r_on", "r_park", "rs", "supply_1_re", "supply_1_im", "supply_10m_re", "supply_10m_im", "c_in", "c_pad"])
+
+    ngspice("model_loop.sp", folder)
+    loop_data = read_columns(folder / "loop.txt", 3)
+    frequency, loop = loop_data[:, 0], loop_data[:, 1] + 1j * loop_data[:, 2]
+    tau_pad = blocks["rs"] * (cload + blocks["c_pad"])
+    dc_gain, unity, pair, quality = fit_loop(frequency, loop, tau_pad)
+
+    ngspice("model_steps.sp", folder)
+    step_data = read_columns(folder / "steps.txt", 4)
+    time, pad, node = step_data[:, 0], step_data[:, 1], step_data[:, 3]
+    rates = [slew_rate(time, pad, *step) for step in steps]
+    rising = float(np.mean([rate for rate in rates if rate > 0]))
+    falling = float(-np.mean([rate for rate in rates if rate < 0]))
+
+    # While a rise slews, the tail node follows the pad and drags amux up through the pair's gate-source
+    # capacitance, by that capacitance times the slew rate and the source and switch resistance.
+    lifts = [lift(time, node, pad, *step) for step in steps if step[2] > step[1]]
+    gate_source = float(np.mean(lifts)) / ((SOURCE_OHMS + blocks["r_on"]) * rising)
+
+    # Open-loop supply gain: the closed-loop gain times 1 + L at the same frequency, taken back from the pad to drv
+    # through Rs and the load, since the model adds it at drv. Each is taken with the sign of its real part,
+    # because the model's supply terms are real.
+    def open_loop(at, real, imag):
+        gain = complex(blocks[real], blocks[imag]) * (1 + interpolate(frequency, loop, at))
+        gain *= 1 + 2j * math.pi * at * tau_pad
+        return math.copysign(abs(gain), gain.real)
+
+    parameters = {
+        "RSOURCE": SOURCE_OHMS, "CLOAD": cload, "RLOAD": 1e6,
+        "R_ON": blocks["r_on"], "R_PARK": blocks["r_park"], "C_IN": blocks["c_in"], "C_GS": gate_source,
+        "VOS": blocks["vos"],
+        "SR_RISE": rising, "SR_FALL": falling,
+        "A0": dc_gain, "F_U": unity, "F_0": pair, "Q_0": quality,
+        "RS": blocks["rs"], "C_PAD": blocks["c_pad"],
+        "G_SUPPLY_LF": open_loop(1.0, "supply_1_re", "supply_1_im"),
+        "G_SUPPLY_HF": open_loop(10e6, "supply_10m_re", "supply_10m_im"),
+        "VDDA_NOMINAL": supply,
+    }
+    (folder / "model.params").write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
+
+    # MODEL
+    time, pad = model_run(folder, "model_settle", "settle.events", stop, supply)
+    model_times = [settling_time(time, pad, edges[k]) for k in range(len(ORDER)) if MEASURED[k]]
+
+    psrr_start = FIRST + stimulus.SETUP + 4 * stimulus.PERIOD + RIPPLE_SETTLE
+    tester_events(folder / "psrr.events", [FIRST], [8])
+    model_psrr = {}
+    for name, hz in RIPPLE_HZ.items():
+        time, pad = model_run(folder, f"model_psrr_{name}", "psrr.events", psrr_start + RIPPLE_WINDOW, supply, hz,
+                              psrr_start)
+        model_psrr[name] = -20 * math.log10(amplitude(time, pad, hz, psrr_start, round(RIPPLE_WINDOW * hz)) / RIPPLE_V)
+
+    # TRANSISTORS
+    ngspice("model_settle.sp", folder)
+    settle_data = read_columns(folder / "settle.txt", 2)
+    transistor_times = [settling_time(settle_data[:, 0], settle_data[:, 1], edges[k])
+                        for k in range(len(ORDER)) if MEASURED[k]]
+    transistor_psrr = printed_values(ngspice("model_psrr.sp", folder), [f"psrr_{name}_db" for name in RIPPLE_HZ])
+
+    # FIGURES
+    errors = [100 * (model - transistor) / transistor for model, transistor in zip(model_times, transistor_times)]
+    print(f"settle_error_pct = {worst(errors):.4g}")
+    for name, transistor, model in zip(NAMES, transistor_times, model_times):
+        print(f"transistor_settle_{name}_us = {transistor * 1e6:.4g}")
+        print(f"model_settle_{name}_us = {model * 1e6:.4g}")
+    for name in RIPPLE_HZ:
+        measured = transistor_psrr[f"psrr_{name}_db"]
+        print(f"psrr_{name}_db = {measured:.4g}")
+        print(f"model_psrr_{name}_db = {model_psrr[name]:.4g}")
+        print(f"psrr_{name}_error_db = {model_psrr[name] - measured:.4g}")
+    print(f"r_on_ohm = {blocks['r_on']:.4g}")
+    print(f"r_park_ohm = {blocks['r_park']:.4g}")
+    print(f"c_in_pf = {blocks['c_in'] * 1e12:.4g}")
+    print(f"c_gs_pf = {gate_source * 1e12:.4g}")
+    print(f"vos_mv = {blocks['vos'] * 1e3:.4g}")
+    print(f"slew_rise_v_per_us = {rising * 1e-6:.4g}")
+    print(f"slew_fall_v_per_us = {falling * 1e-6:.4g}")
+    print(f"dc_gain_db = {20 * math.log10(dc_gain):.4g}")
+    print(f"crossover_mhz = {unity * 1e-6:.4g}")
+    print(f"pair_mhz = {pair * 1e-6:.4g}")
+    print(f"pair_q = {quality:.4g}")
+    print(f"rs_ohm = {blocks['rs']:.4g}")
+    print(f"c_pad_pf = {blocks['c_pad'] * 1e12:.4g}")
+    print(f"supply_gain_lf_db = {20 * math.log10(abs(parameters['G_SUPPLY_LF'])):.4g}")
+    print(f"supply_gain_hf_db = {20 * math.log10(abs(parameters['G_SUPPLY_HF'])):.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,94 @@
+// Model bench: the register and the real-number model driven by a tester event file.
+`timescale 1ns / 1ps
+
+module model_tb;
+
+    logic tck = 1'b0;
+    logic tdi = 1'b0;
+    logic tld = 1'b0;
+    logic pd = 1'b1;
+    logic por = 1'b0;
+    real  ain [0:7];
+    real  vdda;
+    logic [7:0] sel;
+    logic park;
+    real  pad;
+    logic driven;
+
+    sopab_tap tap (.tck, .tdi, .tld, .pd, .por, .sel, .park);
+
+    sopab_model model (
+        .ain0(ain[0]), .ain1(ain[1]), .ain2(ain[2]), .ain3(ain[3]),
+        .ain4(ain[4]), .ain5(ain[5]), .ain6(ain[6]), .ain7(ain[7]),
+        .vdda, .sel, .park, .pd, .pad, .driven
+    );
+
+    // SETTINGS
+    // +events=FILE       lines TIME_NS NAME VALUE, sorted by time, for tck tdi tld pd and ain0 to ain7
+    // +trace=FILE        pad voltage and driven every nanosecond from +from_ns to +stop_ns
+    // +vdda=VOLTS        supply, with +ripple_hz and +ripple_v for a sine on it
+    string events_path, trace_path;
+    real supply, ripple_hz = 0.0, ripple_v = 0.0, from_ns = 0.0, stop_ns;
+    integer trace;
+
+    initial begin
+        if (!$value$plusargs("events=%s", events_path) || !$value$plusargs("trace=%s", trace_path)
+                || !$value$plusargs("vdda=%f", supply) || !$value$plusargs("stop_ns=%f", stop_ns))
+            $fatal(1, "model_tb: +events, +trace, +vdda and +stop_ns are required");
+        void'($value$plusargs("from_ns=%f", from_ns));
+        void'($value$plusargs("ripple_hz=%f", ripple_hz));
+        void'($value$plusargs("ripple_v=%f", ripple_v));
+        for (int k = 0; k < 8; k++)
+            ain[k] = 0.0;
+        vdda = supply;
+        trace = $fopen(trace_path, "w");
+        if (trace == 0)
+            $fatal(1, "model_tb: cannot write %0s", trace_path);
+    end
+
+    // TESTER EVENTS
+    initial begin : play
+        integer file, count, channel;
+        real time_ns, value;
+        reg [8*8-1:0] name;
+        #0;
+        file = $fopen(events_path, "r");
+        if (file == 0)
+            $fatal(1, "model_tb: cannot open %0s", events_path);
+        while (!$feof(file)) begin
+            count = $fscanf(file, "%f %s %f\n", time_ns, name, value);
+            if (count == -1)
+                break;
+            if (count != 3 || time_ns < $realtime)
+                $fatal(1, "model_tb: %0s holds a line that is not TIME_NS NAME VALUE in time order", events_path);
+            #(time_ns - $realtime);
+            case (name)
+                "tck": tck = value > 0.5;
+                "tdi": tdi = value > 0.5;
+                "tld": tld = value > 0.5;
+                "pd": pd = value > 0.5;
+                "ain0", "ain1", "ain2", "ain3", "ain4", "ain5", "ain6", "ain7": begin
+                    channel = name[7:0] - "0";
+                    ain[channel] = value;
+                end
+                default: $fatal(1, "model_tb: %0s names an unknown pin %0s", events_path, name);
+            endcase
+        end
+        $fclose(file);
+    end
+
+    // SUPPLY
+    always #0.1 vdda = supply + ripple_v * $sin(2.0 * 3.141592653589793 * ripple_hz * $realtime * 1e-9);
+
+    // TRACE
+    initial begin
+        #(from_ns);
+        while ($realtime <= stop_ns) begin
+            $fdisplay(trace, "%.3f %.9e %0d", $realtime, pad, driven);
+            #1;
+        end
+        $fclose(trace);
+        $finish;
+    end
+
+endmodule

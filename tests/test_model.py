@@ -1,0 +1,255 @@
+import math
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import model  # noqa: E402
+import stimulus  # noqa: E402
+
+
+def exponential(load, start, before, after, tau, stop=4e-6, step=1e-9):
+    """A step from before to after that begins start seconds after the load edge and settles with tau."""
+    time = np.arange(load - 0.1e-6, load + stop, step)
+    since = np.clip(time - load - start, 0, None)
+    return time, after + (before - after) * np.exp(-since / tau)
+
+
+class SettlingTime(unittest.TestCase):
+    def test_exponential_rise_and_fall(self):
+        # 40 ns gap, then 1 V settling with 50 ns: the band is left at 40 ns + 50 ns * ln(1000)
+        expected = 40e-9 + 50e-9 * math.log(1000)
+        for before, after in ((0.3, 1.3), (1.3, 0.3)):
+            time, volts = exponential(10e-6, 40e-9, before, after, 50e-9)
+            self.assertAlmostEqual(model.settling_time(time, volts, 10e-6), expected, delta=0.2e-9)
+
+    def test_timed_from_the_load_edge(self):
+        time, volts = exponential(10e-6, 40e-9, 0.3, 1.3, 50e-9)
+        self.assertAlmostEqual(model.settling_time(time, volts, 9.9e-6) - model.settling_time(time, volts, 10e-6),
+                               0.1e-6, delta=0.2e-9)
+
+    def test_last_exit_after_a_late_excursion(self):
+        time, volts = exponential(10e-6, 40e-9, 0.3, 1.3, 50e-9)
+        # a 3 mV bump from 800 to 900 ns after the load edge, inside the window
+        bump = (time > 10.8e-6) & (time < 10.9e-6)
+        volts = volts + 3e-3 * bump * np.sin(np.pi * (time - 10.8e-6) / 0.1e-6)
+        exit_time = model.settling_time(time, volts, 10e-6)
+        self.assertGreater(exit_time, 0.85e-6)
+        self.assertLess(exit_time, 0.9e-6)
+
+    def test_final_value_is_the_average_of_its_window(self):
+        time, volts = exponential(10e-6, 40e-9, 0.3, 1.3, 50e-9)
+        # 0.8 mV of offset in the final window moves the band, so the exit comes later
+        shifted = volts + 0.8e-3 * ((time > 13.1e-6) & (time < 13.3e-6))
+        self.assertGreater(model.settling_time(time, shifted, 10e-6), model.settling_time(time, volts, 10e-6) + 50e-9)
+
+    def test_unsettled_fails(self):
+        time, volts = exponential(10e-6, 40e-9, 0.3, 1.3, 1e-6)
+        with self.assertRaises(ValueError):
+            model.settling_time(time, volts, 10e-6)
+
+    def test_short_waveform_fails(self):
+        time, volts = exponential(10e-6, 40e-9, 0.3, 1.3, 50e-9, stop=3e-6)
+        with self.assertRaises(ValueError):
+            model.settling_time(time, volts, 10e-6)
+
+    def test_no_change_fails(self):
+        time = np.arange(0, 4e-6, 1e-9)
+        with self.assertRaises(ValueError):
+            model.settling_time(time, np.full_like(time, 0.3), 0.1e-6)
+
+
+class SlewRate(unittest.TestCase):
+    def ramp(self, before, after, rate):
+        time = np.arange(0, 2e-6, 1e-9)
+        ramp = np.clip((time - 0.5e-6) * rate, 0, abs(after - before))
+        return time, before + np.sign(after - before) * ramp
+
+    def test_rising_and_falling(self):
+        time, volts = self.ramp(0.3, 1.3, 3.3e6)
+        self.assertAlmostEqual(model.slew_rate(time, volts, 0.4e-6, 0.3, 1.3) / 3.3e6, 1.0, delta=1e-3)
+        time, volts = self.ramp(1.3, 0.3, 5.5e6)
+        self.assertAlmostEqual(model.slew_rate(time, volts, 0.4e-6, 1.3, 0.3) / -5.5e6, 1.0, delta=1e-3)
+
+    def test_step_that_stops_short_fails(self):
+        time, volts = self.ramp(0.3, 0.7, 3.3e6)
+        with self.assertRaises(ValueError):
+            model.slew_rate(time, volts, 0.4e-6, 0.3, 1.3)
+
+    def test_gate_source_lift(self):
+        time, pad = self.ramp(0.3, 1.3, 3.3e6)
+        node = np.where((time > 0.5e-6) & (time < 0.8e-6), 1.314, 1.3)
+        self.assertAlmostEqual(model.lift(time, node, pad, 0.4e-6, 0.3, 1.3), 0.014, delta=1e-5)
+
+
+class LoopFit(unittest.TestCase):
+    TAU = 81.45 * 20.3e-12
+
+    def sweep(self, *values):
+        frequency = np.logspace(0, math.log10(2e9), 931)
+        return frequency, model.loop_model(frequency, *values, self.TAU)
+
+    def test_crossover_of_an_integrator(self):
+        frequency = np.logspace(0, 9, 901)
+        self.assertAlmostEqual(model.crossover(frequency, 4e6 / (1j * frequency)) / 4e6, 1.0, delta=1e-3)
+
+    def test_known_loop_is_recovered(self):
+        for values in ((2e5, 4e6, 29e6, 1.16), (1.2e5, 4.7e6, 31e6, 0.95), (2.5e5, 3.3e6, 26e6, 1.5)):
+            fitted = model.fit_loop(*self.sweep(*values), self.TAU)
+            for found, given in zip(fitted, values):
+                self.assertAlmostEqual(found / given, 1.0, delta=2e-3)
+
+    def test_loop_without_crossing_fails(self):
+        frequency, loop = self.sweep(2e5, 4e6, 29e6, 1.16)
+        with self.assertRaises(ValueError):
+            model.fit_loop(frequency, loop * 1e-7, self.TAU)
+
+    def test_garbled_loop_fails(self):
+        frequency, loop = self.sweep(2e5, 4e6, 29e6, 1.16)
+        loop[400] = np.nan
+        with self.assertRaises(ValueError):
+            model.fit_loop(frequency, loop, self.TAU)
+
+    def test_interpolation_between_points(self):
+        frequency = np.array([1e6, 1e7, 1e8])
+        response = np.array([1 + 1j, 2 + 2j, 3 + 3j])
+        self.assertAlmostEqual(model.interpolate(frequency, response, math.sqrt(1e13)), 1.5 + 1.5j)
+        with self.assertRaises(ValueError):
+            model.interpolate(frequency, response, 2e8)
+
+
+class Amplitude(unittest.TestCase):
+    def test_one_tone_among_others(self):
+        time = np.arange(0, 30e-6, 1e-9)
+        volts = 0.95 + 2e-3 * np.sin(2 * math.pi * 1e6 * time + 0.3) + 5e-3 * np.sin(2 * math.pi * 3e6 * time)
+        self.assertAlmostEqual(model.amplitude(time, volts, 1e6, 5e-6, 20) / 2e-3, 1.0, delta=1e-3)
+        self.assertAlmostEqual(model.amplitude(time, volts, 3e6, 5e-6, 60) / 5e-3, 1.0, delta=1e-3)
+
+    def test_window_outside_the_trace_fails(self):
+        time = np.arange(0, 10e-6, 1e-9)
+        with self.assertRaises(ValueError):
+            model.amplitude(time, np.sin(2 * math.pi * 1e5 * time), 1e5, 0.0, 2)
+
+    def test_part_of_a_period_fails(self):
+        time = np.arange(0, 30e-6, 1e-9)
+        with self.assertRaises(ValueError):
+            model.amplitude(time, np.sin(2 * math.pi * 1e6 * time), 1e6, 0.0, 2.5)
+
+
+class Worst(unittest.TestCase):
+    def test_largest_magnitude_keeps_its_sign(self):
+        self.assertEqual(model.worst([1.0, -3.0, 2.0]), -3.0)
+        self.assertEqual(model.worst([2.0, -3.0, 1.0]), -3.0)
+        self.assertEqual(model.worst([-3.0, 3.5]), 3.5)
+        self.assertEqual(model.worst([3.5, -3.0]), 3.5)
+
+    def test_nothing_fails(self):
+        with self.assertRaises(ValueError):
+            model.worst([])
+
+
+class Reading(unittest.TestCase):
+    def test_numbers_with_scale(self):
+        self.assertAlmostEqual(model.spice_number("20p"), 20e-12)
+        self.assertAlmostEqual(model.spice_number("18pF"), 18e-12)
+        self.assertAlmostEqual(model.spice_number("1meg"), 1e6)
+        self.assertAlmostEqual(model.spice_number("2.2e-11"), 22e-12)
+        with self.assertRaises(ValueError):
+            model.spice_number("twenty")
+
+    def test_printed_values(self):
+        text = "Doing analysis\nvos = -3.03E-06\nr_on = 2066.6\n"
+        self.assertEqual(model.printed_values(text, ["vos", "r_on"]), {"vos": -3.03e-6, "r_on": 2066.6})
+        with self.assertRaises(ValueError):
+            model.printed_values(text, ["vos", "rs"])
+        with self.assertRaises(ValueError):
+            model.printed_values("rs = nan\n", ["rs"])
+
+    def test_columns(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "trace.txt"
+            path.write_text("0 1\n1 2\n2 3\n")
+            self.assertEqual(model.read_columns(path, 2).shape, (3, 2))
+            with self.assertRaises(ValueError):
+                model.read_columns(path, 4)
+            path.write_text("0 1\n1 nan\n")
+            with self.assertRaises(ValueError):
+                model.read_columns(path, 2)
+
+
+class TesterEvents(unittest.TestCase):
+    def test_edges_at_the_middle_of_the_tester_edges(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "one.events"
+            model.tester_events(path, [1e-6], [8 | 3])
+            events = [line.split() for line in path.read_text().split("\n") if line]
+            times = [float(time) for time, _, _ in events]
+            self.assertEqual(times, sorted(times))
+            clock, _, _, rise = stimulus.selection(1e-6, 8 | 3)
+            rises = [float(time) for time, pin, level in events if pin == "tck" and level == "1"]
+            self.assertEqual(len(rises), 5)
+            self.assertAlmostEqual(rises[-1], (rise + stimulus.EDGE / 2) * 1e9, places=3)
+            self.assertIn(["0.000", "ain4", "1.6"], events)
+
+
+@unittest.skipUnless(shutil.which("iverilog") and shutil.which("vvp"), "needs Icarus Verilog")
+class Model(unittest.TestCase):
+    """The model alone behind the register, a few microseconds at a time."""
+
+    def run_model(self, events, stop_ns, parameters="", extra=()):
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            (folder / "model.events").write_text(events)
+            (folder / "model.params").write_text(parameters)
+            subprocess.run(["iverilog", "-g2012", "-o", str(folder / "tb.vvp"), str(ROOT / "benches/model_tb.sv"),
+                            str(ROOT / "model/sopab_model.sv"), str(ROOT / "rtl/sopab_tap.sv")], check=True)
+            done = subprocess.run(["vvp", "-n", str(folder / "tb.vvp"), f"+sopab_params={folder / 'model.params'}",
+                                   f"+events={folder / 'model.events'}", f"+trace={folder / 'trace.txt'}", "+vdda=3.3",
+                                   f"+stop_ns={stop_ns}", *extra], capture_output=True, text=True)
+            if done.returncode or "FATAL" in done.stdout + done.stderr:
+                raise RuntimeError(done.stdout + done.stderr)
+            return model.read_columns(folder / "trace.txt", 3)
+
+    def selection(self, channel, start=1e-6):
+        text = "".join(f"0.000 ain{k} {0.2 + 0.1 * k}\n" for k in range(8)) + "201.000 pd 0\n"
+        events = []
+        clock, data, load, _ = stimulus.selection(start, 8 | channel)
+        for pin, points in (("tck", clock), ("tdi", data), ("tld", load)):
+            events += [(time + stimulus.EDGE / 2, pin, level) for time, level in points]
+        return text + "".join(f"{time * 1e9:.3f} {pin} {level}\n" for time, pin, level in sorted(events))
+
+    def test_selected_channel_reaches_the_pad(self):
+        trace = self.run_model(self.selection(5), 4000, "T_WAKE 0.5e-6\nVOS 2e-3\n")
+        self.assertAlmostEqual(trace[-1, 1], 0.7 + 2e-3, delta=0.1e-3)
+
+    def test_driven_after_the_wake_up_time(self):
+        trace = self.run_model(self.selection(5), 3000, "T_WAKE 2e-6\n")
+        woken = trace[trace[:, 2] > 0, 0]
+        self.assertAlmostEqual(woken[0], 201 + 2000, delta=1.0)
+        self.assertTrue(np.all(trace[trace[:, 0] > woken[0], 2] == 1))
+
+    def test_powered_down_pad_decays_through_the_load(self):
+        # 20 pF and 1 Mohm with the pad's own capacitance: 2 us after pd is set, exp(-2/20.3) of the level
+        events = self.selection(5) + "5000.000 pd 1\n"
+        trace = self.run_model(events, 7000, "T_WAKE 0.5e-6\nC_PAD 0.3e-12\n")
+        level = np.interp(5000, trace[:, 0], trace[:, 1])
+        self.assertAlmostEqual(np.interp(7000, trace[:, 0], trace[:, 1]) / level, math.exp(-2 / 20.3), delta=1e-3)
+        self.assertEqual(trace[-1, 2], 0)
+
+    def test_unknown_parameter_fails(self):
+        with self.assertRaises(RuntimeError):
+            self.run_model(self.selection(5), 100, "R_OFF 1\n")
+
+    def test_garbled_parameter_line_fails(self):
+        with self.assertRaises(RuntimeError):
+            self.run_model(self.selection(5), 100, "R_ON\n")
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -123,8 +123,10 @@ sign-off.
     make crossings  # the block and macro benches at the crossing corners, outside CI
     make picture    # redraws doc/sopab_core.png from the layout
     make results    # rewrites the results table above from the last signoff reports
+    make model-loads  # the model bench at typical with 18, 20 and 22 pF at the pad, outside CI
 
-The machine needs ngspice with d_cosim, Icarus Verilog, Yosys with read_slang, Python 3, a Python with the klayout
-module in $PYTHON_EXE, signoff, and the IHP SG13G2 kit under $PDK_ROOT. .ci/run checks for them, installs the Debian packages it uses, runs `make test` and prints
+The machine needs ngspice with d_cosim, Icarus Verilog, Yosys with read_slang, Python 3 with numpy, a Python with the
+klayout module and numpy in $PYTHON_EXE, signoff, and the IHP SG13G2 kit under $PDK_ROOT. .ci/run checks for them, installs the Debian packages it uses, runs `make test` and prints
 signoff/pending. The tester's procedure and the ports are in doc/datasheet.rst; the design review is in
-doc/design_review.rst and the failures met on the way in doc/failures.rst.
+doc/design_review.rst and the failures met on the way in doc/failures.rst. The real-number model of the mux and
+buffer (model/sopab_model.sv), its parameters at each corner and its agreement with the transistors are in doc/model.rst.
