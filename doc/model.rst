@@ -95,9 +95,9 @@ schematic, with 20 pF and 1 Mohm at the pad and a 10 kohm source. The values bel
      - 81.3 fF
    * - C_GS
      - lift of amux while the rising block steps slew, over the slew rate and the source resistance
+     - 349 fF
      - 348 fF
-     - 348 fF
-     - 367 fF
+     - 368 fF
    * - VOS
      - pad minus source at 0.95 V, operating point
      - -3.0 uV
@@ -190,34 +190,34 @@ Settling to 1 mV in us, transistors and model, from the same run as the paramete
      - 0.6653
      - 0.6649
      - 0.3293
-     - 0.3305
+     - 0.3304
    * - 1.3 to 0.3 V
      - 0.4394
      - 0.4510
      - 0.6190
      - 0.6318
      - 0.3075
-     - 0.3241
+     - 0.3240
    * - 0.6 to 1.6 V
      - 0.4735
      - 0.4711
      - 0.6672
      - 0.6649
      - 0.3301
-     - 0.3305
+     - 0.3304
    * - 1.6 to 0.6 V
      - 0.4422
      - 0.4510
      - 0.6229
      - 0.6318
      - 0.3092
-     - 0.3241
+     - 0.3240
    * - settle_error_pct
      - 2.64
      -
      - 2.06
      -
-     - 5.38
+     - 5.36
      -
 
 The row model_agreement holds settle_error_pct within 10 % at each corner. The falls carry the largest errors,
@@ -244,7 +244,7 @@ Supply rejection in dB, whole path for the transistors and the model with channe
    * - 10 MHz
      - 28.50, 28.03, -0.46
      - 29.01, 28.60, -0.41
-     - 27.69, 27.14, -0.54
+     - 27.69, 27.14, -0.55
 
 Our own rows model_psrr_100k, model_psrr_1m and model_psrr_10m hold each difference within 3 dB. At 1 MHz the model
 rejects a little less than the transistors, because the open-loop supply gain there lies a little below the 10 MHz
@@ -254,7 +254,7 @@ Other loads
 -----------
 
 ``make model-loads`` runs the bench at typical with 18, 20 and 22 pF at the pad, on the model and the transistors
-alike, each with its own block simulations. It took 7 minutes on two cores.
+alike, each with its own block simulations. It took 6.6 minutes on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -265,15 +265,15 @@ alike, each with its own block simulations. It took 7 minutes on two cores.
      - 20 pF
      - 22 pF
    * - settle_error_pct
-     - 2.24
+     - 2.23
      - 2.64
-     - 7.02
+     - 7.01
    * - 1.3 to 0.3 V, transistors and model (us)
-     - 0.4423, 0.4522
+     - 0.4423, 0.4521
      - 0.4394, 0.4510
-     - 0.4235, 0.4533
+     - 0.4235, 0.4532
    * - 0.3 to 1.3 V, transistors and model (us)
-     - 0.4740, 0.4731
+     - 0.4740, 0.4730
      - 0.4724, 0.4711
      - 0.4707, 0.4692
    * - SR_FALL (V/us)

@@ -12,27 +12,28 @@ module sopab_model (
 );
 
     // PARAMETERS
-    // Typical corner, from the model bench at tt. The bench measures each of them at its own corner and overrides
-    // them at time zero with +sopab_params=FILE, one NAME VALUE line each.
+    // Typical corner, from the model bench at tt (signoff sim signoff/sopab.toml model), whose figure is named
+    // beside each. The bench measures them at its own corner and overrides them at time zero with
+    // +sopab_params=FILE, one NAME VALUE line each.
     parameter real STEP = 0.1e-9;             // integration step, s
     parameter real RSOURCE = 10e3;            // source resistance of every observed node, ohm
     parameter real CLOAD = 20e-12;            // tester load, F
     parameter real RLOAD = 1e6;               // tester load, ohm
-    parameter real R_ON = 2067.0;             // channel switch at 0.95 V, ohm
-    parameter real R_PARK = 1492.0;           // park switch at 10 mV, ohm
-    parameter real C_IN = 81.2e-15;           // amux at 100 kHz with the buffer following, F
-    parameter real C_GS = 348e-15;            // amux lift while the rising steps slew, F
-    parameter real VOS = -3.0e-6;             // pad minus source at 0.95 V, V
-    parameter real SR_RISE = 3.334e6;         // 30 to 70 % of the rising steps, V/s
-    parameter real SR_FALL = 3.504e6;         // 30 to 70 % of the falling steps, V/s
-    parameter real A0 = 2.033e5;              // loop gain at 1 Hz
-    parameter real F_U = 3.950e6;             // loop gain fit: crossover of the first stage, Hz
-    parameter real F_0 = 29.19e6;             // loop gain fit: output pole pair, Hz
-    parameter real Q_0 = 1.157;               // loop gain fit: quality of that pair
-    parameter real RS = 81.45;                // series resistor from drv to the pad, ohm
-    parameter real C_PAD = 0.271e-12;         // pad network at the pad, F
-    parameter real G_SUPPLY_LF = -1.349;      // open-loop gain from vdda to the pad at 1 Hz
-    parameter real G_SUPPLY_HF = 0.03426;     // open-loop gain from vdda to drv at 10 MHz
+    parameter real R_ON = 2067.0;             // r_on_ohm, channel switch at 0.95 V
+    parameter real R_PARK = 1492.0;           // r_park_ohm, park switch at 10 mV
+    parameter real C_IN = 81.2e-15;           // c_in_pf, amux at 100 kHz with the buffer following
+    parameter real C_GS = 349e-15;            // c_gs_pf, amux lift while the rising steps slew
+    parameter real VOS = -3.0e-6;             // vos_mv, pad minus source at 0.95 V
+    parameter real SR_RISE = 3.334e6;         // slew_rise_v_per_us, 30 to 70 % of the rising steps
+    parameter real SR_FALL = 3.504e6;         // slew_fall_v_per_us, 30 to 70 % of the falling steps
+    parameter real A0 = 2.033e5;              // dc_gain_db, loop gain at 1 Hz
+    parameter real F_U = 3.950e6;             // crossover_mhz, loop gain fit
+    parameter real F_0 = 29.19e6;             // pair_mhz, loop gain fit, output pole pair
+    parameter real Q_0 = 1.157;               // pair_q, loop gain fit, quality of that pair
+    parameter real RS = 81.45;                // rs_ohm, series resistor from drv to the pad
+    parameter real C_PAD = 0.271e-12;         // c_pad_pf, pad network at the pad
+    parameter real G_SUPPLY_LF = -1.349;      // supply_gain_lf_db with its sign, vdda to the pad at 1 Hz, open loop
+    parameter real G_SUPPLY_HF = 0.03426;     // supply_gain_hf_db with its sign, vdda to drv at 10 MHz, open loop
     parameter real VDDA_NOMINAL = 3.3;        // supply at which VOS and the supply gains were taken, V
     parameter real T_WAKE = 10e-6;            // startup row's limit from pd release to a driven pad, not measured, s
 

@@ -1,5 +1,4 @@
 import math
-import shutil
 import subprocess
 import sys
 import tempfile
@@ -198,7 +197,6 @@ class TesterEvents(unittest.TestCase):
             self.assertIn(["0.000", "ain4", "1.6"], events)
 
 
-@unittest.skipUnless(shutil.which("iverilog") and shutil.which("vvp"), "needs Icarus Verilog")
 class Model(unittest.TestCase):
     """The model alone behind the register, a few microseconds at a time."""
 
