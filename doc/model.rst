@@ -4,7 +4,8 @@ Sopab real-number model
 model/sopab_model.sv is a real-number SystemVerilog model of the mux and the buffer for the chip's simulations. It
 takes the eight observed nodes as Thevenin voltages, the switch enables from sopab_tap, park and pd, and gives the pad
 voltage into the tester load. Icarus 13 compiles it with ``iverilog -g2012``. Every state is integrated with a fixed
-step of 0.1 ns, well below the fastest pole (the pad's, about 1.7 ns at 20 pF).
+step of 0.1 ns. The pad's pole (about 1.7 ns at 20 pF) and the input node, whose time constant can be shorter than a
+step with park closed, are solved exactly over each step.
 
 .. list-table::
    :header-rows: 1
