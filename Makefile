@@ -103,3 +103,8 @@ reset:
 	@mkdir -p $(LOGIC_DIR)
 	@iverilog -g2012 -o $(LOGIC_DIR)/reset.vvp tb/sopab_tap_reset.sv $(RTL)
 	@cd $(LOGIC_DIR) && vvp -n reset.vvp
+
+# the model bench at typical with 18, 20 and 22 pF at the pad, outside CI; figures go to doc/model.rst
+.PHONY: model-loads
+model-loads: rtl layout
+	signoff sim -j 2 signoff/sopab.toml model --corner tt --at cload=18p,20p,22p
