@@ -51,6 +51,7 @@ plots: rtl layout
 	signoff sim signoff/sopab.toml settle --corner tt,ss_cold,ff_hot --out $(PLOTS)/settle
 	signoff sim signoff/sopab.toml loopgain --corner tt --out $(PLOTS)/loopgain
 	signoff sim signoff/sopab.toml psrr --corner tt,ss_cold,ff_hot --out $(PLOTS)/psrr
+	signoff sim signoff/sopab.toml model --corner tt --out $(PLOTS)/model
 	/usr/bin/python3 doc/plots.py $(PLOTS) doc
 
 signoff: rtl layout

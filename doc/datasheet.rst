@@ -427,7 +427,7 @@ unknown outputs after pd or por.
 Curves
 ------
 
-Each curve is drawn by `make plots` (doc/plots.py) from the bench runs it names, with the core simulated from its
+Each curve is drawn by `make plots` (doc/plots.py, run on 2026-12-25) from the bench runs it names, with the core simulated from its
 extracted layout.
 
 .. image:: settle.png
@@ -443,3 +443,8 @@ Loop gain with 5 and 50 pF at the pad, inputs at 0.3 and 1.6 V, at tt (loopgain 
 .. image:: rejection.png
 
 Rejection of vdda at the pad at tt, ss_cold and ff_hot, inputs at 0.3 and 1.6 V (psrr bench).
+
+.. image:: model.png
+
+The model bench's four channel changes at tt, the real-number model against the transistors with the extracted
+core, both driven by the same tester sequence (model bench).

@@ -251,3 +251,38 @@ Offset samples without an operating point
   schematic 2 or 3 of 50 did, a different few after every small edit of the netlist or its nodesets. A nodeset on
   the ESD clamp trigger helped only some. Tighter pivoting in the offset bench (pivtol 1e-15, pivrel 1e-5), which
   changes no device, solves all 50 samples at tt, ss_cold and ff_hot on the extracted core.
+
+Model
+-----
+
+Falls late with a tanh on both edges
+  With the tanh-limited first stage on both edges, the model's falls left the 1 mV band late by 7.8 % at tt, 5.8 %
+  at ss_cold and 13.1 % at ff_hot (model bench), over the 10 % limit at ff_hot. In the transistors a fall ends
+  abruptly, because the output PMOS is cut off during the fall at tt and ff_hot and turns on again only near the
+  end. A fall is now the linear first stage clipped at the measured falling slew rate, without rounding. The rises
+  keep the tanh.
+
+Supply gain at 10 MHz filtered twice
+  With Rs ten times too long in a scratch copy, the model's rejection at 100 kHz came out 3.9 dB above the
+  transistors'. The open-loop supply gain at 10 MHz was taken back from the pad to drv and then passed through the
+  pole of Rs and the load once more inside the model. The model now adds it at drv only once; the clean figures moved
+  by less than 0.1 dB.
+
+Output-gate wind-up at 22 pF
+  At 22 pF the transistors' fall from 1.3 to 0.3 V ends sharper and earlier than the model's (0.424 against 0.453 us,
+  `make model-loads`), because the output gate winds up during the fall. A bounded wind-up state in a scratch copy of
+  the model needed two constants that no block simulation gives, so it was left out, and the difference of 7.0 % at
+  22 pF stands.
+
+Register flow
+-------------
+
+Falling edge moved by the flow's reference constraints
+  After global route the stock flow writes its own copy of the constraints, which creates the clock again without
+  its waveform. From then on the falling edge of tck sat at 50 ns instead of 40 ns, and the flow's final report
+  showed a setup failure of 1.01 ns that the design does not have. flow/waveform.tcl reads the project's constraints
+  again after global route.
+
+A mistyped port passed the timing
+  A port name mistyped in the constraints gave only a warning in OpenSTA, and the slack was still printed. The flow
+  script now fails on any OpenSTA warning or error.

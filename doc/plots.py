@@ -37,11 +37,13 @@ def run_folder(root, bench, corner):
     return root / bench / "spec" / bench / corner
 
 
-def load_edges():
-    """The settle stimulus's load edges by number, from its .csparam lines."""
-    edges = dict(re.findall(r"^\.csparam tload(\d+)=(\S+)$", STIMULUS.read_text(), re.MULTILINE))
+def load_edges(stimulus=STIMULUS):
+    """A stimulus's load edges by number, from its .csparam lines."""
+    if not stimulus.exists():
+        raise PlotError(f"{stimulus} is missing")
+    edges = dict(re.findall(r"^\.csparam tload(\d+)=(\S+)$", stimulus.read_text(), re.MULTILINE))
     if not edges:
-        raise PlotError(f"{STIMULUS} names no load edge")
+        raise PlotError(f"{stimulus} names no load edge")
     return {int(number): float(value) for number, value in edges.items()}
 
 
@@ -73,6 +75,38 @@ def settle(root, target):
     error_axis.legend(loc="upper right", fontsize=8)
     figure.tight_layout()
     figure.savefig(target / "settle.png", dpi=90)
+
+
+def model(root, target):
+    """The model bench's four changes at tt, the model against the transistors with the extracted core."""
+    folder = run_folder(root, "model", "tt")
+    edges = load_edges(folder / "model.stim")
+    transistors = columns(folder / "settle.txt")
+    modelled = columns(folder / "model_settle.txt")
+    modelled[:, 0] *= 1e-9
+    figure, (step_axis, error_axis) = plt.subplots(1, 2, figsize=(10, 3.8))
+    for data, colour, source in ((transistors, "tab:blue", "transistors"), (modelled, "tab:orange", "model")):
+        time, pad = data[:, 0], data[:, 1]
+        for load, label, style in CHANGES:
+            edge = edges[load]
+            window = (time >= edge + FINAL[0]) & (time <= edge + FINAL[1])
+            final = np.mean(pad[window])
+            shown = (time >= edge) & (time <= edge + 1.5e-6)
+            after = (time[shown] - edge) * 1e6
+            step_axis.plot(after, pad[shown], style, color=colour, label=source if load == 1 else None)
+            error_axis.semilogy(after, np.abs(pad[shown] - final) * 1e3, style, color=colour,
+                                label=label if source == "model" else None)
+    error_axis.axhline(1, color="0.3")
+    error_axis.set_ylim(1e-3, 1e3)
+    for axis in (step_axis, error_axis):
+        axis.set_xlabel("time after the load edge (us)")
+        axis.grid(alpha=0.3, which="both")
+    step_axis.set_ylabel("pad (V)")
+    error_axis.set_ylabel("distance from final value (mV)")
+    step_axis.legend(loc="center right")
+    error_axis.legend(loc="upper right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target / "model.png", dpi=90)
 
 
 def loopgain(root, target):
@@ -120,6 +154,7 @@ def main(arguments):
         settle(root, target)
         loopgain(root, target)
         rejection(root, target)
+        model(root, target)
     except (PlotError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
