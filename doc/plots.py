@@ -47,34 +47,50 @@ def load_edges(stimulus=STIMULUS):
     return {int(number): float(value) for number, value in edges.items()}
 
 
-def settle(root, target):
-    edges = load_edges()
-    figure, (step_axis, error_axis) = plt.subplots(1, 2, figsize=(10, 3.8))
-    for corner in CORNERS:
-        data = columns(run_folder(root, "settle", corner) / "settle.dat")
-        time, pad = data[:, 0], data[:, 1]
-        for load, label, style in CHANGES:
-            edge = edges[load]
-            window = (time >= edge + FINAL[0]) & (time <= edge + FINAL[1])
-            final = np.mean(pad[window])
-            shown = (time >= edge) & (time <= edge + 3e-6)
-            after = (time[shown] - edge) * 1e6
-            step_axis.plot(after, pad[shown], style, color=COLOURS[corner],
-                           label=corner if load == 1 else None)
-            error_axis.semilogy(after, np.abs(pad[shown] - final) * 1e3, style, color=COLOURS[corner],
-                                label=label if corner == "tt" else None)
+def changes(axes, data, edges, colour, span, name, legend):
+    """Each channel change of a waveform from its load edge: the pad, and its distance from the final value."""
+    step_axis, error_axis = axes
+    time, pad = data[:, 0], data[:, 1]
+    for load, label, style in CHANGES:
+        edge = edges[load]
+        window = (time >= edge + FINAL[0]) & (time <= edge + FINAL[1])
+        final = np.mean(pad[window])
+        shown = (time >= edge) & (time <= edge + span)
+        after = (time[shown] - edge) * 1e6
+        step_axis.plot(after, pad[shown], style, color=colour, label=name if load == CHANGES[0][0] else None)
+        error_axis.semilogy(after, np.abs(pad[shown] - final) * 1e3, style, color=colour,
+                            label=label if legend else None)
+
+
+def change_figure(target, name, draw):
+    figure, axes = plt.subplots(1, 2, figsize=(10, 3.8))
+    draw(axes)
+    step_axis, error_axis = axes
     error_axis.axhline(1, color="0.3")
-    for axis in (step_axis, error_axis):
-        axis.axvline(2, color="0.4", linestyle="--")
+    error_axis.set_ylim(1e-3, 1e3)
+    for axis in axes:
         axis.set_xlabel("time after the load edge (us)")
         axis.grid(alpha=0.3, which="both")
-    error_axis.set_ylim(1e-3, 1e3)
     step_axis.set_ylabel("pad (V)")
     error_axis.set_ylabel("distance from final value (mV)")
     step_axis.legend(loc="center right")
     error_axis.legend(loc="upper right", fontsize=8)
     figure.tight_layout()
-    figure.savefig(target / "settle.png", dpi=90)
+    figure.savefig(target / name, dpi=90)
+
+
+def settle(root, target):
+    """The settle bench's four changes with the shortest load pulse at every corner."""
+    edges = load_edges()
+
+    def draw(axes):
+        for corner in CORNERS:
+            data = columns(run_folder(root, "settle", corner) / "settle.dat")
+            changes(axes, data, edges, COLOURS[corner], 3e-6, corner, corner == CORNERS[0])
+        for axis in axes:
+            axis.axvline(2, color="0.4", linestyle="--")
+
+    change_figure(target, "settle.png", draw)
 
 
 def model(root, target):
@@ -84,29 +100,12 @@ def model(root, target):
     transistors = columns(folder / "settle.txt")
     modelled = columns(folder / "model_settle.txt")
     modelled[:, 0] *= 1e-9
-    figure, (step_axis, error_axis) = plt.subplots(1, 2, figsize=(10, 3.8))
-    for data, colour, source in ((transistors, "tab:blue", "transistors"), (modelled, "tab:orange", "model")):
-        time, pad = data[:, 0], data[:, 1]
-        for load, label, style in CHANGES:
-            edge = edges[load]
-            window = (time >= edge + FINAL[0]) & (time <= edge + FINAL[1])
-            final = np.mean(pad[window])
-            shown = (time >= edge) & (time <= edge + 1.5e-6)
-            after = (time[shown] - edge) * 1e6
-            step_axis.plot(after, pad[shown], style, color=colour, label=source if load == 1 else None)
-            error_axis.semilogy(after, np.abs(pad[shown] - final) * 1e3, style, color=colour,
-                                label=label if source == "model" else None)
-    error_axis.axhline(1, color="0.3")
-    error_axis.set_ylim(1e-3, 1e3)
-    for axis in (step_axis, error_axis):
-        axis.set_xlabel("time after the load edge (us)")
-        axis.grid(alpha=0.3, which="both")
-    step_axis.set_ylabel("pad (V)")
-    error_axis.set_ylabel("distance from final value (mV)")
-    step_axis.legend(loc="center right")
-    error_axis.legend(loc="upper right", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(target / "model.png", dpi=90)
+
+    def draw(axes):
+        changes(axes, transistors, edges, "tab:blue", 1.5e-6, "transistors", False)
+        changes(axes, modelled, edges, "tab:orange", 1.5e-6, "model", True)
+
+    change_figure(target, "model.png", draw)
 
 
 def loopgain(root, target):

@@ -49,20 +49,10 @@ def rows_of(config):
 
 def values_of(folder):
     """(row, corner) -> list of values from signoff's values.csv."""
-    path = folder / "spec" / "values.csv"
-    if not path.exists():
-        raise ResultError(f"{path} is missing: run signoff first")
     values = {}
-    with path.open() as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise ResultError(f"{path} has no row, where and value columns")
-        for entry in reader:
-            corner = re.split(r"[ ,]", entry["where"])[0]
-            try:
-                values.setdefault((entry["row"], corner), []).append(float(entry["value"]))
-            except ValueError as error:
-                raise ResultError(f"{path}: {entry}") from error
+    for row, found in entries_of(folder).items():
+        for where, value in found:
+            values.setdefault((row, re.split(r"[ ,]", where)[0]), []).append(value)
     return values
 
 
