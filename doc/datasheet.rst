@@ -214,38 +214,38 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
    * - model_agreement
      - real-number model's 1 mV settling time against the transistors' at the same corner, extracted once drawn
      - within 10 %
-     - not measured (pending)
-     - not run
+     - 5.361 %
+     - ff_hot, model against extracted core
    * - logic_bench
      - failed checks of the self-checking bench around the model
      - at most 0
-     - not measured (pending)
-     - not run
+     - 0
+     - no corner, RTL and model
    * - logic_checks
      - checks made by the self-checking bench
      - at least 100
-     - not measured (pending)
-     - not run
+     - 10464
+     - no corner, RTL and model
    * - logic_reset
      - outputs unknown after reset
      - at most 0
-     - not measured (pending)
-     - not run
+     - 0
+     - no corner, RTL
    * - flow_setup
      - worst setup slack over the slow and fast corners
      - at least 0 ns
-     - not measured (pending)
-     - not run
+     - 8.878 ns
+     - no corner, routed register
    * - flow_hold
      - worst hold slack over the slow and fast corners
      - at least 0 ns
-     - not measured (pending)
-     - not run
+     - 0.1873 ns
+     - no corner, routed register
    * - flow_violations
      - routing and DRC violations of the routed register
      - at most 0
-     - not measured (pending)
-     - not run
+     - 0
+     - no corner, routed register
    * - vlok_trip_up
      - vddl at which the monitor releases, below the lowest vddl of 1.08 V with 80 mV to spare
      - at most 1 V
@@ -351,6 +351,21 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
      - at most 1 mV
      - 0.4545 mV
      - ff_hot, extracted core
+   * - model_psrr_100k
+     - real-number model's supply rejection at 100 kHz minus the transistors', channel at mid-range
+     - within 3 dB
+     - 1.061 dB
+     - ff_hot, model against extracted core
+   * - model_psrr_1m
+     - real-number model's supply rejection at 1 MHz minus the transistors', channel at mid-range
+     - within 3 dB
+     - -1.687 dB
+     - ss_cold, model against extracted core
+   * - model_psrr_10m
+     - real-number model's supply rejection at 10 MHz minus the transistors', where the output stage alone sets it
+     - within 3 dB
+     - -0.5464 dB
+     - ff_hot, model against extracted core
    * - pm_50p
      - loop phase margin of the core as a unity follower through the pad network, 50 pF and 1 Mohm at the pad, lowest over every 0 dB crossing
      - at least 55 deg
@@ -400,12 +415,39 @@ The disturb row holds the pad within 1 mV from 2 to 4 us after a 1 V channel cha
 Real-number model
 -----------------
 
-model/sopab_model.sv models the mux and the buffer for the chip's simulations. It takes the observed nodes, vdda,
-the register's switch enables, park and pd, gives the pad voltage, and reads a parameter file for each corner. Its
-1 mV settling time after each of the four 1 V channel changes is within 5.4 % of the transistors' at tt, ss_cold
-and ff_hot, and its supply rejection at 100 kHz, 1 MHz and 10 MHz within 1.7 dB, from `signoff sim
-signoff/sopab.toml model --corner tt,ss_cold,ff_hot`. The note Sopab real-number model gives its equations and its
-parameters at each corner.
+model/sopab_model.sv models the mux and the buffer for the chip's simulations. Connect its ain0 to ain7, vdda, sel,
+park and pd to the same nets as the macro's, and read pad (and driven, low while the pad is undriven). Its
+parameters default to the typical corner. For another corner or load, pass ``+sopab_params=FILE`` with one
+``NAME VALUE`` line for each parameter to change; the model bench writes such a file at every corner, and the note
+Sopab real-number model lists each parameter's value at tt, ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameters
+     - Meaning
+   * - RSOURCE, CLOAD, RLOAD
+     - source resistance of every observed node, and the tester load (10 kohm, 20 pF, 1 Mohm by default)
+   * - R_ON, R_PARK, C_IN, C_GS
+     - channel and park switch resistance, amux capacitance, input pair's gate-source capacitance
+   * - VOS
+     - offset added at the input (systematic only; the offset row gives the spread)
+   * - SR_RISE, SR_FALL, A0, F_U, F_0, Q_0
+     - slew rates, DC loop gain, crossover and the output pole pair fitted to the loop gain
+   * - RS, C_PAD
+     - series resistor and the pad network's capacitance, which with the load give the third pole
+   * - G_SUPPLY_LF, G_SUPPLY_HF, VDDA_NOMINAL
+     - open-loop supply gain at 1 Hz and at 10 MHz, and the supply at which they were taken
+   * - T_WAKE
+     - time from the fall of pd to a driven pad, 10 us (the startup limit), not measured
+   * - STEP
+     - fixed integration step, 0.1 ns, a module parameter that the file does not set
+
+The model's settling and rejection against the transistors are the rows model_agreement and model_psrr_100k,
+model_psrr_1m and model_psrr_10m above. It leaves out the level shifters' delay of about 2 ns, the switches' charge
+injection, any change of its parameters with the input level (all are taken at 0.95 V), the wake-up transient and
+the leakage in power-down.
 
 Register
 --------

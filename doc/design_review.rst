@@ -3,7 +3,7 @@ Design review
 
 The plan was read against the specification before any circuit was drawn, and a second reading added five cases.
 A third reading covered the plan for the drawn core, the supply disturbance, the model and the logic, after the
-first whole channel had met every row on the schematic. Each case below was worked by hand; the last column names
+first whole channel had met every row on the schematic. Each case below was worked through step by step; the last column names
 the bench or run that must show the fix. A case that is covered only by a bench that does not exist yet is also on
 the pending list.
 
@@ -147,12 +147,19 @@ its extracted layout and the other blocks from their schematics, as tt / ss_cold
        Rs and the load at its measured place. A rise is tail-limited through a tanh, a fall is clipped without
        rounding, and the input pair's gate-source capacitance couples amux to the tail node. All four changes are
        compared one by one.
-     - model settle_error_pct: 2.6 / 2.1 / 5.4 %; at tt with 18, 20 and 22 pF 2.2, 2.6 and 7.0 %
+     - model settle_error_pct: 2.6 / 2.1 / 5.4 %; at tt with 18, 20 and 22 pF 2.2, 2.6 and 7.0 % (`make
+       model-loads`)
    * - A first-order supply term fitted at 100 kHz makes the model gain supply ripple at 100 MHz.
      - medium
      - Fixed. The open-loop supply gain at 10 MHz is added at drv inside the loop, and the gain at 1 Hz at the
        input, so the rejection falls with the loop gain and levels off at the output stage's figure.
      - model psrr differences at 100 kHz, 1 MHz and 10 MHz: within 1.7 dB at every corner
+   * - The plan and the first datasheet said that every switch opens at the load edge, but a load of the channel that
+       is already selected leaves its switch closed, as the register is written.
+     - low
+     - Fixed in the datasheet. The register is right: opening and closing the same switch would drop the channel
+       for a gap with nothing to gain. The logic bench checks that such a switch stays closed.
+     - logic: failures 0 of 10464 checks
    * - The procedure promised the pad within 1 mV of the channel, but the offset keeps most parts further off.
      - medium
      - Fixed in the datasheet: the pad is within 1 mV of its final value, which differs from the channel by the

@@ -147,6 +147,8 @@ def limit_text(row):
 
 
 def number(value):
+    if value.is_integer() and abs(value) < 1e9:
+        return str(int(value))
     return f"{value:.4g}" if abs(value) < 1e5 else f"{value:.3g}"
 
 
@@ -189,10 +191,15 @@ def table(configs):
     return lines, sorted(dates)
 
 
+def bench_of(config, figure):
+    """The [[bench]] entry that prints a figure, or an empty one."""
+    benches = {entry["name"]: entry for entry in tomllib.loads((ROOT / config).read_text()).get("bench", [])}
+    return benches.get(figure.split(".")[0], {})
+
+
 def source_of(folder, config, figure):
     bench = figure.split(".")[0]
-    benches = {entry["name"]: entry for entry in tomllib.loads((ROOT / config).read_text()).get("bench", [])}
-    if "command" in benches.get(bench, {}):
+    if "command" in bench_of(config, figure):
         if bench not in COMMAND_SOURCES:
             raise ResultError(f"command bench {bench} has no entry in COMMAND_SOURCES")
         return COMMAND_SOURCES[bench]
@@ -211,6 +218,8 @@ def figures_table(configs):
             found = entries.get(row_name)
             if found:
                 where, value = min(found, key=lambda entry: margin(row, entry[1]))
+                if "no_corners" in bench_of(config, row["figure"]):
+                    where = "no corner"
                 unit = f" {row['unit']}" if row.get("unit") else ""
                 worst_text = f"{number(value)}{unit}"
                 origin = f"{where}, {source_of(folder, config, row['figure'])}"

@@ -155,6 +155,19 @@ class Rendering(unittest.TestCase):
         (self.spec / "psrr" / "ff_hot" / "run.log").unlink()
         self.assertEqual(results.main(["signoff/amp.toml"]), 1)
 
+    def test_command_bench_without_corners(self):
+        command = '\n[[bench]]\nname = "{}"\ncommand = "make -s run"\nno_corners = "RTL"\n'
+        config = self.root / "signoff" / "amp.toml"
+        items = [{"name": "gain", "status": "pass"}]
+        config.write_text(CONFIG.replace('"ac.gain_db"', '"logic.gain_db"') + command.format("logic"))
+        self.write([("gain", "tt", 62.0)], items)
+        self.assertEqual(results.main(["signoff/amp.toml"]), 0)
+        self.assertEqual(self.entry("gain")[4], "no corner, RTL and model")
+        # a command bench must say what it simulates
+        config.write_text(CONFIG.replace('"ac.gain_db"', '"trim.gain_db"') + command.format("trim"))
+        self.write([("gain", "tt", 62.0)], items)
+        self.assertEqual(results.main(["signoff/amp.toml"]), 1)
+
     def test_readme_without_markers_fails(self):
         self.write([("gain", "tt", 60.0)], [{"name": "gain", "status": "pass"}])
         (self.root / "README.md").write_text("# Amp\n")
