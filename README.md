@@ -55,13 +55,13 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
 | sopab: stability | loopgain.pm_min_deg | at least 55 deg | 72.07 | 75.65 | 67.68 | extracted core | met |
 | sopab: startup | startup.startup_us | at most 10 us | 3.713 | 5.758 | 1.901 | extracted core | met |
 | sopab: one_channel_at_most | startup.most_closed | at most 1 | 1 | 1 | 1 | extracted core | met |
-| sopab: model_agreement | model.settle_error_pct | within 10 % |  |  |  |  | pending |
-| sopab: logic_bench | logic.failures | at most 0 |  |  |  |  | pending |
-| sopab: logic_checks | logic.checks | at least 100 |  |  |  |  | pending |
-| sopab: logic_reset | reset.unknown_outputs | at most 0 |  |  |  |  | pending |
-| sopab: flow_setup | flow.setup_slack_ns | at least 0 ns |  |  |  |  | pending |
-| sopab: flow_hold | flow.hold_slack_ns | at least 0 ns |  |  |  |  | pending |
-| sopab: flow_violations | flow.violations | at most 0 |  |  |  |  | pending |
+| sopab: model_agreement | model.settle_error_pct | within 10 % | 2.636 | 2.057 | 5.361 | model against extracted core | met |
+| sopab: logic_bench | logic.failures | at most 0 | 0 |  |  | RTL and model | met |
+| sopab: logic_checks | logic.checks | at least 100 | 10464 |  |  | RTL and model | met |
+| sopab: logic_reset | reset.unknown_outputs | at most 0 | 0 |  |  | RTL | met |
+| sopab: flow_setup | flow.setup_slack_ns | at least 0 ns | 8.878 |  |  | routed register | met |
+| sopab: flow_hold | flow.hold_slack_ns | at least 0 ns | 0.1873 |  |  | routed register | met |
+| sopab: flow_violations | flow.violations | at most 0 | 0 |  |  | routed register | met |
 | sopab: vlok_trip_up | vlok.trip_up_v | at most 1 V | 0.8707 | 0.8947 | 0.8103 | schematic | met |
 | sopab: vlok_trip_down | vlok.trip_down_v | at least 0.6 V | 0.7782 | 0.824 | 0.6923 | schematic | met |
 | sopab: vlok_hysteresis | vlok.hysteresis_mv | at least 20 mV | 92.59 | 70.64 | 118 | schematic | met |
@@ -83,6 +83,9 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
 | sopab: dc_loop_gain | loopgain.dc_gain_db | at least 90 dB | 99.87 | 102.4 | 92.69 | extracted core | met |
 | sopab: psrr_worst | psrr.worst_db | at least 30 dB | 27.14 | 27.36 | 26.55 | extracted core | pending |
 | sopab: disturbance | disturb.disturb_mv | at most 1 mV | 0.4272 | 0.4168 | 0.4545 | extracted core | met |
+| sopab: model_psrr_100k | model.psrr_100k_error_db | within 3 dB | 0.04654 | -0.1464 | 1.061 | model against extracted core | met |
+| sopab: model_psrr_1m | model.psrr_1m_error_db | within 3 dB | -1.238 | -1.687 | -1.004 | model against extracted core | met |
+| sopab: model_psrr_10m | model.psrr_10m_error_db | within 3 dB | -0.4625 | -0.4109 | -0.5464 | model against extracted core | met |
 | sopab_core: pm_50p | coreloop.pm_50p_deg | at least 55 deg | 72.09 | 75.66 | 67.7 | extracted core | met |
 
 <!-- end of results -->
