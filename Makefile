@@ -46,12 +46,15 @@ results:
 
 # the datasheet's curves at the CI corners, from their benches; Debian's matplotlib under /usr/bin/python3
 PLOTS = build/plots
+# signoff sim exits non-zero on a missed row (psrr_worst is pending), so the runs go on, and doc/plots.py fails on
+# any data file that a run did not write
 plots: rtl layout
 	dpkg -s python3-matplotlib >/dev/null 2>&1 || apt-get install -y -q python3-matplotlib
-	signoff sim signoff/sopab.toml settle --corner tt,ss_cold,ff_hot --out $(PLOTS)/settle
-	signoff sim signoff/sopab.toml loopgain --corner tt --out $(PLOTS)/loopgain
-	signoff sim signoff/sopab.toml psrr --corner tt,ss_cold,ff_hot --out $(PLOTS)/psrr
-	signoff sim signoff/sopab.toml model --corner tt --out $(PLOTS)/model
+	rm -rf $(PLOTS)
+	-signoff sim signoff/sopab.toml settle --corner tt,ss_cold,ff_hot --out $(PLOTS)/settle
+	-signoff sim signoff/sopab.toml loopgain --corner tt --out $(PLOTS)/loopgain
+	-signoff sim signoff/sopab.toml psrr --corner tt,ss_cold,ff_hot --out $(PLOTS)/psrr
+	-signoff sim signoff/sopab.toml model --corner tt --out $(PLOTS)/model
 	/usr/bin/python3 doc/plots.py $(PLOTS) doc
 
 signoff: rtl layout
