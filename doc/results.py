@@ -116,15 +116,6 @@ def states_of(folder):
     return states, stamp.date().isoformat()
 
 
-def worst(row, numbers):
-    """The value nearest its bound, for a row with a min, a max or both."""
-    if "max" in row and "min" not in row:
-        return max(numbers)
-    if "min" in row and "max" not in row:
-        return min(numbers)
-    return max(numbers, key=abs)
-
-
 def margin(row, value):
     """How far a value lies inside its bounds; the least is the worst."""
     room = []
@@ -133,6 +124,11 @@ def margin(row, value):
     if "max" in row:
         room.append(row["max"] - value)
     return min(room)
+
+
+def worst(row, numbers):
+    """The value nearest its bound, for a row with a min, a max or both."""
+    return min(numbers, key=lambda value: margin(row, value))
 
 
 def limit_text(row):
@@ -172,6 +168,7 @@ def table(configs):
         values = values_of(folder)
         states, date = states_of(folder)
         dates.add(date)
+        benches = benches_of(config)
         for row_name, row in rows.items():
             cells = []
             for corner in CORNERS:
@@ -185,21 +182,20 @@ def table(configs):
                 else:
                     cells.append(number(worst(row, numbers)))
             state = states.get(row_name, "not run")
-            netlist = source_of(folder, config, row["figure"]) if any(cells) else ""
+            netlist = source_of(folder, benches, row["figure"]) if any(cells) else ""
             lines.append(f"| {name}: {row_name} | {row['figure']} | {limit_text(row)} | " + " | ".join(cells)
                          + f" | {netlist} | {state} |")
     return lines, sorted(dates)
 
 
-def bench_of(config, figure):
-    """The [[bench]] entry that prints a figure, or an empty one."""
-    benches = {entry["name"]: entry for entry in tomllib.loads((ROOT / config).read_text()).get("bench", [])}
-    return benches.get(figure.split(".")[0], {})
+def benches_of(config):
+    """Every [[bench]] entry of a configuration by name."""
+    return {entry["name"]: entry for entry in tomllib.loads((ROOT / config).read_text()).get("bench", [])}
 
 
-def source_of(folder, config, figure):
+def source_of(folder, benches, figure):
     bench = figure.split(".")[0]
-    if "command" in bench_of(config, figure):
+    if "command" in benches.get(bench, {}):
         if bench not in COMMAND_SOURCES:
             raise ResultError(f"command bench {bench} has no entry in COMMAND_SOURCES")
         return COMMAND_SOURCES[bench]
@@ -214,15 +210,16 @@ def figures_table(configs):
         folder = ROOT / "build" / "signoff" / Path(config).stem
         entries = entries_of(folder)
         states, _ = states_of(folder)
+        benches = benches_of(config)
         for row_name, row in rows_of(config).items():
             found = entries.get(row_name)
             if found:
                 where, value = min(found, key=lambda entry: margin(row, entry[1]))
-                if "no_corners" in bench_of(config, row["figure"]):
+                if "no_corners" in benches.get(row["figure"].split(".")[0], {}):
                     where = "no corner"
                 unit = f" {row['unit']}" if row.get("unit") else ""
                 worst_text = f"{number(value)}{unit}"
-                origin = f"{where}, {source_of(folder, config, row['figure'])}"
+                origin = f"{where}, {source_of(folder, benches, row['figure'])}"
             else:
                 worst_text, origin = "not measured", "not run"
             state = states.get(row_name, "not run")

@@ -122,13 +122,13 @@ def figures(work):
         for name in ELECTRICAL:
             counts[f"{corner} {name}"] = violation_count(text, name)
 
+    loaded = {log: metrics(logs / log) for log in FLOW_COUNTS}
     for log, keys in FLOW_COUNTS.items():
-        data = metrics(logs / log)
         for key in keys:
-            counts[key] = metric(data, key)
+            counts[key] = metric(loaded[log], key)
     counts["kit DRC"] = drc_items(read(work / DRC_REPORT))
 
-    final = metrics(logs / "6_report.json")
+    final = loaded["6_report.json"]
     cells = metric(final, "finish__design__instance__count")
     flops = metric(final, "finish__design__instance__count__class:sequential_cell")
     width, height = die_size(read(results / "6_final.def"))
