@@ -1,4 +1,4 @@
-// The serial test-access register picks the observed channel and sequences its switches.
+// The serial test-access register picks the observed channel, enters force mode and sequences the switches.
 `timescale 1ns / 1ps
 
 module sopab_tap (
@@ -8,49 +8,66 @@ module sopab_tap (
     input  logic       pd,
     input  logic       por,
     output logic [7:0] sel,
-    output logic       park
+    output logic       park,
+    output logic       frc,    // force switch closed
+    output logic       hold    // buffer held in power-down
 );
 
     localparam logic [8:0] PARKED = 9'h100;
+    localparam int WORD = 5;
 
     logic       clear;
-    logic [3:0] shift;    // {en, ch[2:0]}
-    logic [8:0] decoded;  // {park, sel}
-    logic [8:0] loaded;   // taken on the rising edge of tck
-    logic [8:0] closed;   // taken on the falling edge of tck
+    logic [4:0] shift;    // {force, en, ch[2:0]}
+    logic [2:0] count;    // shifts since the last load or clear, held at 6
+    logic       framed;
+    logic [8:0] selection;
+    logic       forced;
+    logic [9:0] loaded;   // {force, park, sel}, taken on the rising edge of tck
+    logic [9:0] closed;   // taken on the falling edge of tck
 
     assign clear = pd | por;
 
     // DECODE
-    assign decoded = shift[3] ? 9'(1) << shift[2:0] : PARKED;
+    // A word of any other length parks, so a framing slip shows at the pad. Force acts only on the selection
+    // that is closed now, so the force switch never meets a newly closed channel.
+    assign framed = count == 3'(WORD);
+    assign selection = !framed ? PARKED : shift[3] ? 9'(1) << shift[2:0] : PARKED;
+    assign forced = framed && shift[4] && selection == loaded[8:0];
 
     // SHIFT AND LOAD
     always_ff @(posedge tck or posedge clear) begin
         if (clear) begin
             shift  <= '0;
-            loaded <= PARKED;
+            count  <= '0;
+            loaded <= {1'b0, PARKED};
         end else if (tld) begin
-            loaded <= decoded;
+            count  <= '0;
+            loaded <= {forced, selection};
         end else begin
-            shift <= {shift[2:0], tdi};
+            shift <= {shift[3:0], tdi};
+            if (count <= 3'(WORD))
+                count <= count + 3'd1;
         end
     end
 
     // CLOSE ON FALLING EDGE
     always_ff @(negedge tck or posedge clear) begin
         if (clear)
-            closed <= PARKED;
+            closed <= {1'b0, PARKED};
         else
             closed <= loaded;
     end
 
     // OUTPUTS
-    // An enable is high only where both edge registers agree, so a load opens the old switch on the
-    // rising edge and closes the new one on the falling edge without a glitch. The clear holds park
-    // open as well and lets it close on release, which keeps break-before-make without a clock. The
-    // preset of the park bits reaches park through a flop, later than the direct clear, so asserting
-    // the clear cannot pulse park.
+    // An enable is high only where both edge registers agree, so a load opens the old switch on the rising
+    // edge and closes the new one on the falling edge without a glitch. The clear holds park open as well and
+    // lets it close on release, which keeps break-before-make without a clock. The preset of the park bits
+    // reaches park through a flop, later than the direct clear, so asserting the clear cannot pulse park.
+    // hold rises with the rising edge that enters force and falls with the falling edge that leaves it, so
+    // the buffer is down before the force switch closes and stays down until it has opened.
     assign sel  = loaded[7:0] & closed[7:0];
     assign park = loaded[8] & closed[8] & ~clear;
+    assign frc  = loaded[9] & closed[9];
+    assign hold = loaded[9] | closed[9];
 
 endmodule
