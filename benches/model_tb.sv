@@ -1,4 +1,4 @@
-// Model bench: the register and the real-number model driven by a tester event file.
+// Model bench: the macro's real-number wrapper driven by a tester event file.
 `timescale 1ns / 1ps
 
 module model_tb;
@@ -7,29 +7,34 @@ module model_tb;
     logic tdi = 1'b0;
     logic tld = 1'b0;
     logic pd = 1'b1;
-    logic por = 1'b0;
     real  ain [0:7];
-    real  vdda;
-    logic [7:0] sel;
-    logic park;
+    real  vdda, vddl = 1.2;
+    real  tester_v = 0.0, tester_r = 1e30;
     real  pad;
     logic driven;
+    real  force_v [0:7];
+    real  force_r [0:7];
 
-    sopab_tap tap (.tck, .tdi, .tld, .pd, .por, .sel, .park);
-
-    sopab_model model (
+    sopab dut (
+        .tck, .tdi, .tld, .pd, .vddl, .vdda,
         .ain0(ain[0]), .ain1(ain[1]), .ain2(ain[2]), .ain3(ain[3]),
         .ain4(ain[4]), .ain5(ain[5]), .ain6(ain[6]), .ain7(ain[7]),
-        .vdda, .sel, .park, .pd, .pad, .driven
+        .tester_v, .tester_r, .pad, .driven,
+        .force_v0(force_v[0]), .force_v1(force_v[1]), .force_v2(force_v[2]), .force_v3(force_v[3]),
+        .force_v4(force_v[4]), .force_v5(force_v[5]), .force_v6(force_v[6]), .force_v7(force_v[7]),
+        .force_r0(force_r[0]), .force_r1(force_r[1]), .force_r2(force_r[2]), .force_r3(force_r[3]),
+        .force_r4(force_r[4]), .force_r5(force_r[5]), .force_r6(force_r[6]), .force_r7(force_r[7])
     );
 
     // SETTINGS
-    // +events=FILE       lines TIME_NS NAME VALUE, sorted by time, for tck tdi tld pd and ain0 to ain7
-    // +trace=FILE        pad voltage and driven every nanosecond from +from_ns to +stop_ns
+    // +events=FILE       lines TIME_NS NAME VALUE, sorted by time, for tck tdi tld pd, ain0 to ain7, tester_v
+    //                    and tester_r
+    // +trace=FILE        pad voltage, driven and the node of channel +node (0 unless given) every nanosecond
+    //                    from +from_ns to +stop_ns
     // +vdda=VOLTS        supply, with +ripple_hz and +ripple_v for a sine on it
     string events_path, trace_path;
     real supply, ripple_hz = 0.0, ripple_v = 0.0, from_ns = 0.0, stop_ns;
-    integer trace;
+    integer trace, node = 0;
 
     initial begin
         if (!$value$plusargs("events=%s", events_path) || !$value$plusargs("trace=%s", trace_path)
@@ -38,6 +43,7 @@ module model_tb;
         void'($value$plusargs("from_ns=%f", from_ns));
         void'($value$plusargs("ripple_hz=%f", ripple_hz));
         void'($value$plusargs("ripple_v=%f", ripple_v));
+        void'($value$plusargs("node=%d", node));
         for (int k = 0; k < 8; k++)
             ain[k] = 0.0;
         vdda = supply;
@@ -67,6 +73,8 @@ module model_tb;
                 "tdi": tdi = value > 0.5;
                 "tld": tld = value > 0.5;
                 "pd": pd = value > 0.5;
+                "tester_v": tester_v = value;
+                "tester_r": tester_r = value;
                 "ain0", "ain1", "ain2", "ain3", "ain4", "ain5", "ain6", "ain7": begin
                     channel = name[7:0] - "0";
                     ain[channel] = value;
@@ -78,13 +86,26 @@ module model_tb;
     end
 
     // SUPPLY
-    always #0.1 vdda = supply + ripple_v * $sin(2.0 * 3.141592653589793 * ripple_hz * $realtime * 1e-9);
+    // Only a ripple moves vdda, so the model can rest between the tester's events.
+    always begin
+        #0.1;
+        if (ripple_v != 0.0)
+            vdda = supply + ripple_v * $sin(2.0 * 3.141592653589793 * ripple_hz * $realtime * 1e-9);
+        else
+            wait (ripple_v != 0.0);
+    end
+
+    // OBSERVED NODE
+    // Its own source behind RSOURCE joined to the Thevenin source that the macro presents in force mode.
+    function automatic real node_volts(input integer channel);
+        return (ain[channel] / 10e3 + force_v[channel] / force_r[channel]) / (1.0 / 10e3 + 1.0 / force_r[channel]);
+    endfunction
 
     // TRACE
     initial begin
         #(from_ns);
         while ($realtime <= stop_ns) begin
-            $fdisplay(trace, "%.3f %.9e %0d", $realtime, pad, driven);
+            $fdisplay(trace, "%.3f %.9e %0d %.9e", $realtime, pad, driven, node_volts(node));
             #1;
         end
         $fclose(trace);
