@@ -40,9 +40,11 @@ xb5 sel5 0 vddl 0 sg13g2_buf_1
 xb6 sel6 0 vddl 0 sg13g2_buf_1
 xb7 sel7 0 vddl 0 sg13g2_buf_1
 xbp park 0 vddl 0 sg13g2_buf_1
+xbf frc 0 vddl 0 sg13g2_buf_1
+xbh hold 0 vddl 0 sg13g2_buf_1
 xbd pd 0 vddl 0 sg13g2_buf_1
-xdut ain0 ain1 ain2 ain3 ain4 ain5 ain6 ain7 pad sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 park pd por_l
-+ vddl vdda 0 sopab
+xdut ain0 ain1 ain2 ain3 ain4 ain5 ain6 ain7 pad sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 park frc hold pd
++ por_l vddl vdda 0 sopab
 
 * HUMAN-BODY DISCHARGE
 * A 100 pF capacitor charged to zap and switched onto the pad is the same as an uncharged one in series with

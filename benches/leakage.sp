@@ -28,7 +28,7 @@ rs6 s6 ain6 10k
 rs7 s7 ain7 10k
 
 * REGISTER CLEARED BY PD
-* pd clears the register, which holds every select and park low
+* pd clears the register, which holds every select, park, frc and hold low
 vpd pd_driver 0 {vddl}
 rpd pd_driver pd 50
 vlow low 0 0
@@ -41,8 +41,10 @@ xb5 sel5 low vddl 0 sg13g2_buf_1
 xb6 sel6 low vddl 0 sg13g2_buf_1
 xb7 sel7 low vddl 0 sg13g2_buf_1
 xbp park low vddl 0 sg13g2_buf_1
-xdut ain0 ain1 ain2 ain3 ain4 ain5 ain6 ain7 pad sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 park pd por_l
-+ vddl vdda 0 sopab
+xbf frc low vddl 0 sg13g2_buf_1
+xbh hold low vddl 0 sg13g2_buf_1
+xdut ain0 ain1 ain2 ain3 ain4 ain5 ain6 ain7 pad sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 park frc hold pd
++ por_l vddl vdda 0 sopab
 
 * PAD FORCED BY THE TESTER
 vpad pad 0 0

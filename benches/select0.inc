@@ -11,6 +11,8 @@ xb5 sel5 pd vddl 0 sg13g2_buf_1
 xb6 sel6 pd vddl 0 sg13g2_buf_1
 xb7 sel7 pd vddl 0 sg13g2_buf_1
 xbp park pd vddl 0 sg13g2_buf_1
+xbf frc pd vddl 0 sg13g2_buf_1
+xbh hold pd vddl 0 sg13g2_buf_1
 
 * STARTING POINT FOR THE OPERATING POINT
 * The latches, the monitor and the bias cell each have more than one DC solution, so Newton starts from the

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the tester's PWL sources for the channels, settle, power and startup benches."""
+"""Types out the tester's PWL sources for the channels, settle, power, disturb and startup benches."""
 
 import sys
 from pathlib import Path
@@ -12,6 +12,7 @@ LEVELS = ("0", "{vddl}")
 # A tester's pin driver is 50 ohm and back-terminates its 50 ohm cable. The chip's input is an open end, so
 # the reflection completes the step at the pin one cable delay later, and the resistor alone gives that edge.
 SOURCE_OHMS = 50
+WORD = 5           # {force, en, ch[2:0]}
 
 
 def pwl(name, node, points):
@@ -31,26 +32,39 @@ def pwl(name, node, points):
     return lines
 
 
-def selection(start, code, high=HIGH):
-    """Four shift clocks of {en, ch[2:0]}, MSB first, then one load clock of the given high time; tck then stops."""
+def bits_of(code, width=WORD):
+    """The word's bits MSB first: code is {force, en, ch[2:0]}, so 8 | n observes channel n and 24 | n forces it."""
+    return [(code >> shift) & 1 for shift in range(width - 1, -1, -1)]
+
+
+def selection(start, code, high=HIGH, bits=None):
+    """Shift clocks of the word, MSB first, then one load clock of the given high time; tck then stops.
+
+    bits, where given, replaces the word's five bits, for a framing slip (a four-bit word, an extra bit)."""
     clock, data, load = [], [], []
-    bits = [(code >> shift) & 1 for shift in (3, 2, 1, 0)]
+    bits = bits_of(code) if bits is None else list(bits)
     for index, bit in enumerate(bits):
         rise = start + SETUP + index * PERIOD
         data.append((rise - SETUP, bit))
         clock += [(rise, 1), (rise + HIGH, 0)]
-    rise = start + SETUP + 4 * PERIOD
+    rise = load_edge(start, len(bits))
     load += [(rise - SETUP, 1), (rise + high + SETUP, 0)]
     data.append((rise - SETUP, 0))
     clock += [(rise, 1), (rise + high, 0)]
     return clock, data, load, rise
 
 
+def load_edge(start, width=WORD):
+    """Rising tck edge of the load after a word of the given width that starts at start."""
+    return start + SETUP + width * PERIOD
+
+
 def write(path, steps):
-    """steps: (start, code, high) for each selection. Writes the sources and returns the load edges."""
+    """steps: (start, code, high) or (start, code, high, bits) for each selection. Writes the sources and
+    returns the load edges."""
     clock, data, load, edges = [], [], [], []
-    for start, code, high in steps:
-        parts = selection(start, code, high)
+    for step in steps:
+        parts = selection(*step)
         clock += parts[0]
         data += parts[1]
         load += parts[2]
@@ -59,6 +73,7 @@ def write(path, steps):
     text += pwl("tck", "tck", clock) + pwl("tdi", "tdi", data) + pwl("tld", "tld", load)
     text += [f".csparam tload{n}={edge:.6e}" for n, edge in enumerate(edges)]
     Path(path).write_text("\n".join(text) + "\n")
+    return edges
 
 
 def main(folder):
@@ -84,9 +99,11 @@ def main(folder):
     write(folder / "disturb.stim", [(3e-6 + n * 7e-6, 8 | channel, HIGH) for n, channel in enumerate([1, 2, 1])])
 
     # STARTUP
-    # channel 5 once, after the bias window of the pd release, before vddl is removed at 1140 us
-    write(folder / "startup.stim", [(1128.155e-6, 8 | 5, HIGH)])
-
+    # one load in each deck of the start-up sequence, after its last window and before vddl falls
+    write(folder / "startup_pd.stim", [(1128.155e-6, 8 | 5, HIGH)])
+    write(folder / "startup_fast.stim", [(153.155e-6, 8 | 2, HIGH)])
+    write(folder / "startup_slow_vddl.stim", [(1049.155e-6, 8 | 6, HIGH)])
+    write(folder / "startup_slow_vdda.stim", [(1053.155e-6, 8 | 1, HIGH)])
 
 if __name__ == "__main__":
     main(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).parent)

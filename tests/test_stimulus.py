@@ -24,7 +24,8 @@ class Generated(unittest.TestCase):
     def test_committed_files_are_current(self):
         with tempfile.TemporaryDirectory() as folder:
             stimulus.main(folder)
-            for name in ("channels.stim", "settle.stim", "power.stim", "startup.stim", "disturb.stim"):
+            for name in ("channels.stim", "settle.stim", "power.stim", "disturb.stim", "startup_pd.stim",
+                         "startup_fast.stim", "startup_slow_vddl.stim", "startup_slow_vdda.stim"):
                 self.assertEqual((Path(folder) / name).read_text(), (BENCHES / name).read_text(), name)
 
 
@@ -36,14 +37,25 @@ class Selection(unittest.TestCase):
     def tearDown(self):
         self.folder.cleanup()
 
-    def sources(self, code, high=40e-9, start=1e-6):
-        stimulus.write(self.path, [(start, code, high)])
+    def sources(self, code, high=40e-9, start=1e-6, bits=None):
+        stimulus.write(self.path, [(start, code, high, bits)])
         return self.path.read_text()
 
-    def test_five_clocks_then_stop(self):
+    def levels(self, text):
+        """tdi at each rising edge of tck."""
+        clock, _ = edges(text, "tck")
+        data_rises, data_falls = edges(text, "tdi")
+
+        def level(time):
+            last = max([t for t in data_rises + data_falls if t < time], default=None)
+            return int(last in data_rises) if last is not None else 0
+
+        return [level(time) for time in clock]
+
+    def test_six_clocks_then_stop(self):
         rises, falls = edges(self.sources(0b1011), "tck")
-        self.assertEqual(len(rises), 5)
-        self.assertEqual(len(falls), 5)
+        self.assertEqual(len(rises), 6)
+        self.assertEqual(len(falls), 6)
         for rise, fall in zip(rises, falls):
             self.assertAlmostEqual(fall - rise, 40e-9, delta=1e-12)
         for first, second in zip(rises, rises[1:]):
@@ -52,7 +64,7 @@ class Selection(unittest.TestCase):
     def test_late_start_keeps_nanoseconds(self):
         # the start-up bench loads its channel 1.1 ms into the run
         rises, falls = edges(self.sources(0b1101, start=1.128155e-3), "tck")
-        self.assertEqual(len(rises), 5)
+        self.assertEqual(len(rises), 6)
         for rise, fall in zip(rises, falls):
             self.assertAlmostEqual(fall - rise, 40e-9, delta=1e-12)
 
@@ -62,19 +74,24 @@ class Selection(unittest.TestCase):
         self.assertAlmostEqual(falls[0] - rises[0], 40e-9, delta=1e-12)
 
     def test_bits_msb_first(self):
-        text = self.sources(0b1011)
-        clock, _ = edges(text, "tck")
-        data_rises, data_falls = edges(text, "tdi")
+        self.assertEqual(self.levels(self.sources(0b01011))[:5], [0, 1, 0, 1, 1])
+        self.assertEqual(self.levels(self.sources(0b11100))[:5], [1, 1, 1, 0, 0])
+        self.assertEqual(self.levels(self.sources(0b10001))[:5], [1, 0, 0, 0, 1])
 
-        def level(time):
-            last = max([t for t in data_rises + data_falls if t < time], default=None)
-            return int(last in data_rises) if last is not None else 0
+    def test_force_bit_leads(self):
+        # 24 | n forces channel n: force, then en, then the channel
+        self.assertEqual(self.levels(self.sources(24 | 6))[:5], [1, 1, 1, 1, 0])
+        self.assertEqual(self.levels(self.sources(8 | 6))[:5], [0, 1, 1, 1, 0])
 
-        self.assertEqual([level(time) for time in clock[:4]], [1, 0, 1, 1])
-        text = self.sources(0b1100)
-        clock, _ = edges(text, "tck")
-        data_rises, data_falls = edges(text, "tdi")
-        self.assertEqual([level(time) for time in clock[:4]], [1, 1, 0, 0])
+    def test_framing_slip(self):
+        # a four-bit word of the old procedure: four shifts, then the load
+        text = self.sources(0, bits=[1, 0, 1, 1])
+        rises, _ = edges(text, "tck")
+        self.assertEqual(len(rises), 5)
+        self.assertEqual(self.levels(text)[:4], [1, 0, 1, 1])
+        load_rises, _ = edges(text, "tld")
+        self.assertLess(rises[3], load_rises[0])
+        self.assertLess(load_rises[0], rises[4])
 
     def test_pins_driven_through_the_source_resistance(self):
         text = self.sources(0b1011)
@@ -89,15 +106,16 @@ class Selection(unittest.TestCase):
             touching = [line for line in text.split("\n") if pin in line.split()[1:3]]
             self.assertEqual(len(touching), 1, pin)
 
-    def test_load_covers_the_fifth_edge_only(self):
+    def test_load_covers_the_sixth_edge_only(self):
         text = self.sources(0b1011)
         clock, clock_falls = edges(text, "tck")
         load_rises, load_falls = edges(text, "tld")
         self.assertEqual(len(load_rises), 1)
-        self.assertLess(clock_falls[3], load_rises[0])
-        self.assertLess(load_rises[0], clock[4])
-        self.assertGreater(load_falls[0], clock_falls[4])
-        self.assertIn(f".csparam tload0={clock[4]:.6e}", text)
+        self.assertLess(clock_falls[4], load_rises[0])
+        self.assertLess(load_rises[0], clock[5])
+        self.assertGreater(load_falls[0], clock_falls[5])
+        self.assertIn(f".csparam tload0={clock[5]:.6e}", text)
+        self.assertAlmostEqual(stimulus.load_edge(1e-6), clock[5], delta=1e-12)
 
 
 if __name__ == "__main__":
