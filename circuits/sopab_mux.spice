@@ -1,5 +1,5 @@
-.subckt sopab_mux ain0 ain1 ain2 ain3 ain4 ain5 ain6 ain7 amux sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 park
-+ rst vddl vdda vssa
+.subckt sopab_mux ain0 ain1 ain2 ain3 ain4 ain5 ain6 ain7 amux drv sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
++ park frc rst vddl vdda vssa
 
 * CHANNELS
 xls0 sel0 en0 enb0 rst vddl vdda vssa sopab_ls
@@ -21,11 +21,15 @@ xtg7 ain7 amux en7 enb7 vdda vssa sopab_tg
 
 * PARK SWITCH
 xlspark park enpark enparkb rst vddl vdda vssa sopab_ls
-* holds amux at vssa with no channel selected, Ron is not critical
-xpark amux enpark vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+* sized like a channel switch, so the path forced on park stands for a channel path
+xtgpark amux vssa enpark enparkb vdda vssa sopab_tg
+
+* FORCE SWITCH
+xlsforce frc enforce enforceb rst vddl vdda vssa sopab_ls
+xforce drv amux enforce vdda vssa sopab_force
 
 * ESTIMATED LOADS
-* estimate, amux run past nine switches to the buffer input
+* estimate, amux run past ten switches to the buffer input
 camux amux vssa 40f
 * estimate, each input run beside amux where it meets its switch
 ccp0 ain0 amux 0.5f

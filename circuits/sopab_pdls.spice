@@ -1,9 +1,12 @@
-.subckt sopab_pdls pd pd_h pdb_h okb vddl vdda vssa
+.subckt sopab_pdls pd hold pd_h pdb_h okb vddl vdda vssa
 
 * RUN IN THE VDDL DOMAIN
-* minimum length, drives one shifter input
-xrp run pd vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
-xrn run pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
+* run is neither pd nor hold, so force mode powers the buffer down exactly as pd does
+* series pull-ups twice as wide, minimum length, drives one shifter input
+xrp1 runp pd vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 as=1p ad=1p ps=5u pd=5u
+xrp2 run hold runp vddl sg13_lv_pmos w=2u l=0.13u ng=1 as=1p ad=1p ps=5u pd=5u
+xrn1 run pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
+xrn2 run hold vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
 
 * SHIFTER
 * reset by okb, so run_h is low before vddl can set the latch
