@@ -38,6 +38,21 @@ RIPPLE_WINDOW = 20e-6     # two periods at 100 kHz, whole periods at every frequ
 BAND = 1e-3
 FINAL = (3.1e-6, 3.3e-6)
 
+# LOADS
+# The parameters come from block runs at REFERENCE, whatever the load under test, so the model must follow the
+# load by its own equations. The output pair is fitted at two more loads for its law. The supply rejection and
+# the forced node are compared at REFERENCE only.
+REFERENCE = 20e-12
+PAIR_LOADS = (10e-12, 40e-12)
+
+# FORCED NODE
+# 1.2 V behind 10 kohm on channel 0, the pad held at 0.6 V by the tester from FORCE_AT, read at FORCE_READ
+NODE_VOLTS = 1.2
+TESTER_VOLTS = 0.6
+TESTER_OHMS = 1e-3
+FORCE_AT = 14e-6
+FORCE_READ = (19e-6, 20e-6)
+
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -188,6 +203,25 @@ def interpolate(frequency, response, at):
     return complex(np.interp(math.log(at), scale, response.real), np.interp(math.log(at), scale, response.imag))
 
 
+def pair_law(loads, pairs, c_pad):
+    """(exponent, damping) of the output pair against the load from fits at two loads: the pair's frequency as a
+    power of the pad's whole capacitance, and 1 / (Q omega_0) in s/F, linear in the load."""
+    (low, high), ((f_low, q_low), (f_high, q_high)) = loads, pairs
+    if not 0 < low < high or min(f_low, f_high, q_low, q_high) <= 0:
+        raise ValueError("the pair law needs two rising loads and positive fits")
+    exponent = math.log(f_high / f_low) / math.log((high + c_pad) / (low + c_pad))
+    damping = (1 / (q_high * 2 * math.pi * f_high) - 1 / (q_low * 2 * math.pi * f_low)) / (high - low)
+    return exponent, damping
+
+
+def wake_time(text):
+    """Seconds from the power-down release to the last exit of the supply current from its 5 % band."""
+    value = printed_values(text, ["t_wake"])["t_wake"]
+    if not 0 < value < 30e-6:
+        raise ValueError(f"a wake-up time of {value:g} s lies outside the run")
+    return value
+
+
 def worst(values):
     """The value of largest magnitude, sign kept."""
     if not values:
@@ -219,26 +253,34 @@ def run(command, log, folder):
     return text
 
 
-def ngspice(deck, folder):
-    """Copies a deck of benches/ into the run folder, where it finds model.spice, and runs it."""
+def ngspice(deck, folder, name=None, replace=()):
+    """Copies a deck of benches/ into the run folder, where it finds model.spice, and runs it; name and replace
+    give a variant of the deck its own file and text."""
     text = (BENCHES / deck).read_text()
-    (folder / deck).write_text(text)
-    return run(["ngspice", "-b", deck], deck.replace(".sp", ".log"), folder)
+    for old, new in replace:
+        if old not in text:
+            raise ValueError(f"{deck} holds no {old!r}")
+        text = text.replace(old, new)
+    name = name or deck
+    (folder / name).write_text(text)
+    return run(["ngspice", "-b", name], name.replace(".sp", ".log"), folder)
 
 
 def loads():
-    """Start of each selection and the load edge of each."""
+    """Start of each selection, the load edge of each and the end of the run."""
     starts, edges, start = [], [], FIRST
     for measured in MEASURED:
         starts.append(start)
-        edges.append(start + stimulus.SETUP + 4 * stimulus.PERIOD)
+        edges.append(stimulus.load_edge(start))
         start += 4e-6 if measured else 2e-6
-    return starts, edges, start - 0.2e-6
+    return starts, edges, edges[-1] + FINAL[1] + 0.1e-6
 
 
-def tester_events(path, starts, codes):
-    """The register's pins as time-ordered events at the middle of each tester edge, and the channel voltages."""
-    events = [(0.0, f"ain{k}", volts) for k, volts in enumerate(CHANNELS)]
+def tester_events(path, starts, codes, channels=CHANNELS, tester=()):
+    """The register's pins as time-ordered events at the middle of each tester edge, the channel voltages and
+    the tester's own events (time, pin, value)."""
+    events = [(0.0, f"ain{k}", volts) for k, volts in enumerate(channels)]
+    events += list(tester)
     events.append((RELEASE + stimulus.EDGE / 2, "pd", 0))
     for start, code in zip(starts, codes):
         clock, data, load, _ = stimulus.selection(start, code)
@@ -251,7 +293,7 @@ def tester_events(path, starts, codes):
 def prepare(folder, cload):
     """The include files of the decks and the compiled register, in the run folder."""
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    lines = [f'.include "{os.environ["SIGNOFF_HEADER"]}"']
+    lines = [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f".param cref={REFERENCE:g}"]
     if not re.search(r"(?im)^\.param\s+cload\s*=", header):
         lines.append(f".param cload={cload:g}")
     lines.append(f'.include "{os.environ["SIGNOFF_NETLIST"]}"')
@@ -265,7 +307,8 @@ def prepare(folder, cload):
     run(["iverilog", "-g2012", "-o", str(folder / "sopab_tap.vvp"), str(ROOT / "rtl/sopab_tap.sv")], "iverilog_tap.log",
         folder)
     run(["iverilog", "-g2012", "-o", str(folder / "model_tb.vvp"), str(BENCHES / "model_tb.sv"),
-         str(ROOT / "model/sopab_model.sv"), str(ROOT / "rtl/sopab_tap.sv")], "iverilog_model.log", folder)
+         str(ROOT / "model/sopab.sv"), str(ROOT / "model/sopab_model.sv"), str(ROOT / "rtl/sopab_tap.sv")],
+        "iverilog_model.log", folder)
 
     sources = []
     for k, volts in enumerate(CHANNELS):
@@ -288,20 +331,21 @@ def prepare(folder, cload):
 
 
 def model_run(folder, name, events, stop, supply, ripple_hz=0.0, start=0.0):
-    """Runs the model behind the register and returns its pad trace in seconds and volts."""
+    """Runs the model behind the register and returns its trace: seconds, pad volts and channel 0's node."""
     arguments = ["vvp", "-n", "model_tb.vvp", "+sopab_params=model.params", f"+events={events}", f"+trace={name}.txt",
                  f"+vdda={supply}", f"+stop_ns={stop * 1e9:.3f}", f"+from_ns={start * 1e9:.3f}"]
     if ripple_hz:
         arguments += [f"+ripple_hz={ripple_hz}", f"+ripple_v={RIPPLE_V}"]
     run(arguments, f"{name}.log", folder)
-    data = read_columns(folder / f"{name}.txt", 3)
-    return data[:, 0] * 1e-9, data[:, 1]
+    data = read_columns(folder / f"{name}.txt", 4)
+    return data[:, 0] * 1e-9, data[:, 1], data[:, 3]
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
     cload = spice_number(os.environ.get("SIGNOFF_CLOAD", "20p"))
+    at_reference = abs(cload - REFERENCE) < 1e-3 * REFERENCE
     steps = prepare(folder, cload)
     starts, edges, stop = loads()
     tester_events(folder / "settle.events", starts, [8 | channel for channel in ORDER])
@@ -311,13 +355,25 @@ def main():
 
     # BLOCKS
     blocks = printed_values(ngspice("model_blocks.sp", folder), [
-        "vos", "r_on", "r_park", "rs", "supply_1_re", "supply_1_im", "supply_10m_re", "supply_10m_im", "c_in", "c_pad"])
+        "vos", "r_on", "r_park", "r_force", "rs", "i_sink", "supply_1_re", "supply_1_im", "supply_10m_re",
+        "supply_10m_im", "c_in", "c_pad"])
+    if blocks["i_sink"] <= 0:
+        raise ValueError(f"the sink carries {blocks['i_sink']:g} A out of the pad")
+    wake = wake_time(ngspice("model_wake.sp", folder))
 
-    ngspice("model_loop.sp", folder)
-    loop_data = read_columns(folder / "loop.txt", 3)
-    frequency, loop = loop_data[:, 0], loop_data[:, 1] + 1j * loop_data[:, 2]
-    tau_pad = blocks["rs"] * (cload + blocks["c_pad"])
-    dc_gain, unity, pair, quality = fit_loop(frequency, loop, tau_pad)
+    # LOOP
+    # at the reference load for the parameters, and at two more for the pair's law
+    fits = {}
+    for load in (REFERENCE, *PAIR_LOADS):
+        name = f"loop_{round(load * 1e12)}p"
+        ngspice("model_loop.sp", folder, f"model_{name}.sp", [("{cref}", f"{load:g}"), ("loop.txt", f"{name}.txt")])
+        loop_data = read_columns(folder / f"{name}.txt", 3)
+        fits[load] = (loop_data[:, 0], loop_data[:, 1] + 1j * loop_data[:, 2],
+                      fit_loop(loop_data[:, 0], loop_data[:, 1] + 1j * loop_data[:, 2],
+                               blocks["rs"] * (load + blocks["c_pad"])))
+    frequency, loop, (dc_gain, unity, pair, quality) = fits[REFERENCE]
+    tau_pad = blocks["rs"] * (REFERENCE + blocks["c_pad"])
+    exponent, damping = pair_law(PAIR_LOADS, [fits[load][2][2:] for load in PAIR_LOADS], blocks["c_pad"])
 
     ngspice("model_steps.sp", folder)
     step_data = read_columns(folder / "steps.txt", 4)
@@ -339,37 +395,50 @@ def main():
         gain *= 1 + 2j * math.pi * at * tau_pad
         return math.copysign(abs(gain), gain.real)
 
+    # The offset's spread stays out, since the transistors here are the nominal part.
     parameters = {
         "RSOURCE": SOURCE_OHMS, "CLOAD": cload, "RLOAD": 1e6,
-        "R_ON": blocks["r_on"], "R_PARK": blocks["r_park"], "C_IN": blocks["c_in"], "C_GS": gate_source,
-        "VOS": blocks["vos"],
-        "SR_RISE": rising, "SR_FALL": falling,
+        "R_ON": blocks["r_on"], "R_PARK": blocks["r_park"], "R_FORCE": blocks["r_force"], "C_IN": blocks["c_in"],
+        "C_GS": gate_source, "VOS": blocks["vos"], "VOS_SIGMA": 0.0,
+        "SR_RISE": rising, "SR_FALL": falling, "I_SINK": blocks["i_sink"],
         "A0": dc_gain, "F_U": unity, "F_0": pair, "Q_0": quality,
+        "C_REF": REFERENCE, "PAIR_EXPONENT": exponent, "PAIR_DAMPING": damping,
         "RS": blocks["rs"], "C_PAD": blocks["c_pad"],
         "G_SUPPLY_LF": open_loop(1.0, "supply_1_re", "supply_1_im"),
         "G_SUPPLY_HF": open_loop(10e6, "supply_10m_re", "supply_10m_im"),
-        "VDDA_NOMINAL": supply,
+        "VDDA_NOMINAL": supply, "T_WAKE": wake,
     }
     (folder / "model.params").write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
 
     # MODEL
-    time, pad = model_run(folder, "model_settle", "settle.events", stop, supply)
+    time, pad, _ = model_run(folder, "model_settle", "settle.events", stop, supply)
     model_times = [settling_time(time, pad, edges[k]) for k in range(len(ORDER)) if MEASURED[k]]
 
-    psrr_start = FIRST + stimulus.SETUP + 4 * stimulus.PERIOD + RIPPLE_SETTLE
-    tester_events(folder / "psrr.events", [FIRST], [8])
+    psrr_start = stimulus.load_edge(FIRST) + RIPPLE_SETTLE
     model_psrr = {}
-    for name, hz in RIPPLE_HZ.items():
-        time, pad = model_run(folder, f"model_psrr_{name}", "psrr.events", psrr_start + RIPPLE_WINDOW, supply, hz,
-                              psrr_start)
-        model_psrr[name] = -20 * math.log10(amplitude(time, pad, hz, psrr_start, round(RIPPLE_WINDOW * hz)) / RIPPLE_V)
+    if at_reference:
+        tester_events(folder / "psrr.events", [FIRST], [8])
+        for name, hz in RIPPLE_HZ.items():
+            time, pad, _ = model_run(folder, f"model_psrr_{name}", "psrr.events", psrr_start + RIPPLE_WINDOW, supply,
+                                     hz, psrr_start)
+            model_psrr[name] = -20 * math.log10(amplitude(time, pad, hz, psrr_start, round(RIPPLE_WINDOW * hz))
+                                                / RIPPLE_V)
+
+        # observe channel 0, force it, then the tester takes the pad
+        channels = (NODE_VOLTS,) + CHANNELS[1:]
+        tester = [(FORCE_AT, "tester_r", TESTER_OHMS), (FORCE_AT, "tester_v", TESTER_VOLTS)]
+        tester_events(folder / "force.events", [FIRST, FIRST + 2e-6], [8, 16 | 8], channels, tester)
+        time, _, node = model_run(folder, "model_force", "force.events", FORCE_READ[1], supply, start=FORCE_READ[0])
+        model_node = time_average(time, node, *FORCE_READ)
 
     # TRANSISTORS
     ngspice("model_settle.sp", folder)
     settle_data = read_columns(folder / "settle.txt", 2)
     transistor_times = [settling_time(settle_data[:, 0], settle_data[:, 1], edges[k])
                         for k in range(len(ORDER)) if MEASURED[k]]
-    transistor_psrr = printed_values(ngspice("model_psrr.sp", folder), [f"psrr_{name}_db" for name in RIPPLE_HZ])
+    if at_reference:
+        transistor_psrr = printed_values(ngspice("model_psrr.sp", folder), [f"psrr_{name}_db" for name in RIPPLE_HZ])
+        transistor_node = printed_values(ngspice("model_force.sp", folder), ["force_node"])["force_node"]
 
     # FIGURES
     errors = [100 * (model - transistor) / transistor for model, transistor in zip(model_times, transistor_times)]
@@ -377,22 +446,37 @@ def main():
     for name, transistor, model in zip(NAMES, transistor_times, model_times):
         print(f"transistor_settle_{name}_us = {transistor * 1e6:.4g}")
         print(f"model_settle_{name}_us = {model * 1e6:.4g}")
-    for name in RIPPLE_HZ:
-        measured = transistor_psrr[f"psrr_{name}_db"]
-        print(f"psrr_{name}_db = {measured:.4g}")
-        print(f"model_psrr_{name}_db = {model_psrr[name]:.4g}")
-        print(f"psrr_{name}_error_db = {model_psrr[name] - measured:.4g}")
+    if at_reference:
+        for name in RIPPLE_HZ:
+            measured = transistor_psrr[f"psrr_{name}_db"]
+            print(f"psrr_{name}_db = {measured:.4g}")
+            print(f"model_psrr_{name}_db = {model_psrr[name]:.4g}")
+            print(f"psrr_{name}_error_db = {model_psrr[name] - measured:.4g}")
+        print(f"force_node_v = {transistor_node:.5g}")
+        print(f"model_force_node_v = {model_node:.5g}")
+        print(f"force_node_error_mv = {(model_node - transistor_node) * 1e3:.4g}")
+    else:
+        print(f"not run at {cload * 1e12:g} pF: the supply rejection and the forced node, whose figures are measured "
+              f"at {REFERENCE * 1e12:g} pF only")
     print(f"r_on_ohm = {blocks['r_on']:.4g}")
     print(f"r_park_ohm = {blocks['r_park']:.4g}")
+    print(f"r_force_ohm = {blocks['r_force']:.4g}")
     print(f"c_in_pf = {blocks['c_in'] * 1e12:.4g}")
     print(f"c_gs_pf = {gate_source * 1e12:.4g}")
     print(f"vos_mv = {blocks['vos'] * 1e3:.4g}")
     print(f"slew_rise_v_per_us = {rising * 1e-6:.4g}")
     print(f"slew_fall_v_per_us = {falling * 1e-6:.4g}")
+    print(f"sink_ua = {blocks['i_sink'] * 1e6:.4g}")
+    print(f"wake_us = {wake * 1e6:.4g}")
     print(f"dc_gain_db = {20 * math.log10(dc_gain):.4g}")
     print(f"crossover_mhz = {unity * 1e-6:.4g}")
     print(f"pair_mhz = {pair * 1e-6:.4g}")
     print(f"pair_q = {quality:.4g}")
+    for load in PAIR_LOADS:
+        print(f"pair_{round(load * 1e12)}p_mhz = {fits[load][2][2] * 1e-6:.4g}")
+        print(f"pair_{round(load * 1e12)}p_q = {fits[load][2][3]:.4g}")
+    print(f"pair_exponent = {exponent:.4g}")
+    print(f"pair_damping_ns_per_pf = {damping * 1e9 * 1e-12:.4g}")
     print(f"rs_ohm = {blocks['rs']:.4g}")
     print(f"c_pad_pf = {blocks['c_pad'] * 1e12:.4g}")
     print(f"supply_gain_lf_db = {20 * math.log10(abs(parameters['G_SUPPLY_LF'])):.4g}")

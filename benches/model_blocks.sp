@@ -1,4 +1,4 @@
-Sopab model bench: offset, input capacitance, supply gain, switches and pad network
+Sopab model bench: offset, input capacitance, supply gain, switches, sink and pad network
 .include model.spice
 .include circuits/sopab_mux.spice
 
@@ -20,19 +20,32 @@ roff4 mid off4 10k
 roff5 mid off5 10k
 roff6 mid off6 10k
 roff7 mid off7 10k
-xmux ain off1 off2 off3 off4 off5 off6 off7 amux vddl low low low low low low low low low vddl vdda 0 sopab_mux
+xmux ain off1 off2 off3 off4 off5 off6 off7 amux drv vddl low low low low low low low low low low vddl vdda 0
++ sopab_mux
 xcore amux sense drv pd_h vdda vdda 0 sopab_core
 xpad drv sense pad vdda 0 sopab_pad
-cload pad 0 {cload}
+cload pad 0 {cref}
 rload pad 0 1meg
 
 * SWITCHES
-* 10 mV across the selected channel at mid-range, and across the park switch
+* 10 mV across the selected channel at mid-range, across the park switch and across the force switch
 vson son 0 0.95
 vsonb sonb 0 0.96
-xon son mid mid mid mid mid mid mid sonb vddl low low low low low low low low low vddl vdda 0 sopab_mux
+xon son mid mid mid mid mid mid mid sonb mid vddl low low low low low low low low low low vddl vdda 0
++ sopab_mux
 vpark parkb 0 0.01
-xpark mid mid mid mid mid mid mid mid parkb low low low low low low low low vddl low vddl vdda 0 sopab_mux
+xpark mid mid mid mid mid mid mid mid parkb mid low low low low low low low low vddl low low vddl vdda 0
++ sopab_mux
+vfdrv fdrv 0 0.96
+xforce fdrv mid vdda vdda 0 sopab_force
+
+* SINK
+* the loop driven low, input at 0.3 V and pad held at 1.3 V, so the output PMOS is off and the sink carries
+* the whole current from the pad
+vlo lo 0 0.3
+vhold padh 0 1.3
+xsink lo senseh drvh pd_h vdda vdda 0 sopab_core
+xsinkpad drvh senseh padh vdda 0 sopab_pad
 
 * PAD NETWORK
 * 10 mV across Rs, and the small-signal current into the pad with drv held
@@ -52,6 +65,8 @@ xpad2 drv2 sense2 pad2 vdda 0 sopab_pad
 .nodeset v(xmux.xls5.y)=0 v(xmux.xls5.x)={vdd} v(xon.xls5.y)=0 v(xon.xls5.x)={vdd} v(xpark.xls5.y)=0 v(xpark.xls5.x)={vdd}
 .nodeset v(xmux.xls6.y)=0 v(xmux.xls6.x)={vdd} v(xon.xls6.y)=0 v(xon.xls6.x)={vdd} v(xpark.xls6.y)=0 v(xpark.xls6.x)={vdd}
 .nodeset v(xmux.xls7.y)=0 v(xmux.xls7.x)={vdd} v(xon.xls7.y)=0 v(xon.xls7.x)={vdd} v(xpark.xls7.y)=0 v(xpark.xls7.x)={vdd}
+.nodeset v(xmux.xlsforce.y)=0 v(xmux.xlsforce.x)={vdd} v(xon.xlsforce.y)=0 v(xon.xlsforce.x)={vdd}
+.nodeset v(xpark.xlsforce.y)=0 v(xpark.xlsforce.x)={vdd}
 
 * the offset bench's pivoting, for the operating point of the extracted core
 .option pivtol=1e-15 pivrel=1e-5
@@ -65,10 +80,14 @@ let vos = v(pad) - v(src)
 let r_on = 0.01 / abs(i(vsonb))
 let r_park = 0.01 / abs(i(vpark))
 let rs = 0.01 / abs(i(vdrv))
+let r_force = 0.01 / abs(i(vfdrv))
+let i_sink = -i(vhold)
 echo "vos = $&vos"
 echo "r_on = $&r_on"
 echo "r_park = $&r_park"
+echo "r_force = $&r_force"
 echo "rs = $&rs"
+echo "i_sink = $&i_sink"
 
 * SUPPLY GAIN
 * closed loop, vdda to the pad, at 1 Hz and 10 MHz

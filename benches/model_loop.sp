@@ -9,7 +9,7 @@ vmid mid 0 0.95
 
 * TESTER LOAD
 xmid mid pmid pd_h pdb_h vdda 0 leg
-cmid pmid 0 {cload}
+cmid pmid 0 {cref}
 rmid pmid 0 1meg
 
 .control

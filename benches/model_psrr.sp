@@ -12,8 +12,8 @@ vddl vddl 0 {vddl}
 .include sources.spice
 
 .include benches/select0.inc
-xdut ain0 ain1 ain2 ain3 ain4 ain5 ain6 ain7 pad sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 park pd por_l
-+ vddl vdda 0 sopab
+xdut ain0 ain1 ain2 ain3 ain4 ain5 ain6 ain7 pad sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 park frc hold pd
++ por_l vddl vdda 0 sopab
 cload pad 0 {cload}
 rload pad 0 1meg
 

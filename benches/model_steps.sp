@@ -14,7 +14,7 @@ rsrc src ain 10k
 xtg ain amux en enb vdda 0 sopab_tg
 xcore amux sense drv pd_h vdda vdda 0 sopab_core
 xpad drv sense pad vdda 0 sopab_pad
-cload pad 0 {cload}
+cload pad 0 {cref}
 rload pad 0 1meg
 
 .control

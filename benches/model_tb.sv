@@ -27,13 +27,13 @@ module model_tb;
     );
 
     // SETTINGS
-    // +events=FILE       lines TIME_NS NAME VALUE, sorted by time, for tck tdi tld pd, ain0 to ain7, tester_v
-    //                    and tester_r
-    // +trace=FILE        pad voltage, driven and the node of channel +node (0 unless given) every nanosecond
-    //                    from +from_ns to +stop_ns
+    // +events=FILE       lines TIME_NS NAME VALUE, sorted by time, for tck tdi tld pd (a negative level is x),
+    //                    ain0 to ain7, tester_v and tester_r
+    // +trace=FILE        pad voltage, driven and the node of channel +node (0 unless given) every +every_ns
+    //                    (1 unless given) from +from_ns to +stop_ns
     // +vdda=VOLTS        supply, with +ripple_hz and +ripple_v for a sine on it
     string events_path, trace_path;
-    real supply, ripple_hz = 0.0, ripple_v = 0.0, from_ns = 0.0, stop_ns;
+    real supply, ripple_hz = 0.0, ripple_v = 0.0, from_ns = 0.0, every_ns = 1.0, stop_ns;
     integer trace, node = 0;
 
     initial begin
@@ -44,6 +44,7 @@ module model_tb;
         void'($value$plusargs("ripple_hz=%f", ripple_hz));
         void'($value$plusargs("ripple_v=%f", ripple_v));
         void'($value$plusargs("node=%d", node));
+        void'($value$plusargs("every_ns=%f", every_ns));
         for (int k = 0; k < 8; k++)
             ain[k] = 0.0;
         vdda = supply;
@@ -53,6 +54,10 @@ module model_tb;
     end
 
     // TESTER EVENTS
+    function automatic logic level(input real value);
+        return value < 0.0 ? 1'bx : value > 0.5;
+    endfunction
+
     initial begin : play
         integer file, count, channel;
         real time_ns, value;
@@ -69,10 +74,10 @@ module model_tb;
                 $fatal(1, "model_tb: %0s holds a line that is not TIME_NS NAME VALUE in time order", events_path);
             #(time_ns - $realtime);
             case (name)
-                "tck": tck = value > 0.5;
-                "tdi": tdi = value > 0.5;
-                "tld": tld = value > 0.5;
-                "pd": pd = value > 0.5;
+                "tck": tck = level(value);
+                "tdi": tdi = level(value);
+                "tld": tld = level(value);
+                "pd": pd = level(value);
                 "tester_v": tester_v = value;
                 "tester_r": tester_r = value;
                 "ain0", "ain1", "ain2", "ain3", "ain4", "ain5", "ain6", "ain7": begin
@@ -102,11 +107,15 @@ module model_tb;
     endfunction
 
     // TRACE
+    // At time zero the pins and the model settle in an order of the simulator's choosing, so a trace from time
+    // zero is taken 1 ps late.
     initial begin
         #(from_ns);
+        if ($realtime == 0)
+            #0.001;
         while ($realtime <= stop_ns) begin
             $fdisplay(trace, "%.3f %.9e %0d %.9e", $realtime, pad, driven, node_volts(node));
-            #1;
+            #(every_ns);
         end
         $fclose(trace);
         $finish;

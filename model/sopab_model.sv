@@ -33,11 +33,15 @@ module sopab_model (
     parameter real VOS_SIGMA = 1.18e-3;       // offset row at tt, a sixth of its mean plus and minus 3 sigma, V
     parameter integer SEED = 1;               // draw of the offset
     parameter real SR_RISE = 3.334e6;         // slew_rise_v_per_us, 30 to 70 % of the rising steps
-    parameter real I_SINK = 71.0e-6;          // sink_ua, output sink current with the loop driven low, A
+    parameter real SR_FALL = 3.504e6;         // slew_fall_v_per_us, 30 to 70 % of the falling steps
+    parameter real I_SINK = 120e-6;           // sink_ua, output sink with the loop driven low, A
     parameter real A0 = 2.033e5;              // dc_gain_db, loop gain at 1 Hz
     parameter real F_U = 3.950e6;             // crossover_mhz, loop gain fit
-    parameter real F_0 = 29.19e6;             // pair_mhz, loop gain fit, output pole pair
-    parameter real Q_0 = 1.157;               // pair_q, loop gain fit, quality of that pair
+    parameter real F_0 = 29.19e6;             // pair_mhz, loop gain fit at C_REF, output pole pair
+    parameter real Q_0 = 1.157;               // pair_q, loop gain fit at C_REF, quality of that pair
+    parameter real C_REF = 20e-12;            // load of the fits, F
+    parameter real PAIR_EXPONENT = -0.2058;   // pair_exponent, F_0 against the pad's capacitance, power law
+    parameter real PAIR_DAMPING = 104.3;      // pair_damping_ns_per_pf, 1 / (Q_0 omega_0) against the load, s/F
     parameter real RS = 81.45;                // rs_ohm, series resistor from drv to the pad
     parameter real C_PAD = 0.271e-12;         // c_pad_pf, pad network at the pad
     parameter real G_SUPPLY_LF = -1.349;      // supply_gain_lf_db with its sign, vdda to the pad at 1 Hz, open loop
@@ -52,7 +56,8 @@ module sopab_model (
     localparam real QUIET_VOLTS = 1e-7;       // V; decays closer than this to their end stop stepping
 
     real r_source, c_load, r_load, r_on, r_park, r_force, c_in, c_gs, vos, vos_sigma, sr_rise, i_sink, a0, f_u;
-    real f_0, q_0, rs, c_pad, g_supply_lf, g_supply_hf, vdda_nominal, t_wake;
+    real f_0, q_0, c_ref, pair_exponent, pair_damping, rs, c_pad, g_supply_lf, g_supply_hf, vdda_nominal, t_wake;
+    real sr_fall;
     integer seed;
 
     // OVERRIDES
@@ -85,11 +90,15 @@ module sopab_model (
                 "VOS_SIGMA": vos_sigma = value;
                 "SEED": seed = $rtoi(value);
                 "SR_RISE": sr_rise = value;
+                "SR_FALL": sr_fall = value;
                 "I_SINK": i_sink = value;
                 "A0": a0 = value;
                 "F_U": f_u = value;
                 "F_0": f_0 = value;
                 "Q_0": q_0 = value;
+                "C_REF": c_ref = value;
+                "PAIR_EXPONENT": pair_exponent = value;
+                "PAIR_DAMPING": pair_damping = value;
                 "RS": rs = value;
                 "C_PAD": c_pad = value;
                 "G_SUPPLY_LF": g_supply_lf = value;
@@ -110,6 +119,7 @@ module sopab_model (
     real pad_node = 0.0;     // pad, V
     real pad_rate = 0.0;     // its derivative over the last step, V/s
     real offset;             // VOS with this part's draw, V
+    real w_u, w_0, damping, k_supply, fall;
     realtime released = 0;   // last fall of pd, ns
     realtime last = 0;       // time of the last update, ns
     bit active = 1'b0;       // stepping at STEP
@@ -130,26 +140,29 @@ module sopab_model (
         released = $realtime;
 
     // INPUTS
-    function automatic bit unknown;
+    function bit unknown;
         return (^{sel, park, frc, pd}) === 1'bx || vdda != vdda || tester_v != tester_v || tester_r != tester_r
             || tester_r <= 0.0;
     endfunction
 
-    function automatic bit tester_on;
-        return !unknown() && tester_r < RELEASED;
-    endfunction
+    // taken once a step, since a function call costs more than the step's arithmetic
+    bit bad = 1'b1;
+
+    task sample;
+        bad = unknown();
+    endtask
 
     // The buffer drives once pd has been low for T_WAKE. An unknown input leaves it off.
     // A step may end up to 1 ps early, since delays round to the time precision.
-    function automatic bit running;
-        return !unknown() && pd === 1'b0 && ($realtime - released) * 1e-9 >= t_wake - 1e-12;
+    function bit running;
+        return !bad && pd === 1'b0 && ($realtime - released) * 1e-9 >= t_wake - 1e-12;
     endfunction
 
-    function automatic real magnitude(input real value);
+    function real magnitude(input real value);
         return value < 0.0 ? -value : value;
     endfunction
 
-    function automatic real smaller(input real first, input real second);
+    function real smaller(input real first, input real second);
         return first < second ? first : second;
     endfunction
 
@@ -158,7 +171,7 @@ module sopab_model (
     // carries the tail current: the pad while a rise slews, amux while a fall slews, halfway between in the
     // linear range. The decay is exact over a step, since the park switch can make the time constant shorter
     // than the step. In force mode the force switch ties amux to the pad, far faster than any step.
-    task automatic mux_node(input bit on, input real error, input real w_u);
+    task mux_node(input bit on, input real error);
         real share, target, side_conductance, side_current;
         source[0] = ain0;
         source[1] = ain1;
@@ -172,7 +185,7 @@ module sopab_model (
         amux_capacitance = c_in + share * c_gs;
         side_conductance = 0.0;
         side_current = 0.0;
-        if (!unknown()) begin
+        if (!bad) begin
             for (int k = 0; k < 8; k++) begin
                 if (sel[k] === 1'b1) begin
                     side_conductance += 1.0 / (r_source + r_on);
@@ -184,7 +197,7 @@ module sopab_model (
         end
         amux_conductance = side_conductance;
         amux_current = side_current + share * c_gs * pad_rate;
-        if (!unknown() && frc === 1'b1) begin
+        if (!bad && frc === 1'b1) begin
             amux_conductance += 1.0 / (rs + r_force);
             amux_current += pad_node / (rs + r_force);
             amux_capacitance = 0.0;
@@ -192,7 +205,7 @@ module sopab_model (
         amux_end = amux_conductance > 0.0 ? amux_current / amux_conductance : amux;
     endtask
 
-    task automatic mux_advance(input real span);
+    task mux_advance(input real span);
         if (amux_capacitance == 0.0)
             amux = amux_end;
         else if (amux_conductance > 0.0)
@@ -204,7 +217,7 @@ module sopab_model (
     // PAD
     // Rs from drv, the tester, the load and in force mode the path through the force and channel switches to
     // the observed nodes, exact over a step.
-    task automatic pad_node_end(input bit on, input real drv);
+    task pad_node_end(input bit on, input real drv);
         real conductance, current, side_conductance, side_current, path;
         conductance = 1.0 / r_load;
         current = 0.0;
@@ -212,11 +225,11 @@ module sopab_model (
             conductance += 1.0 / rs;
             current += drv / rs;
         end
-        if (tester_on()) begin
+        if (!bad && tester_r < RELEASED) begin
             conductance += 1.0 / tester_r;
             current += tester_v / tester_r;
         end
-        if (!unknown() && frc === 1'b1) begin
+        if (!bad && frc === 1'b1) begin
             side_conductance = 0.0;
             side_current = 0.0;
             for (int k = 0; k < 8; k++) begin
@@ -237,7 +250,7 @@ module sopab_model (
         pad_tau = (c_load + c_pad) / conductance;
     endtask
 
-    task automatic pad_advance(input real span);
+    task pad_advance(input real span);
         real previous;
         previous = pad_node;
         pad_node = pad_end + (pad_node - pad_end) * $exp(-span / pad_tau);
@@ -248,72 +261,84 @@ module sopab_model (
     // A forced channel sees the pad behind Rs and the two switches. The pad's own solution already holds that
     // channel's node as ain behind RSOURCE, so the node's model joins its own source to this one.
     bit on_last = 1'b0;
+    bit forcing = 1'b1;      // force outputs not yet at rest
 
-    task automatic publish(input bit on);
+    task publish(input bit on);
         on_last = on;
         pad = pad_node;
-        driven = unknown() ? 1'bx : on;
-        for (int k = 0; k < 8; k++) begin
-            if (!unknown() && frc === 1'b1 && sel[k] === 1'b1) begin
-                force_v[k] = pad_node;
-                force_r[k] = rs + r_force + r_on;
-            end else begin
-                force_v[k] = 0.0;
-                force_r[k] = RELEASED;
+        driven = bad ? 1'bx : on;
+        if (forcing || !bad && frc === 1'b1) begin
+            forcing = 1'b0;
+            for (int k = 0; k < 8; k++) begin
+                if (!bad && frc === 1'b1 && sel[k] === 1'b1) begin
+                    force_v[k] = pad_node;
+                    force_r[k] = rs + r_force + r_on;
+                    forcing = 1'b1;
+                end else begin
+                    force_v[k] = 0.0;
+                    force_r[k] = RELEASED;
+                end
             end
+            force_v0 = force_v[0];
+            force_v1 = force_v[1];
+            force_v2 = force_v[2];
+            force_v3 = force_v[3];
+            force_v4 = force_v[4];
+            force_v5 = force_v[5];
+            force_v6 = force_v[6];
+            force_v7 = force_v[7];
+            force_r0 = force_r[0];
+            force_r1 = force_r[1];
+            force_r2 = force_r[2];
+            force_r3 = force_r[3];
+            force_r4 = force_r[4];
+            force_r5 = force_r[5];
+            force_r6 = force_r[6];
+            force_r7 = force_r[7];
         end
-        force_v0 = force_v[0];
-        force_v1 = force_v[1];
-        force_v2 = force_v[2];
-        force_v3 = force_v[3];
-        force_v4 = force_v[4];
-        force_v5 = force_v[5];
-        force_v6 = force_v[6];
-        force_v7 = force_v[7];
-        force_r0 = force_r[0];
-        force_r1 = force_r[1];
-        force_r2 = force_r[2];
-        force_r3 = force_r[3];
-        force_r4 = force_r[4];
-        force_r5 = force_r[5];
-        force_r6 = force_r[6];
-        force_r7 = force_r[7];
     endtask
 
     // STEP
     // One step of STEP with the present inputs, as long as the buffer moves.
     real integrator_rate;
 
-    task automatic step;
-        real w_u, w_0, k_supply, error, rate, drv, sr_fall;
-        bit on;
+    // the pair and the falling slew at this load; the open-loop supply gain is G_SUPPLY_HF at the output plus
+    // an input term that the loop amplifies
+    task derive;
         w_u = 2.0 * PI * f_u;
-        w_0 = 2.0 * PI * f_0;
-        // the open-loop supply gain is G_SUPPLY_HF at the output plus an input term that the loop amplifies
+        w_0 = 2.0 * PI * f_0 * ((c_load + c_pad) / (c_ref + c_pad)) ** pair_exponent;
+        damping = 1.0 / (q_0 * 2.0 * PI * f_0) + pair_damping * (c_load - c_ref);
         k_supply = (g_supply_lf - g_supply_hf) / a0;
-        sr_fall = i_sink / (c_load + c_pad);
+        fall = smaller(sr_fall, i_sink / (c_load + c_pad));
+    endtask
+
+    task step;
+        real error, rate, drv;
+        bit on;
+        sample();
         on = running();
         error = amux + offset + k_supply * (vdda - vdda_nominal) - pad_node;
 
-        mux_node(on, error, w_u);
+        mux_node(on, error);
         mux_advance(STEP);
 
         // BUFFER
         // In a fall the output PMOS turns down, at tt and ff_hot until it is cut off, and the sink carries the
         // load. The transistors end a fall abruptly, so the falling rate is the linear first stage clipped at
-        // the sink current over the load, without the rounding of the tail-limited rise.
+        // SR_FALL, or at the sink current over the load where that is lower, without the rounding of the
+        // tail-limited rise.
         if (on) begin
             if (error > 0.0)
                 rate = sr_rise * $tanh(error * w_u / sr_rise);
             else
-                rate = w_u * error < -sr_fall ? -sr_fall : w_u * error;
+                rate = w_u * error < -fall ? -fall : w_u * error;
             integrator_rate = rate - integrator * w_u / a0;
             integrator += STEP * integrator_rate;
             if (integrator > vdda)
                 integrator = vdda;
             if (integrator < 0.0)
                 integrator = 0.0;
-            stage_rate += STEP * (w_0 * w_0 * (integrator - stage) - w_0 / q_0 * stage_rate);
+            stage_rate += STEP * (w_0 * w_0 * (integrator - stage) - w_0 * w_0 * damping * stage_rate);
             stage += STEP * stage_rate;
             drv = stage + g_supply_hf * (vdda - vdda_nominal);
         end else begin
@@ -333,7 +358,8 @@ module sopab_model (
     // QUIET
     // With the buffer settled or off, the states are carried over long steps with the ends and rates held from
     // the last step, so an input event first finishes the interval on the old inputs.
-    task automatic coast(input real span);
+    task coast(input real span);
+        sample();
         mux_advance(span);
         pad_advance(span);
         if (!running()) begin
@@ -346,7 +372,7 @@ module sopab_model (
         publish(running());
     endtask
 
-    function automatic bit settled;
+    function bit settled;
         return magnitude(pad_rate) < QUIET_RATE && magnitude(stage_rate) < QUIET_RATE && magnitude(integrator_rate) < QUIET_RATE
             && magnitude(amux - amux_end) < QUIET_VOLTS && magnitude(pad_node - pad_end) < QUIET_VOLTS;
     endfunction
@@ -356,7 +382,7 @@ module sopab_model (
     // runs, and the model sleeps once every state is at its end, until an input changes or a wake-up ends.
     real span;
     integer seen;
-    bit waking, resting;
+    bit waking, resting, turning;
 
     initial begin
         r_source = RSOURCE;
@@ -371,11 +397,15 @@ module sopab_model (
         vos_sigma = VOS_SIGMA;
         seed = SEED;
         sr_rise = SR_RISE;
+        sr_fall = SR_FALL;
         i_sink = I_SINK;
         a0 = A0;
         f_u = F_U;
         f_0 = F_0;
         q_0 = Q_0;
+        c_ref = C_REF;
+        pair_exponent = PAIR_EXPONENT;
+        pair_damping = PAIR_DAMPING;
         rs = RS;
         c_pad = C_PAD;
         g_supply_lf = G_SUPPLY_LF;
@@ -383,6 +413,7 @@ module sopab_model (
         vdda_nominal = VDDA_NOMINAL;
         t_wake = T_WAKE;
         read_parameters();
+        derive();
         offset = vos + vos_sigma * $dist_normal(seed, 0, 1000000) * 1e-6;
         publish(1'b0);
 
@@ -399,7 +430,8 @@ module sopab_model (
                     seen = changes;
                 end
             end else begin
-                waking = !unknown() && pd === 1'b0 && !running();
+                sample();
+                waking = !bad && pd === 1'b0 && !running();
                 resting = magnitude(amux - amux_end) < QUIET_VOLTS && magnitude(pad_node - pad_end) < QUIET_VOLTS;
                 if (resting && !waking && changes == seen) begin
                     wait (changes != seen);
@@ -411,21 +443,22 @@ module sopab_model (
                         wait (changes != seen) disable pause;
                     join
                 end
+                turning = running() != on_last;
                 coast(($realtime - last) * 1e-9);
                 last = $realtime;
-                if (changes != seen || running() != on_last) begin
+                if (changes != seen || turning) begin
                     // new inputs or the end of a wake-up: take their ends and rates
                     seen = changes;
                     span = STEP;
                     if (running()) begin
                         active = 1'b1;
                     end else begin
-                        mux_node(1'b0, 0.0, 1.0);
+                        mux_node(1'b0, 0.0);
                         pad_node_end(1'b0, 0.0);
                         publish(1'b0);
                     end
                 end else begin
-                    span = smaller(2.0 * span, smaller(LONGEST, pad_tau / 20.0));
+                    span = smaller(2.0 * span, smaller(LONGEST, pad_tau / 2000.0));
                 end
             end
         end

@@ -192,7 +192,7 @@ class TesterEvents(unittest.TestCase):
             self.assertEqual(times, sorted(times))
             clock, _, _, rise = stimulus.selection(1e-6, 8 | 3)
             rises = [float(time) for time, pin, level in events if pin == "tck" and level == "1"]
-            self.assertEqual(len(rises), 5)
+            self.assertEqual(len(rises), 6)
             self.assertAlmostEqual(rises[-1], (rise + stimulus.EDGE / 2) * 1e9, places=3)
             self.assertIn(["0.000", "ain4", "1.6"], events)
 
@@ -200,30 +200,36 @@ class TesterEvents(unittest.TestCase):
 class Model(unittest.TestCase):
     """The model alone behind the register, a few microseconds at a time."""
 
-    def run_model(self, events, stop_ns, parameters="", extra=()):
+    def run_model(self, events, stop_ns, parameters="", extra=(), unknown=False):
         with tempfile.TemporaryDirectory() as folder:
             folder = Path(folder)
             (folder / "model.events").write_text(events)
             (folder / "model.params").write_text(parameters)
             subprocess.run(["iverilog", "-g2012", "-o", str(folder / "tb.vvp"), str(ROOT / "benches/model_tb.sv"),
-                            str(ROOT / "model/sopab_model.sv"), str(ROOT / "rtl/sopab_tap.sv")], check=True)
+                            str(ROOT / "model/sopab.sv"), str(ROOT / "model/sopab_model.sv"),
+                            str(ROOT / "rtl/sopab_tap.sv")], check=True)
             done = subprocess.run(["vvp", "-n", str(folder / "tb.vvp"), f"+sopab_params={folder / 'model.params'}",
                                    f"+events={folder / 'model.events'}", f"+trace={folder / 'trace.txt'}", "+vdda=3.3",
                                    f"+stop_ns={stop_ns}", *extra], capture_output=True, text=True)
             if done.returncode or "FATAL" in done.stdout + done.stderr:
                 raise RuntimeError(done.stdout + done.stderr)
-            return model.read_columns(folder / "trace.txt", 3)
+            if unknown:
+                # driven is x while an input is unknown, read here as nan
+                return np.loadtxt(folder / "trace.txt", ndmin=2, converters={2: lambda word: float("nan") if word in
+                                  (b"x", "x") else float(word)})
+            return model.read_columns(folder / "trace.txt", 4)
 
-    def selection(self, channel, start=1e-6):
+    def selection(self, channel, start=1e-6, words=None):
         text = "".join(f"0.000 ain{k} {0.2 + 0.1 * k}\n" for k in range(8)) + "201.000 pd 0\n"
         events = []
-        clock, data, load, _ = stimulus.selection(start, 8 | channel)
-        for pin, points in (("tck", clock), ("tdi", data), ("tld", load)):
-            events += [(time + stimulus.EDGE / 2, pin, level) for time, level in points]
+        for start, code in words or [(start, 8 | channel)]:
+            clock, data, load, _ = stimulus.selection(start, code)
+            for pin, points in (("tck", clock), ("tdi", data), ("tld", load)):
+                events += [(time + stimulus.EDGE / 2, pin, level) for time, level in points]
         return text + "".join(f"{time * 1e9:.3f} {pin} {level}\n" for time, pin, level in sorted(events))
 
     def test_selected_channel_reaches_the_pad(self):
-        trace = self.run_model(self.selection(5), 4000, "T_WAKE 0.5e-6\nVOS 2e-3\n")
+        trace = self.run_model(self.selection(5), 4000, "T_WAKE 0.5e-6\nVOS 2e-3\nVOS_SIGMA 0\n")
         self.assertAlmostEqual(trace[-1, 1], 0.7 + 2e-3, delta=0.1e-3)
 
     def test_driven_after_the_wake_up_time(self):
@@ -247,6 +253,89 @@ class Model(unittest.TestCase):
     def test_garbled_parameter_line_fails(self):
         with self.assertRaises(RuntimeError):
             self.run_model(self.selection(5), 100, "R_ON\n")
+
+
+    def test_forced_node_divides_with_its_source(self):
+        # channel 3 at 0.5 V behind 10 kohm, tester 1.5 V stiff: node at 0.5 + 1 V * 10k / (10k + path)
+        words = [(1e-6, 8 | 3), (2e-6, 16 | 8 | 3)]
+        events = self.selection(3, words=words) + "3000.000 tester_r 1e-3\n3000.000 tester_v 1.5\n"
+        trace = self.run_model(events, 5000, "T_WAKE 0.5e-6\nR_ON 2000\nR_FORCE 700\nRS 100\n", ["+node=3"])
+        self.assertAlmostEqual(trace[-1, 3], 0.5 + 1.0 * 10e3 / (10e3 + 2800), delta=1e-4)
+        self.assertAlmostEqual(trace[-1, 1], 1.5, delta=1e-4)
+        self.assertEqual(trace[-1, 2], 0)
+
+    def test_observe_word_leaves_the_node_alone(self):
+        words = [(1e-6, 8 | 3), (2e-6, 8 | 3)]
+        events = self.selection(3, words=words) + "3000.000 tester_r 1e-3\n3000.000 tester_v 1.5\n"
+        trace = self.run_model(events, 5000, "T_WAKE 0.5e-6\n", ["+node=3"])
+        self.assertEqual(trace[-1, 3], 0.5)
+
+    def test_force_on_another_channel_observes_it(self):
+        words = [(1e-6, 8 | 3), (2e-6, 16 | 8 | 4)]
+        trace = self.run_model(self.selection(3, words=words), 5000, "T_WAKE 0.5e-6\nVOS_SIGMA 0\n")
+        self.assertAlmostEqual(trace[-1, 1], 0.6, delta=0.1e-3)
+        self.assertEqual(trace[-1, 2], 1)
+
+    def test_leaving_force_is_a_wake_up(self):
+        words = [(1e-6, 8 | 3), (2e-6, 16 | 8 | 3), (4e-6, 8 | 3)]
+        trace = self.run_model(self.selection(3, words=words), 9000, "T_WAKE 2e-6\nVOS_SIGMA 0\n")
+        # hold falls with the falling tck edge of the load that leaves force
+        _, _, _, leave = stimulus.selection(4e-6, 8 | 3)
+        undriven = trace[(trace[:, 0] > 3000) & (trace[:, 2] == 0), 0]
+        self.assertAlmostEqual(undriven[-1], (leave + stimulus.HIGH + stimulus.EDGE / 2) * 1e9 + 2000, delta=2.0)
+        self.assertAlmostEqual(trace[-1, 1], 0.5, delta=0.1e-3)
+
+    def test_unknown_pin_shows_on_driven(self):
+        # tdi unknown from 3 to 4 us, then the buffer wakes again after T_WAKE
+        events = self.selection(5) + "3000.000 tdi -1\n4000.000 tdi 0\n"
+        trace = self.run_model(events, 6000, "T_WAKE 1e-6\n", unknown=True)
+        driven = {round(time): level for time, level in zip(trace[:, 0], trace[:, 2])}
+        self.assertEqual(driven[2999], 1)
+        self.assertTrue(np.isnan(driven[3500]))
+        self.assertEqual(driven[4500], 0)
+        self.assertEqual(driven[5500], 1)
+
+    def test_offset_draw_follows_the_seed(self):
+        pads = [self.run_model(self.selection(5), 4000, f"T_WAKE 0.5e-6\nVOS 0\nVOS_SIGMA 1e-3\nSEED {seed}\n")[-1, 1]
+                for seed in (1, 1, 2)]
+        self.assertEqual(pads[0], pads[1])
+        self.assertNotAlmostEqual(pads[0], pads[2], delta=1e-6)
+        self.assertLess(max(abs(pad - 0.7) for pad in pads), 5e-3)
+
+
+class PairLaw(unittest.TestCase):
+    def test_known_law_is_recovered(self):
+        c_pad, exponent, damping = 0.3e-12, -0.2, 5e-6
+        loads = (10e-12, 40e-12)
+
+        def pair(load):
+            frequency = 30e6 * ((load + c_pad) / (20e-12 + c_pad)) ** exponent
+            return frequency, 1 / (2 * math.pi * frequency * (5e-9 + damping * (load - 20e-12)))
+
+        found = model.pair_law(loads, [pair(load) for load in loads], c_pad)
+        self.assertAlmostEqual(found[0], exponent, places=9)
+        self.assertAlmostEqual(found[1] / damping, 1, places=6)
+
+    def test_falling_frequency_gives_a_negative_exponent(self):
+        exponent, damping = model.pair_law((10e-12, 40e-12), [(40e6, 1.2), (20e6, 0.9)], 0.0)
+        self.assertAlmostEqual(exponent, -0.5, places=9)
+        self.assertGreater(damping, 0)
+        with self.assertRaises(ValueError):
+            model.pair_law((40e-12, 10e-12), [(20e6, 0.9), (40e6, 1.2)], 0.0)
+
+    def test_nonpositive_fit_fails(self):
+        with self.assertRaises(ValueError):
+            model.pair_law((10e-12, 40e-12), [(40e6, 1.2), (20e6, -0.9)], 0.0)
+
+
+class WakeTime(unittest.TestCase):
+    def test_printed_time(self):
+        self.assertAlmostEqual(model.wake_time("t_wake = 3.5e-06\n"), 3.5e-6)
+
+    def test_missing_or_outside_fails(self):
+        for text in ("", "t_wake = -1e-07\n", "t_wake = 4e-05\n", "t_wake = nan\n"):
+            with self.assertRaises(ValueError):
+                model.wake_time(text)
 
 
 if __name__ == "__main__":
