@@ -108,7 +108,12 @@ reset:
 	@iverilog -g2012 -o $(LOGIC_DIR)/reset.vvp tb/sopab_tap_reset.sv $(RTL)
 	@cd $(LOGIC_DIR) && vvp -n reset.vvp
 
-# the model bench at typical with 18, 20 and 22 pF at the pad, outside CI; figures go to doc/model.rst
-.PHONY: model-loads
+# the model bench at typical with 5, 20 and 50 pF at the pad, outside CI; figures go to doc/model.rst
+.PHONY: model-loads model-speed
 model-loads: rtl layout
-	signoff sim -j 2 signoff/sopab.toml model --corner tt --at cload=18p,20p,22p
+	signoff sim -j 2 signoff/sopab.toml model --corner tt --at cload=5p,20p,50p
+
+# CPU time of the real-number wrapper idle, powered down and with channel changes, outside CI; figures go to
+# doc/model.rst
+model-speed:
+	python3 benches/model_speed.py

@@ -40,8 +40,8 @@ FINAL = (3.1e-6, 3.3e-6)
 
 # LOADS
 # The parameters come from block runs at REFERENCE, whatever the load under test, so the model must follow the
-# load by its own equations. The output pair is fitted at two more loads for its law. The supply rejection and
-# the forced node are compared at REFERENCE only.
+# load by its own equations. The output pair is fitted at two more loads for its law. The supply rejection is
+# compared at REFERENCE only.
 REFERENCE = 20e-12
 PAIR_LOADS = (10e-12, 40e-12)
 
@@ -360,6 +360,7 @@ def main():
     if blocks["i_sink"] <= 0:
         raise ValueError(f"the sink carries {blocks['i_sink']:g} A out of the pad")
     wake = wake_time(ngspice("model_wake.sp", folder))
+    forced = printed_values(ngspice("model_force.sp", folder), ["force_node", "path_low", "path_mid", "path_high"])
 
     # LOOP
     # at the reference load for the parameters, and at two more for the pair's law
@@ -398,7 +399,9 @@ def main():
     # The offset's spread stays out, since the transistors here are the nominal part.
     parameters = {
         "RSOURCE": SOURCE_OHMS, "CLOAD": cload, "RLOAD": 1e6,
-        "R_ON": blocks["r_on"], "R_PARK": blocks["r_park"], "R_FORCE": blocks["r_force"], "C_IN": blocks["c_in"],
+        "R_ON": blocks["r_on"], "R_PARK": blocks["r_park"], "R_FORCE": blocks["r_force"],
+        "R_PATH_LOW": forced["path_low"], "R_PATH_MID": forced["path_mid"], "R_PATH_HIGH": forced["path_high"],
+        "C_IN": blocks["c_in"],
         "C_GS": gate_source, "VOS": blocks["vos"], "VOS_SIGMA": 0.0,
         "SR_RISE": rising, "SR_FALL": falling, "I_SINK": blocks["i_sink"],
         "A0": dc_gain, "F_U": unity, "F_0": pair, "Q_0": quality,
@@ -424,12 +427,12 @@ def main():
             model_psrr[name] = -20 * math.log10(amplitude(time, pad, hz, psrr_start, round(RIPPLE_WINDOW * hz))
                                                 / RIPPLE_V)
 
-        # observe channel 0, force it, then the tester takes the pad
-        channels = (NODE_VOLTS,) + CHANNELS[1:]
-        tester = [(FORCE_AT, "tester_r", TESTER_OHMS), (FORCE_AT, "tester_v", TESTER_VOLTS)]
-        tester_events(folder / "force.events", [FIRST, FIRST + 2e-6], [8, 16 | 8], channels, tester)
-        time, _, node = model_run(folder, "model_force", "force.events", FORCE_READ[1], supply, start=FORCE_READ[0])
-        model_node = time_average(time, node, *FORCE_READ)
+    # observe channel 0, force it, then the tester takes the pad
+    channels = (NODE_VOLTS,) + CHANNELS[1:]
+    tester = [(FORCE_AT, "tester_r", TESTER_OHMS), (FORCE_AT, "tester_v", TESTER_VOLTS)]
+    tester_events(folder / "force.events", [FIRST, FIRST + 2e-6], [8, 16 | 8], channels, tester)
+    time, _, node = model_run(folder, "model_force", "force.events", FORCE_READ[1], supply, start=FORCE_READ[0])
+    model_node = time_average(time, node, *FORCE_READ)
 
     # TRANSISTORS
     ngspice("model_settle.sp", folder)
@@ -438,7 +441,6 @@ def main():
                         for k in range(len(ORDER)) if MEASURED[k]]
     if at_reference:
         transistor_psrr = printed_values(ngspice("model_psrr.sp", folder), [f"psrr_{name}_db" for name in RIPPLE_HZ])
-        transistor_node = printed_values(ngspice("model_force.sp", folder), ["force_node"])["force_node"]
 
     # FIGURES
     errors = [100 * (model - transistor) / transistor for model, transistor in zip(model_times, transistor_times)]
@@ -452,15 +454,17 @@ def main():
             print(f"psrr_{name}_db = {measured:.4g}")
             print(f"model_psrr_{name}_db = {model_psrr[name]:.4g}")
             print(f"psrr_{name}_error_db = {model_psrr[name] - measured:.4g}")
-        print(f"force_node_v = {transistor_node:.5g}")
-        print(f"model_force_node_v = {model_node:.5g}")
-        print(f"force_node_error_mv = {(model_node - transistor_node) * 1e3:.4g}")
     else:
-        print(f"not run at {cload * 1e12:g} pF: the supply rejection and the forced node, whose figures are measured "
-              f"at {REFERENCE * 1e12:g} pF only")
+        print(f"not run at {cload * 1e12:g} pF: the supply rejection, whose figures are measured at "
+              f"{REFERENCE * 1e12:g} pF only")
+    print(f"force_node_v = {forced['force_node']:.5g}")
+    print(f"model_force_node_v = {model_node:.5g}")
+    print(f"force_node_error_mv = {(model_node - forced['force_node']) * 1e3:.4g}")
     print(f"r_on_ohm = {blocks['r_on']:.4g}")
     print(f"r_park_ohm = {blocks['r_park']:.4g}")
     print(f"r_force_ohm = {blocks['r_force']:.4g}")
+    for level in ("low", "mid", "high"):
+        print(f"path_{level}_ohm = {forced[f'path_{level}']:.4g}")
     print(f"c_in_pf = {blocks['c_in'] * 1e12:.4g}")
     print(f"c_gs_pf = {gate_source * 1e12:.4g}")
     print(f"vos_mv = {blocks['vos'] * 1e3:.4g}")

@@ -1,4 +1,4 @@
-Sopab model bench: a node fighting the tester through the force path, channel 0 forced
+Sopab model bench: force path of channel 0 at three levels, and a node fighting the tester
 .include model.spice
 .include circuits/sopab_mux.spice
 .include circuits/sopab_pdls.spice
@@ -27,8 +27,29 @@ xdut ain0 ain1 ain2 ain3 ain4 ain5 ain6 ain7 pad sel0 sel1 sel2 sel3 sel4 sel5 s
 
 .control
 set num_threads=1
+
+* NODE AGAINST THE TESTER
 op
 let node = v(ain0)
 echo "force_node = $&node"
+
+* PATH
+* the node's source made stiff, 25 mV across the path around each level, about 10 uA
+alter rnode = 1
+alter vnode = 0.3125
+alter vpad = 0.2875
+op
+let path = (v(ain0) - v(pad)) / abs(i(vnode))
+echo "path_low = $&path"
+alter vnode = 0.9625
+alter vpad = 0.9375
+op
+let path = (v(ain0) - v(pad)) / abs(i(vnode))
+echo "path_mid = $&path"
+alter vnode = 1.6125
+alter vpad = 1.5875
+op
+let path = (v(ain0) - v(pad)) / abs(i(vnode))
+echo "path_high = $&path"
 .endc
 .end

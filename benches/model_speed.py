@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """CPU time of the macro's real-number wrapper over 1 ms idle, 1 ms powered down and 1 ms with a channel change
-every 100 us, each less the same run stopped where that millisecond begins. Not a test: the times depend on the
-machine."""
+every 100 us, each less the same run stopped where that millisecond begins, least of three runs each. Not a test:
+the times depend on the machine."""
 import resource
 import subprocess
 import sys
@@ -46,8 +46,8 @@ def main(parameters=""):
         for name, (starts, codes, extra) in cases.items():
             events = folder / f"{name}.events"
             model.tester_events(events, starts, codes, tester=extra)
-            whole = cpu_seconds(folder, events, START + SPAN, parameters)
-            setup = cpu_seconds(folder, events, START, parameters)
+            whole = min(cpu_seconds(folder, events, START + SPAN, parameters) for _ in range(3))
+            setup = min(cpu_seconds(folder, events, START, parameters) for _ in range(3))
             print(f"{name}_cpu_s_per_ms = {(whole - setup) / (SPAN * 1e3):.4g}")
 
 

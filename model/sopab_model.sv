@@ -26,15 +26,18 @@ module sopab_model (
     parameter real RLOAD = 1e6;               // tester load, ohm
     parameter real R_ON = 2067.0;             // r_on_ohm, channel switch at 0.95 V
     parameter real R_PARK = 1492.0;           // r_park_ohm, park switch at 10 mV
-    parameter real R_FORCE = 690.0;           // force switch, a third of R_ON until measured, ohm
-    parameter real C_IN = 81.2e-15;           // c_in_pf, amux at 100 kHz with the buffer following
+    parameter real R_FORCE = 653.4;           // r_force_ohm, force switch at 0.95 V
+    parameter real R_PATH_LOW = 2205.0;       // path_low_ohm, pad to a forced channel's input at 0.3 V
+    parameter real R_PATH_MID = 2796.0;       // path_mid_ohm, the same at 0.95 V
+    parameter real R_PATH_HIGH = 3547.0;      // path_high_ohm, the same at 1.6 V
+    parameter real C_IN = 86.4e-15;           // c_in_pf, amux at 100 kHz with the buffer following
     parameter real C_GS = 349e-15;            // c_gs_pf, amux lift while the rising steps slew
     parameter real VOS = -3.0e-6;             // vos_mv, pad minus source at 0.95 V
     parameter real VOS_SIGMA = 1.18e-3;       // offset row at tt, a sixth of its mean plus and minus 3 sigma, V
     parameter integer SEED = 1;               // draw of the offset
     parameter real SR_RISE = 3.334e6;         // slew_rise_v_per_us, 30 to 70 % of the rising steps
     parameter real SR_FALL = 3.504e6;         // slew_fall_v_per_us, 30 to 70 % of the falling steps
-    parameter real I_SINK = 120e-6;           // sink_ua, output sink with the loop driven low, A
+    parameter real I_SINK = 133.4e-6;         // sink_ua, output sink with the loop driven low, A
     parameter real A0 = 2.033e5;              // dc_gain_db, loop gain at 1 Hz
     parameter real F_U = 3.950e6;             // crossover_mhz, loop gain fit
     parameter real F_0 = 29.19e6;             // pair_mhz, loop gain fit at C_REF, output pole pair
@@ -45,9 +48,9 @@ module sopab_model (
     parameter real RS = 81.45;                // rs_ohm, series resistor from drv to the pad
     parameter real C_PAD = 0.271e-12;         // c_pad_pf, pad network at the pad
     parameter real G_SUPPLY_LF = -1.349;      // supply_gain_lf_db with its sign, vdda to the pad at 1 Hz, open loop
-    parameter real G_SUPPLY_HF = 0.03426;     // supply_gain_hf_db with its sign, vdda to drv at 10 MHz, open loop
+    parameter real G_SUPPLY_HF = 0.03508;     // supply_gain_hf_db with its sign, vdda to drv at 10 MHz, open loop
     parameter real VDDA_NOMINAL = 3.3;        // supply at which VOS and the supply gains were taken, V
-    parameter real T_WAKE = 10e-6;            // wake_us, buffer off to driven pad, s
+    parameter real T_WAKE = 2.469e-6;         // wake_us, bias within 5 % after a power-down release, s
 
     localparam real PI = 3.141592653589793;
     localparam real RELEASED = 1e30;          // tester_r at or above this: tester off the pad
@@ -56,6 +59,7 @@ module sopab_model (
     localparam real QUIET_VOLTS = 1e-7;       // V; decays closer than this to their end stop stepping
 
     real r_source, c_load, r_load, r_on, r_park, r_force, c_in, c_gs, vos, vos_sigma, sr_rise, i_sink, a0, f_u;
+    real r_path_low, r_path_mid, r_path_high;
     real f_0, q_0, c_ref, pair_exponent, pair_damping, rs, c_pad, g_supply_lf, g_supply_hf, vdda_nominal, t_wake;
     real sr_fall;
     integer seed;
@@ -84,6 +88,9 @@ module sopab_model (
                 "R_ON": r_on = value;
                 "R_PARK": r_park = value;
                 "R_FORCE": r_force = value;
+                "R_PATH_LOW": r_path_low = value;
+                "R_PATH_MID": r_path_mid = value;
+                "R_PATH_HIGH": r_path_high = value;
                 "C_IN": c_in = value;
                 "C_GS": c_gs = value;
                 "VOS": vos = value;
@@ -214,11 +221,32 @@ module sopab_model (
             amux += span * amux_current / amux_capacitance;
     endtask
 
+    // FORCE PATH
+    // Rs and the two switches from the pad to a forced input, quadratic in the level through the three measured
+    // points and held at the end points beyond them. The level is the middle of the pad and the node, which
+    // divides with its own source, so it is found by a few passes.
+    function real path_at(input real level);
+        real x;
+        x = level < 0.3 ? 0.3 : level > 1.6 ? 1.6 : level;
+        return r_path_low * (x - 0.95) * (x - 1.6) / 0.845 - r_path_mid * (x - 0.3) * (x - 1.6) / 0.4225
+            + r_path_high * (x - 0.3) * (x - 0.95) / 0.845;
+    endfunction
+
+    function real forced_path(input real far);
+        real path, node;
+        path = r_path_mid;
+        for (int pass = 0; pass < 3; pass++) begin
+            node = pad_node + (far - pad_node) * path / (path + r_source);
+            path = path_at(0.5 * (pad_node + node));
+        end
+        return path;
+    endfunction
+
     // PAD
     // Rs from drv, the tester, the load and in force mode the path through the force and channel switches to
     // the observed nodes, exact over a step.
     task pad_node_end(input bit on, input real drv);
-        real conductance, current, side_conductance, side_current, path;
+        real conductance, current, path;
         conductance = 1.0 / r_load;
         current = 0.0;
         if (on) begin
@@ -230,21 +258,15 @@ module sopab_model (
             current += tester_v / tester_r;
         end
         if (!bad && frc === 1'b1) begin
-            side_conductance = 0.0;
-            side_current = 0.0;
             for (int k = 0; k < 8; k++) begin
                 if (sel[k] === 1'b1) begin
-                    side_conductance += 1.0 / (r_source + r_on);
-                    side_current += source[k] / (r_source + r_on);
+                    path = forced_path(source[k]) + r_source;
+                    conductance += 1.0 / path;
+                    current += source[k] / path;
                 end
             end
             if (park === 1'b1)
-                side_conductance += 1.0 / r_park;
-            if (side_conductance > 0.0) begin
-                path = rs + r_force + 1.0 / side_conductance;
-                conductance += 1.0 / path;
-                current += side_current / side_conductance / path;
-            end
+                conductance += 1.0 / (rs + r_force + r_park);
         end
         pad_end = current / conductance;
         pad_tau = (c_load + c_pad) / conductance;
@@ -272,7 +294,7 @@ module sopab_model (
             for (int k = 0; k < 8; k++) begin
                 if (!bad && frc === 1'b1 && sel[k] === 1'b1) begin
                     force_v[k] = pad_node;
-                    force_r[k] = rs + r_force + r_on;
+                    force_r[k] = forced_path(source[k]);
                     forcing = 1'b1;
                 end else begin
                     force_v[k] = 0.0;
@@ -391,6 +413,9 @@ module sopab_model (
         r_on = R_ON;
         r_park = R_PARK;
         r_force = R_FORCE;
+        r_path_low = R_PATH_LOW;
+        r_path_mid = R_PATH_MID;
+        r_path_high = R_PATH_HIGH;
         c_in = C_IN;
         c_gs = C_GS;
         vos = VOS;
@@ -458,7 +483,7 @@ module sopab_model (
                         publish(1'b0);
                     end
                 end else begin
-                    span = smaller(2.0 * span, smaller(LONGEST, pad_tau / 2000.0));
+                    span = smaller(2.0 * span, smaller(LONGEST, pad_tau / 200.0));
                 end
             end
         end

@@ -243,7 +243,8 @@ class Model(unittest.TestCase):
         events = self.selection(5) + "5000.000 pd 1\n"
         trace = self.run_model(events, 7000, "T_WAKE 0.5e-6\nC_PAD 0.3e-12\n")
         level = np.interp(5000, trace[:, 0], trace[:, 1])
-        self.assertAlmostEqual(np.interp(7000, trace[:, 0], trace[:, 1]) / level, math.exp(-2 / 20.3), delta=1e-3)
+        # the model steps the decay at a 200th of its time constant, and the trace holds between steps
+        self.assertAlmostEqual(np.interp(7000, trace[:, 0], trace[:, 1]) / level, math.exp(-2 / 20.3), delta=6e-3)
         self.assertEqual(trace[-1, 2], 0)
 
     def test_unknown_parameter_fails(self):
@@ -259,10 +260,25 @@ class Model(unittest.TestCase):
         # channel 3 at 0.5 V behind 10 kohm, tester 1.5 V stiff: node at 0.5 + 1 V * 10k / (10k + path)
         words = [(1e-6, 8 | 3), (2e-6, 16 | 8 | 3)]
         events = self.selection(3, words=words) + "3000.000 tester_r 1e-3\n3000.000 tester_v 1.5\n"
-        trace = self.run_model(events, 5000, "T_WAKE 0.5e-6\nR_ON 2000\nR_FORCE 700\nRS 100\n", ["+node=3"])
+        paths = "R_PATH_LOW 2800\nR_PATH_MID 2800\nR_PATH_HIGH 2800\n"
+        trace = self.run_model(events, 5000, "T_WAKE 0.5e-6\n" + paths, ["+node=3"])
         self.assertAlmostEqual(trace[-1, 3], 0.5 + 1.0 * 10e3 / (10e3 + 2800), delta=1e-4)
         self.assertAlmostEqual(trace[-1, 1], 1.5, delta=1e-4)
         self.assertEqual(trace[-1, 2], 0)
+
+    def test_forced_path_follows_the_level(self):
+        # path 2, 3 and 4 kohm at 0.3, 0.95 and 1.6 V, linear; the pad at 0.3 V fights channel 3 at 1.3 V
+        words = [(1e-6, 8 | 3), (2e-6, 16 | 8 | 3)]
+        events = self.selection(3, words=words).replace("ain3 0.5", "ain3 1.3")
+        events += "3000.000 tester_r 1e-3\n3000.000 tester_v 0.3\n"
+        paths = "R_PATH_LOW 2000\nR_PATH_MID 3000\nR_PATH_HIGH 4000\n"
+        trace = self.run_model(events, 5000, "T_WAKE 0.5e-6\n" + paths, ["+node=3"])
+        node = 0.8
+        for _ in range(50):
+            path = 2000 + 2000 * ((0.3 + node) / 2 - 0.3) / 1.3
+            node = 0.3 + 1.0 * path / (path + 10e3)
+        self.assertAlmostEqual(trace[-1, 3], node, delta=0.2e-3)
+        self.assertGreater(abs(trace[-1, 3] - (0.3 + 3000 / 13000)), 5e-3)
 
     def test_observe_word_leaves_the_node_alone(self):
         words = [(1e-6, 8 | 3), (2e-6, 8 | 3)]
