@@ -44,6 +44,7 @@ FINAL = (3.1e-6, 3.3e-6)
 # compared at REFERENCE only.
 REFERENCE = 20e-12
 PAIR_LOADS = (10e-12, 40e-12)
+SINK_LOAD = 40e-12        # the load of model_sink.sp, where the sink sets the whole fall
 
 # FORCED NODE
 # 1.2 V behind 10 kohm on channel 0, the pad held at 0.6 V by the tester from FORCE_AT, read at FORCE_READ
@@ -212,6 +213,17 @@ def pair_law(loads, pairs, c_pad):
     exponent = math.log(f_high / f_low) / math.log((high + c_pad) / (low + c_pad))
     damping = (1 / (q_high * 2 * math.pi * f_high) - 1 / (q_low * 2 * math.pi * f_low)) / (high - low)
     return exponent, damping
+
+
+def drv_capacitance(sink, rate, load, c_pad):
+    """Capacitance that the sink discharges besides the load and the pad's own, from the falling rate (V/s,
+    negative) that it sets."""
+    if sink <= 0 or rate >= 0:
+        raise ValueError(f"a sink of {sink:g} A and a falling rate of {rate:g} V/s do not make a fall")
+    found = sink / -rate - load - c_pad
+    if found < 0:
+        raise ValueError(f"the fall into {load:g} F is faster than the sink allows")
+    return found
 
 
 def wake_time(text):
@@ -388,6 +400,11 @@ def main():
     lifts = [lift(time, node, pad, *step) for step in steps if step[2] > step[1]]
     gate_source = float(np.mean(lifts)) / ((SOURCE_OHMS + blocks["r_on"]) * rising)
 
+    ngspice("model_sink.sp", folder)
+    sink_data = read_columns(folder / "sink.txt", 2)
+    sink_rate = slew_rate(sink_data[:, 0], sink_data[:, 1], 2e-6, 1.3, 0.3)
+    c_drv = drv_capacitance(blocks["i_sink"], sink_rate, SINK_LOAD, blocks["c_pad"])
+
     # Open-loop supply gain: the closed-loop gain times 1 + L at the same frequency, taken back from the pad to drv
     # through Rs and the load, since the model adds it at drv. Each is taken with the sign of its real part,
     # because the model's supply terms are real.
@@ -403,7 +420,7 @@ def main():
         "R_PATH_LOW": forced["path_low"], "R_PATH_MID": forced["path_mid"], "R_PATH_HIGH": forced["path_high"],
         "C_IN": blocks["c_in"],
         "C_GS": gate_source, "VOS": blocks["vos"], "VOS_SIGMA": 0.0,
-        "SR_RISE": rising, "SR_FALL": falling, "I_SINK": blocks["i_sink"],
+        "SR_RISE": rising, "SR_FALL": falling, "I_SINK": blocks["i_sink"], "C_DRV": c_drv,
         "A0": dc_gain, "F_U": unity, "F_0": pair, "Q_0": quality,
         "C_REF": REFERENCE, "PAIR_EXPONENT": exponent, "PAIR_DAMPING": damping,
         "RS": blocks["rs"], "C_PAD": blocks["c_pad"],
@@ -471,6 +488,8 @@ def main():
     print(f"slew_rise_v_per_us = {rising * 1e-6:.4g}")
     print(f"slew_fall_v_per_us = {falling * 1e-6:.4g}")
     print(f"sink_ua = {blocks['i_sink'] * 1e6:.4g}")
+    print(f"slew_fall_40p_v_per_us = {-sink_rate * 1e-6:.4g}")
+    print(f"c_drv_pf = {c_drv * 1e12:.4g}")
     print(f"wake_us = {wake * 1e6:.4g}")
     print(f"dc_gain_db = {20 * math.log10(dc_gain):.4g}")
     print(f"crossover_mhz = {unity * 1e-6:.4g}")

@@ -38,6 +38,7 @@ module sopab_model (
     parameter real SR_RISE = 3.334e6;         // slew_rise_v_per_us, 30 to 70 % of the rising steps
     parameter real SR_FALL = 3.504e6;         // slew_fall_v_per_us, 30 to 70 % of the falling steps
     parameter real I_SINK = 133.4e-6;         // sink_ua, output sink with the loop driven low, A
+    parameter real C_DRV = 17.36e-12;         // c_drv_pf, discharged by the sink with the load, from a fall into 40 pF
     parameter real A0 = 2.033e5;              // dc_gain_db, loop gain at 1 Hz
     parameter real F_U = 3.950e6;             // crossover_mhz, loop gain fit
     parameter real F_0 = 29.19e6;             // pair_mhz, loop gain fit at C_REF, output pole pair
@@ -61,7 +62,7 @@ module sopab_model (
     real r_source, c_load, r_load, r_on, r_park, r_force, c_in, c_gs, vos, vos_sigma, sr_rise, i_sink, a0, f_u;
     real r_path_low, r_path_mid, r_path_high;
     real f_0, q_0, c_ref, pair_exponent, pair_damping, rs, c_pad, g_supply_lf, g_supply_hf, vdda_nominal, t_wake;
-    real sr_fall;
+    real sr_fall, c_drv;
     integer seed;
 
     // OVERRIDES
@@ -99,6 +100,7 @@ module sopab_model (
                 "SR_RISE": sr_rise = value;
                 "SR_FALL": sr_fall = value;
                 "I_SINK": i_sink = value;
+                "C_DRV": c_drv = value;
                 "A0": a0 = value;
                 "F_U": f_u = value;
                 "F_0": f_0 = value;
@@ -331,7 +333,7 @@ module sopab_model (
         w_0 = 2.0 * PI * f_0 * ((c_load + c_pad) / (c_ref + c_pad)) ** pair_exponent;
         damping = 1.0 / (q_0 * 2.0 * PI * f_0) + pair_damping * (c_load - c_ref);
         k_supply = (g_supply_lf - g_supply_hf) / a0;
-        fall = smaller(sr_fall, i_sink / (c_load + c_pad));
+        fall = smaller(sr_fall, i_sink / (c_load + c_pad + c_drv));
     endtask
 
     task step;
@@ -347,8 +349,8 @@ module sopab_model (
         // BUFFER
         // In a fall the output PMOS turns down, at tt and ff_hot until it is cut off, and the sink carries the
         // load. The transistors end a fall abruptly, so the falling rate is the linear first stage clipped at
-        // SR_FALL, or at the sink current over the load where that is lower, without the rounding of the
-        // tail-limited rise.
+        // SR_FALL, or where that is lower at the sink current over the load and the capacitance at drv (Cc and
+        // the output devices), without the rounding of the tail-limited rise.
         if (on) begin
             if (error > 0.0)
                 rate = sr_rise * $tanh(error * w_u / sr_rise);
@@ -424,6 +426,7 @@ module sopab_model (
         sr_rise = SR_RISE;
         sr_fall = SR_FALL;
         i_sink = I_SINK;
+        c_drv = C_DRV;
         a0 = A0;
         f_u = F_U;
         f_0 = F_0;

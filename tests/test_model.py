@@ -344,6 +344,21 @@ class PairLaw(unittest.TestCase):
             model.pair_law((10e-12, 40e-12), [(40e6, 1.2), (20e6, -0.9)], 0.0)
 
 
+class DrvCapacitance(unittest.TestCase):
+    def test_known_capacitance(self):
+        # 120 uA over 40 + 0.3 + 17.7 pF falls at 2.069 V/us
+        rate = -120e-6 / 58e-12
+        self.assertAlmostEqual(model.drv_capacitance(120e-6, rate, 40e-12, 0.3e-12) / 17.7e-12, 1, places=9)
+
+    def test_rising_or_too_fast_fails(self):
+        with self.assertRaises(ValueError):
+            model.drv_capacitance(120e-6, 2e6, 40e-12, 0.3e-12)
+        with self.assertRaises(ValueError):
+            model.drv_capacitance(120e-6, -4e6, 40e-12, 0.3e-12)
+        with self.assertRaises(ValueError):
+            model.drv_capacitance(-120e-6, -2e6, 40e-12, 0.3e-12)
+
+
 class WakeTime(unittest.TestCase):
     def test_printed_time(self):
         self.assertAlmostEqual(model.wake_time("t_wake = 3.5e-06\n"), 3.5e-6)
