@@ -348,7 +348,7 @@ def model_run(folder, name, events, stop, supply, ripple_hz=0.0, start=0.0):
                  f"+vdda={supply}", f"+stop_ns={stop * 1e9:.3f}", f"+from_ns={start * 1e9:.3f}"]
     if ripple_hz:
         arguments += [f"+ripple_hz={ripple_hz}", f"+ripple_v={RIPPLE_V}"]
-    run(arguments, f"{name}.log", folder)
+    run(arguments, f"{name}_vvp.log", folder)
     data = read_columns(folder / f"{name}.txt", 4)
     return data[:, 0] * 1e-9, data[:, 1], data[:, 3]
 

@@ -274,6 +274,31 @@ Output-gate wind-up at 22 pF
   the model needed two constants that no block simulation gives, so it was left out, and the difference of 7.0 % at
   22 pF stands.
 
+Falls at 50 pF too fast from the sink over the load
+  With the parameters taken at 20 pF and the falls bounded by the output sink over the load and the pad alone
+  (133.4 uA over 50.3 pF), the model fell at 2.65 V/us at 50 pF against the transistors' 1.96 V/us, and
+  settle_error_pct was -25.1 % (model bench at tt with cload=50p). Once the output PMOS is cut off, the sink also
+  discharges Cc and the output devices at drv. The bench now measures that capacitance from a fall into 40 pF
+  (17.4 pF at tt), which gave -6.6 % on the same transistor waveform.
+
+Forced node 12 mV high
+  With the force path taken at 0.95 V (RS, R_FORCE and R_ON, 2801 ohm), the model's forced node was 0.7313 V
+  against 0.7193 V from the transistors (model bench at tt). The path is 2205 ohm at 0.3 V, and this node's path sits
+  near 0.66 V. The bench now measures the path at 0.3, 0.95 and 1.6 V, and the model interpolates it at the middle
+  of the pad and the node, which gave 1.1 mV.
+
+Wake-up lost after force mode
+  The first long-step scheduler compared the buffer's state with the one that the same long step had just
+  published, so the end of T_WAKE never restarted the stepping, and after leaving force mode the pad went on
+  decaying as if powered down (unit test test_leaving_force_is_a_wake_up). The state is now taken before the long
+  step.
+
+Register never cleared in the wrapper
+  With pd high from time zero, the register's asynchronous clear saw no edge in Icarus, so the register kept x and
+  the first selection closed nothing. The wrapper now starts pd and por low for the register and raises por a few
+  deltas later. In the same wrapper, $isunknown of a concatenation returned 1 in Icarus 13 with every bit known,
+  which set driven to x throughout; a reduction XOR compared with x is used instead.
+
 Register flow
 -------------
 

@@ -1,294 +1,330 @@
 Sopab real-number model
 =======================
 
-model/sopab_model.sv is a real-number SystemVerilog model of the mux and the buffer for the chip's simulations. It
-takes the eight observed nodes as Thevenin voltages, the switch enables from sopab_tap, park and pd, and gives the pad
-voltage into the tester load. Icarus 13 compiles it with ``iverilog -g2012``. Every state is integrated with a fixed
-step of 0.1 ns. The pad's pole (about 1.7 ns at 20 pF) and the input node, whose time constant can be shorter than a
-step with park closed, are solved exactly over each step.
+model/sopab.sv is the macro for the chip's simulations. It holds the test-access register (instance ``tap`` of
+sopab_tap), a model of the vddl monitor, and the real-number model of the mux and the buffer (instance ``model`` of
+model/sopab_model.sv). Icarus 13 compiles the three files with ``iverilog -g2012``. The observed nodes, the supplies
+and the tester's source come in as real numbers, and the pad voltage goes out. A real net in Icarus has one driver,
+so every analog port is one-way: the tester's source at the pad and each node's force source are Thevenin pairs of
+a voltage and a resistance.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 14 64
+   :widths: 22 10 68
 
    * - Port
      - Type
      - Function
+   * - tck, tdi, tld, pd
+     - logic in
+     - the register's pins as in the datasheet
+   * - vddl, vdda
+     - real in
+     - supplies in volts
    * - ain0 to ain7
-     - real
-     - observed nodes in volts, each behind RSOURCE
-   * - vdda
-     - real
-     - analog supply in volts
-   * - sel[7:0]
-     - logic
-     - switch enables from sopab_tap, one-hot
-   * - park
-     - logic
-     - park switch from amux to vssa
-   * - pd
-     - logic
-     - high turns the buffer off and leaves the pad undriven
+     - real in
+     - each node's own voltage, seen by the model behind RSOURCE
+   * - tester_v, tester_r
+     - real in
+     - tester's source at the pad in volts and ohms, 1e30 or more while the tester is released
    * - pad
-     - real
+     - real out
      - pad voltage with CLOAD and RLOAD
    * - driven
-     - logic
-     - low while the pad is undriven
+     - logic out
+     - high while the buffer drives the pad, x while an input is unknown
+   * - force_v0 to force_v7
+     - real out
+     - source that the macro presents to each node in force mode, in volts
+   * - force_r0 to force_r7
+     - real out
+     - its resistance in ohms, 1e30 while that channel is not forced
 
-Structure
----------
+The chip's model of node n takes its voltage from its own source and from force_vn behind force_rn. The macro
+reads ain as the node's voltage without the macro, so a node model that feeds back its loaded voltage counts the
+path twice.
 
+The vddl monitor holds por high from time zero until vddl first rises through VDDL_ON (0.871 V) and again once it
+falls below VDDL_OFF (0.778 V), the trip points of the vlok bench at tt on the schematic. por clears the register
+and turns the buffer off, as in the macro.
+
+Normal operation
+----------------
+
+With a channel selected, amux charges through R_ON and RSOURCE into C_IN, and park pulls it to 0 V through R_PARK.
 The model is written as its equations, one state variable each.
 
-- amux charges through R_ON and RSOURCE of the closed switch into C_IN, and park pulls it to 0 V through R_PARK.
-  With every switch open it keeps its charge. The input pair's gate-source capacitance C_GS ties amux to the tail
-  node, which follows the input that carries the tail current: the pad while a rise slews, amux while a fall slews
-  and halfway between in the linear range. A rise therefore lifts amux by C_GS times the slew rate and the source
-  resistance, as in the transistors.
-- The first stage charges Cc. A rise is tail-limited, dV/dt = SR_RISE tanh(vd / V_LIN) with V_LIN = SR_RISE / omega_u.
-  In a fall the output PMOS turns down, at tt and ff_hot until it is cut off (read from scratch transistor runs
-  that saved the output gate), and the sink carries the load. The transistors end a fall abruptly, so the falling
-  rate is the linear first stage, omega_u vd, clipped at SR_FALL.
-  A leak of omega_u / A0 sets the finite DC gain.
-- The output stage is the pole pair F_0 and Q_0 fitted to the loop gain. It drives the pad through RS into CLOAD,
-  C_PAD and RLOAD, which is the third pole, computed from the measured RS and C_PAD and the load.
-- The offset VOS is added at the input. The supply enters twice: at drv with the open-loop gain G_SUPPLY_HF, so the
-  loop divides it by 1 + L and the rejection levels off at the output stage's own figure above crossover, and at
-  the input with (G_SUPPLY_LF - G_SUPPLY_HF) / A0, which sets the rejection at DC.
-- With pd high the model drives no current and the pad decays through the load. After pd falls the pad stays
-  undriven for T_WAKE, 10 us by default, which is the startup row's limit and the tester's wait. The amplifier then
-  starts from the pad's voltage.
+- The input pair's gate-source capacitance C_GS ties amux to the tail node, which follows the input that carries
+  the tail current: the pad while a rise slews, amux while a fall slews and halfway between in the linear range.
+- The first stage charges Cc. A rise is tail-limited, dV/dt = SR_RISE tanh(vd / V_LIN) with V_LIN = SR_RISE /
+  omega_u. A fall is the linear first stage, omega_u vd, clipped at SR_FALL, or at I_SINK / (CLOAD + C_PAD + C_DRV)
+  where that is lower. The second bound is the output sink discharging the load and the capacitance at drv once
+  the output PMOS is cut off. A leak of omega_u / A0 sets the finite DC gain.
+- The output stage is the pole pair F_0 and Q_0 of the loop gain at C_REF (20 pF). The pair moves with the load:
+  its frequency goes as ((CLOAD + C_PAD) / (C_REF + C_PAD)) to the power PAIR_EXPONENT, and 1 / (Q_0 omega_0)
+  grows by PAIR_DAMPING per farad. It drives the pad through RS into CLOAD, C_PAD, RLOAD and the tester.
+- The offset is VOS plus VOS_SIGMA times a normal draw of $dist_normal with the seed SEED, so each seed is a
+  fixed part. The supply enters at drv with G_SUPPLY_HF and at the input with (G_SUPPLY_LF - G_SUPPLY_HF) / A0.
 
-Parameters default to the typical corner. A line ``NAME VALUE`` in the file given by ``+sopab_params=FILE`` overrides
-a parameter at time zero, and an unknown name or a garbled line stops the simulation.
+The pad's pole (about 1.7 ns at 20 pF) and amux, whose time constant can be shorter than a step with park closed,
+are solved exactly over each step. The buffer's states are integrated with a step of STEP (0.1 ns) while the buffer
+runs and moves.
+
+Parameters default to the typical corner. A line ``NAME VALUE`` in the file given by ``+sopab_params=FILE``
+overrides a parameter at time zero, and an unknown name or a garbled line stops the simulation.
+
+Force mode
+----------
+
+A force word on the present selection raises hold at its rising tck edge and frc at its falling edge. hold turns
+the buffer off exactly as pd does. frc joins the pad to the selected node through RS, the force switch and the
+channel switch. The path's resistance depends on the level, so the model takes it at the middle of the pad and the
+node, by a quadratic through R_PATH_LOW, R_PATH_MID and R_PATH_HIGH (0.3, 0.95 and 1.6 V). The node's voltage
+follows from the path and RSOURCE, which takes a few passes per step.
+
+The pad is then solved with the tester, the load and the path to each forced node behind RSOURCE. force_vn is the
+pad's voltage and force_rn the path, so a node model that joins them to its own source finds the same voltage.
+Forcing with en = 0 closes the park switch with the force switch, and the pad sees RS, R_FORCE and R_PARK to vssa,
+which is the park reading. No force output moves then.
+
+A load that leaves force opens frc at its rising edge and drops hold at its falling edge, and the buffer drives
+again T_WAKE later, from the pad's voltage. With the tester released and frc closed, the node discharges the pad
+through the path and RLOAD.
+
+Unknowns, power-down and stepping
+---------------------------------
+
+An unknown level on tck, tdi, tld or pd, a NaN on vddl, vdda or the tester's port, or an unknown output of the
+register sets driven to x. The buffer is then taken as off, the switches as open, and the pad decays through the
+load. Once every input is known again the buffer wakes as from pd.
+
+The model steps only while something moves. With the buffer off or settled (every rate below 0.1 V/s and every
+decay within 0.1 uV of its end), it carries amux and the pad over long steps with their ends held from the last
+step. A long step doubles up to 200 ns or a 200th of the pad's time constant, and the model sleeps once every decay
+has ended. Any input event ends a long step. The interval up to the event is finished on the old inputs, and the
+model then steps at STEP again if the buffer runs. With the buffer off, the pad's value between long steps is the
+value at the last one, at most 0.5 % of the way behind its decay.
+
+``make model-speed`` runs benches/model_speed.py, which takes the CPU time of the wrapper behind the register over
+1 ms in three cases, each less the same run stopped where that millisecond begins, least of three runs. The model
+before this change stepped every 0.1 ns at about 92 s of CPU per simulated millisecond.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24
+
+   * - 1 ms of
+     - CPU s per ms, three runs of make model-speed
+   * - idle, channel 1 settled
+     - 0.002 to 0.029
+   * - powered down by pd
+     - 0.031 to 0.058
+   * - a channel change every 100 us
+     - 1.86
+
+The idle and powered-down figures are within the spread of the subtraction, at least 1500 times below the earlier
+model's.
+
+A channel change keeps the buffer stepping for about 0.83 us, until every rate is below 0.1 V/s. A step costs about
+25 us of CPU, more than the earlier model's 9 us, because of the force path and the unknown checks.
 
 Parameters
 ----------
 
 The model bench measures every parameter at its corner with the core extracted and every other block from its
-schematic, with 20 pF and 1 Mohm at the pad and a 10 kohm source. The values below come from
-``signoff sim signoff/sopab.toml model --corner tt,ss_cold,ff_hot``.
+schematic, with a 10 kohm source, 1 Mohm at the pad and 20 pF (C_REF) whatever load the bench tests. The values
+below come from ``signoff sim signoff/sopab.toml model --corner tt``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 42 14 14 14
+   :widths: 18 60 22
 
    * - Name
      - Measured from
      - tt
-     - ss_cold
-     - ff_hot
    * - R_ON
      - 10 mV across a selected switch of the mux at 0.95 V
      - 2067 ohm
-     - 1916 ohm
-     - 2417 ohm
    * - R_PARK
      - 10 mV across the park switch
      - 1492 ohm
-     - 1292 ohm
-     - 1802 ohm
+   * - R_FORCE
+     - 10 mV across the force switch at 0.95 V
+     - 653 ohm
+   * - R_PATH_LOW, _MID, _HIGH
+     - 25 mV from the pad to channel 0 forced at 0.3, 0.95 and 1.6 V, macro with the register held
+     - 2205, 2796, 3547 ohm
    * - C_IN
      - AC current into amux at 100 kHz, channel 0 selected, buffer following
-     - 81.2 fF
-     - 81.5 fF
-     - 81.3 fF
+     - 86.4 fF
    * - C_GS
      - lift of amux while the rising block steps slew, over the slew rate and the source resistance
      - 349 fF
-     - 348 fF
-     - 368 fF
    * - VOS
      - pad minus source at 0.95 V, operating point
      - -3.0 uV
-     - -2.2 uV
-     - -3.8 uV
+   * - VOS_SIGMA
+     - a sixth of the offset row's mean plus and minus 3 sigma at tt (50 samples, extracted core), typed in; the
+       model bench sets it to 0
+     - 1.18 mV
    * - SR_RISE
      - 30 to 70 % of the two rising block steps, switch, core and pad
      - 3.33 V/us
-     - 2.14 V/us
-     - 5.42 V/us
    * - SR_FALL
      - 30 to 70 % of the two falling block steps
      - 3.50 V/us
-     - 2.26 V/us
-     - 5.49 V/us
+   * - I_SINK
+     - current into the pad held at 1.3 V with the input at 0.3 V, operating point
+     - 133.4 uA
+   * - C_DRV
+     - I_SINK over the 30 to 70 % slew of a 1 V fall into 40 pF, less the load and C_PAD
+     - 17.4 pF
    * - A0
      - loop gain at 1 Hz, corrected for the dominant pole
      - 106.2 dB
-     - 107.9 dB
-     - 101.9 dB
    * - F_U
      - fit of the loop gain from a third of to five times its crossover
      - 3.95 MHz
-     - 3.31 MHz
-     - 4.66 MHz
    * - F_0, Q_0
-     - same fit
+     - same fit at 20 pF
      - 29.2 MHz, 1.16
-     - 26.4 MHz, 1.51
-     - 30.5 MHz, 0.95
+   * - PAIR_EXPONENT, PAIR_DAMPING
+     - the same fit at 10 pF (33.7 MHz, 1.27) and 40 pF (25.4 MHz, 0.91)
+     - -0.206, 0.104 ns/pF
    * - RS
      - 10 mV across the pad network's series resistor
      - 81.5 ohm
-     - 88.6 ohm
-     - 74.8 ohm
    * - C_PAD
      - AC current into the pad at 100 kHz with drv held
      - 271 fF
-     - 268 fF
-     - 298 fF
    * - G_SUPPLY_LF
      - closed-loop supply gain at 1 Hz times 1 + L
      - -1.35
-     - -0.61
-     - -2.16
    * - G_SUPPLY_HF
      - closed-loop supply gain at 10 MHz times 1 + L, taken back through RS and the load to drv
-     - 0.0343
-     - 0.0328
-     - 0.0367
+     - 0.0351
+   * - T_WAKE
+     - last exit of the core's vdda current from 5 % of its final value after pd_h falls, as the start-up bench
+       times the bias
+     - 2.47 us
 
 The loop gain is that of the loopgain bench, broken at the sense input by the same probe, with the input at
 0.95 V. The fit keeps the pad's pole at its measured place and finds the crossover and the output pair, because the
 last 1 mV exit depends on the ringing that they set. The supply gains are real numbers with the sign of the
-measured gain's real part. At 1 Hz and at 10 MHz the measured gain lies within 5 degrees of the real axis at
-every corner.
+measured gain's real part.
 
 Model bench
 -----------
 
-The command bench ``model`` (benches/model.py) runs once per corner in its run folder and needs about 3.5 minutes
-on one core. It simulates the blocks (model_blocks.sp, model_loop.sp, model_steps.sp), writes the parameter file,
-runs the model in Icarus behind the register, and runs the same four changes and the supply rejection on the
-transistors (model_settle.sp, model_psrr.sp). The changes are those of the settle bench (0.3 to 1.3 V, 1.3 to
-0.3 V, 0.6 to 1.6 V and 1.6 to 0.6 V through tdi, tck and tld at 10 MHz with the 40 ns load pulse, 10 kohm
-sources, 20 pF and 1 Mohm). On both waveforms one function takes the final value as the mean from 3.1 to 3.3 us
-after the load edge and times the last exit from the 1 mV band from the load edge. settle_error_pct is the largest
-of the four differences, model minus transistors over transistors, with its sign. The model's supply rejection
-comes from a 10 mV sine on vdda, read at the pad by correlation over 20 us of whole periods.
+The command bench ``model`` (benches/model.py) runs once per corner and load in its run folder. It reads the load
+under test from SIGNOFF_CLOAD (20 pF unless set). It simulates the blocks at 20 pF (model_blocks.sp, model_wake.sp,
+model_force.sp, model_loop.sp at 10, 20 and 40 pF, model_steps.sp, model_sink.sp), writes the parameter file with
+CLOAD set to the load under test, and runs the wrapper in Icarus and the transistors (model_settle.sp) through the
+same four changes. These are the changes of the settle bench: 0.3 to 1.3 V, 1.3 to 0.3 V, 0.6 to 1.6 V and 1.6 to
+0.6 V through tdi, tck and tld at 10 MHz with the 40 ns load pulse, 10 kohm sources and 1 Mohm. On both waveforms
+one function takes the final value as the mean from 3.1 to 3.3 us after the load edge and times the last exit from
+the 1 mV band from the load edge. settle_error_pct is the largest of the four differences, model minus transistors
+over transistors, with its sign.
+
+At 20 pF the bench also runs the supply rejection on both (a 10 mV sine on vdda, read at the pad by correlation
+over 20 us of whole periods, against model_psrr.sp). At any other load it leaves the rejection out and prints a
+line that says so. At every load it forces channel 0, a node at 1.2 V behind 10 kohm, from a tester at 0.6 V, and
+prints the model's node voltage against the transistors' operating point in model_force.sp (force_node_error_mv).
 
 Agreement
 ---------
 
-Settling to 1 mV in us, transistors and model, from the same run as the parameters:
+Settling to 1 mV in us, transistors and model, at tt, with the parameters taken at 20 pF:
 
 .. list-table::
    :header-rows: 1
    :widths: 22 13 13 13 13 13 13
 
    * - Change
-     - tt
+     - 5 pF
      - model
-     - ss_cold
+     - 20 pF
      - model
-     - ff_hot
+     - 50 pF
      - model
    * - 0.3 to 1.3 V
-     - 0.4724
-     - 0.4711
-     - 0.6653
-     - 0.6649
-     - 0.3293
-     - 0.3304
+     - 0.4838
+     - 0.4835
+     - 0.4723
+     - 0.4710
+     - 0.4430
+     - 0.4338
    * - 1.3 to 0.3 V
+     - 0.4550
+     - 0.4633
      - 0.4394
-     - 0.4510
-     - 0.6190
-     - 0.6318
-     - 0.3075
-     - 0.3240
+     - 0.4509
+     - 0.6658
+     - 0.6218
    * - 0.6 to 1.6 V
-     - 0.4735
-     - 0.4711
-     - 0.6672
-     - 0.6649
-     - 0.3301
-     - 0.3304
+     - 0.4849
+     - 0.4835
+     - 0.4734
+     - 0.4710
+     - 0.4442
+     - 0.4338
    * - 1.6 to 0.6 V
+     - 0.4571
+     - 0.4632
      - 0.4422
-     - 0.4510
-     - 0.6229
-     - 0.6318
-     - 0.3092
-     - 0.3240
+     - 0.4509
+     - 0.6552
+     - 0.6218
    * - settle_error_pct
-     - 2.64
+     - 1.81
      -
-     - 2.06
+     - 2.62
      -
-     - 5.36
+     - -6.60
      -
 
-The row model_agreement holds settle_error_pct within 10 % at each corner. The falls carry the largest errors,
-because the transistors leave a fall more abruptly than the clipped linear stage does.
+All three columns come from one run, ``signoff sim signoff/sopab.toml model --corner tt``, which ran the bench at
+20 pF and at the loads of the rows. Each run took 4.5 to 5.2 minutes on one core of a busy machine, 2.7 minutes
+of it in the transistors' settle run. The rows model_agreement (locked, 20 pF), model_agreement_5p and model_agreement_50p hold
+settle_error_pct within 10 %. The falls carry the largest errors. At 50 pF the transistors' fall is still
+sink-limited, and it ends with an undershoot of about 15 mV that the model does not have.
 
-Supply rejection in dB, whole path for the transistors and the model with channel 0 at 0.95 V, same run:
+Supply rejection in dB at 20 pF, whole path for the transistors and the model with channel 0 at 0.95 V, same run as
+the 20 pF column:
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 28 28 28
+   :widths: 25 25 25 25
 
    * - Frequency
-     - tt, model, difference
-     - ss_cold, model, difference
-     - ff_hot, model, difference
+     - transistors
+     - model
+     - difference
    * - 100 kHz
-     - 61.19, 61.24, 0.05
-     - 60.22, 60.07, -0.15
-     - 61.01, 62.07, 1.06
+     - 60.98
+     - 61.03
+     - 0.06
    * - 1 MHz
-     - 42.64, 41.40, -1.24
-     - 42.02, 40.34, -1.69
-     - 43.17, 42.16, -1.00
+     - 42.39
+     - 41.20
+     - -1.20
    * - 10 MHz
-     - 28.50, 28.03, -0.46
-     - 29.01, 28.60, -0.41
-     - 27.69, 27.14, -0.55
+     - 28.29
+     - 27.83
+     - -0.46
 
-Our own rows model_psrr_100k, model_psrr_1m and model_psrr_10m hold each difference within 3 dB. At 1 MHz the model
-rejects a little less than the transistors, because the open-loop supply gain there lies a little below the 10 MHz
-value that the model uses at every frequency.
+Our own rows model_psrr_100k, model_psrr_1m and model_psrr_10m hold each difference within 3 dB at 20 pF.
 
-Other loads
------------
+The forced node came out at 0.7193 V on the transistors and 0.7205 V in the model, a difference of 1.1 mV (row
+model_force_node, within 5 mV). With the path taken at 0.95 V alone the model gave 0.7313 V, 12 mV high.
 
-``make model-loads`` runs the bench at typical with 18, 20 and 22 pF at the pad, on the model and the transistors
-alike, each with its own block simulations. It took 6.6 minutes on two cores.
+Corners
+-------
 
-.. list-table::
-   :header-rows: 1
-   :widths: 28 24 24 24
-
-   * - Figure
-     - 18 pF
-     - 20 pF
-     - 22 pF
-   * - settle_error_pct
-     - 2.23
-     - 2.64
-     - 7.01
-   * - 1.3 to 0.3 V, transistors and model (us)
-     - 0.4423, 0.4521
-     - 0.4394, 0.4510
-     - 0.4235, 0.4532
-   * - 0.3 to 1.3 V, transistors and model (us)
-     - 0.4740, 0.4730
-     - 0.4724, 0.4711
-     - 0.4707, 0.4692
-   * - SR_FALL (V/us)
-     - 3.51
-     - 3.50
-     - 3.45
-   * - psrr differences at 100 kHz, 1 MHz, 10 MHz (dB)
-     - 0.06, -1.23, -0.46
-     - 0.05, -1.24, -0.46
-     - 0.04, -1.24, -0.46
-
-The rises agree within 0.6 % at every load. With 22 pF the sink limits the falls more, and the transistors' fall
-ends sharper and earlier still (12.5 mV from its final value 340 ns after the load edge, against 24.6 mV at 20 pF),
-which the model does not follow. The figure stays inside the row's 10 %, with less margin than at 20 pF.
+The figures above are at tt only. The earlier model, before force mode and before the load law, met
+model_agreement with 2.06 % at ss_cold and 5.36 % at ff_hot, and the rejection rows with at most 1.69 dB, from
+``signoff sim signoff/sopab.toml model --corner tt,ss_cold,ff_hot``. The present bench was not run at ss_cold and
+ff_hot.
 
 What the model leaves out
 -------------------------
@@ -297,9 +333,11 @@ What the model leaves out
   at ff_hot.
 - The delay of the level shifters and the kit buffers between sel and the switch, about 2 ns, and the charge that a
   switch dumps on amux when it opens.
-- Any change of the parameters with the input level. They are taken at 0.95 V.
+- Any change of the observe-mode parameters with the input level. They are taken at 0.95 V. Only the force path
+  follows the level.
 - The wake-up itself. The pad stays undriven for T_WAKE and then follows the loop from wherever it was.
-- Leakage with pd high and the ESD network's diodes, so the pad is never clamped.
+- Leakage with the buffer off and the ESD network's diodes, so the pad is never clamped.
+- vdda below its range. A vdda that is a number is taken as present.
 
 Planted fault
 -------------
@@ -307,10 +345,11 @@ Planted fault
 The fault model_switch_body (tests/cases/faults/switch_body.patch) ties the body of the channel switch's PMOS to the
 channel input. Every open switch then clamps amux to a diode drop above its own input, so ch2 settles at 1.211 V
 instead of 1.3 V and ch4 at 1.367 V instead of 1.6 V. The model's parameters, measured with every input at mid-range,
-do not change, and settle_error_pct went to 32.2 % at tt, which fails model_agreement.
+do not change, and settle_error_pct went to 32.2 % at tt in the earlier model, which fails model_agreement. It was
+not run again with the present bench.
 
-Other slips were tried first, each on a scratch copy with ``signoff sim signoff/sopab.toml model --corner tt``, and
-none failed a model row:
+Other slips were tried first on the earlier model, each on a scratch copy with ``signoff sim signoff/sopab.toml
+model --corner tt``, and none failed a model row:
 
 .. list-table::
    :header-rows: 1
@@ -325,10 +364,6 @@ none failed a model row:
    * - xrsn ten times too long, Rsn of 10 kohm
      - settle_error_pct 5.8 %
 
-The long Rs first failed model_psrr_100k by 3.9 dB. That pointed at a fault in the model. The supply gain at 10 MHz
-was taken at the pad and then added at drv, so the pad's own pole filtered it twice. It is now taken back to drv
-before it is added, which moved the clean figures by less than 0.1 dB, and the slip is no longer seen. The same slip on the switch's NMOS, its body on the channel input, gave 27.1 %.
-
 Earlier versions
 ----------------
 
@@ -336,5 +371,8 @@ Earlier versions
   5.8 % at ss_cold and 13.1 % at ff_hot. In a scratch Python copy of the model, run on the bench's saved waveforms,
   the coupling alone brought ff_hot to about 10 %. Clipping the falls without the tanh's rounding then gave 5.4 % in
   the bench.
-- A falling stage whose excess current winds up a bounded gate state was tried in the same scratch copy. It matched
-  one corner or another depending on two extra constants that no block simulation gives, and was dropped.
+- With SR_FALL, F_0 and Q_0 fixed at their 20 pF values, and the parameters measured at the load under test, the
+  falls at 50 pF settled in 0.437 us against the transistors' 0.66 us. With the parameters at 20 pF, the pair's law
+  and the sink bound over the load alone (I_SINK / (CLOAD + C_PAD)), settle_error_pct was -25.1 % at 50 pF: the
+  transistors fell at 1.96 V/us against the model's 2.65 V/us. C_DRV brought it to -6.6 % in the same run's
+  folder.
