@@ -94,9 +94,9 @@ through the path and RLOAD.
 Unknowns, power-down and stepping
 ---------------------------------
 
-An unknown level on tck, tdi, tld or pd, a NaN on vddl, vdda or the tester's port, or an unknown output of the
-register sets driven to x. The buffer is then taken as off, the switches as open, and the pad decays through the
-load. Once every input is known again the buffer wakes as from pd.
+An unknown level on tck, tdi, tld or pd, a NaN on vddl, vdda or the tester's port, a tester_r of 0 or below, or an
+unknown output of the register sets driven to x. The buffer is then taken as off, the switches as open, and the pad
+decays through the load. Once every input is known again the buffer wakes as from pd.
 
 The model steps only while something moves. With the buffer off or settled (every rate below 0.1 V/s and every
 decay within 0.1 uV of its end), it carries amux and the pad over long steps with their ends held from the last
@@ -283,10 +283,10 @@ Settling to 1 mV in us, transistors and model, at tt, with the parameters taken 
      - -6.60
      -
 
-All three columns come from one run, ``signoff sim signoff/sopab.toml model --corner tt``, which ran the bench at
-20 pF and at the loads of the rows. Each run took 4.5 to 5.2 minutes on one core of a busy machine, 2.7 minutes
-of it in the transistors' settle run. The rows model_agreement (locked, 20 pF), model_agreement_5p and model_agreement_50p hold
-settle_error_pct within 10 %. The falls carry the largest errors. At 50 pF the transistors' fall is still
+All three columns come from one run, ``signoff sim signoff/sopab.toml model --corner tt``, which ran the bench at 20
+pF and at the loads of the rows. Each run took 4.5 to 5.2 minutes on one core of a busy machine, 2.7 minutes of it
+in the transistors' settle run. The rows model_agreement (locked, 20 pF), model_agreement_5p and model_agreement_50p
+hold settle_error_pct within 10 %. The falls carry the largest errors. At 50 pF the transistors' fall is still
 sink-limited, and it ends with an undershoot of about 15 mV that the model does not have.
 
 Supply rejection in dB at 20 pF, whole path for the transistors and the model with channel 0 at 0.95 V, same run as

@@ -181,7 +181,7 @@ module sopab_model (
     // linear range. The decay is exact over a step, since the park switch can make the time constant shorter
     // than the step. In force mode the force switch ties amux to the pad, far faster than any step.
     task mux_node(input bit on, input real error);
-        real share, target, side_conductance, side_current;
+        real share, side_conductance, side_current;
         source[0] = ain0;
         source[1] = ain1;
         source[2] = ain2;
@@ -397,8 +397,9 @@ module sopab_model (
     endtask
 
     function bit settled;
-        return magnitude(pad_rate) < QUIET_RATE && magnitude(stage_rate) < QUIET_RATE && magnitude(integrator_rate) < QUIET_RATE
-            && magnitude(amux - amux_end) < QUIET_VOLTS && magnitude(pad_node - pad_end) < QUIET_VOLTS;
+        return magnitude(pad_rate) < QUIET_RATE && magnitude(stage_rate) < QUIET_RATE
+            && magnitude(integrator_rate) < QUIET_RATE && magnitude(amux - amux_end) < QUIET_VOLTS
+            && magnitude(pad_node - pad_end) < QUIET_VOLTS;
     endfunction
 
     // SCHEDULE

@@ -280,6 +280,15 @@ class Model(unittest.TestCase):
         self.assertAlmostEqual(trace[-1, 3], node, delta=0.2e-3)
         self.assertGreater(abs(trace[-1, 3] - (0.3 + 3000 / 13000)), 5e-3)
 
+    def test_park_forced_reads_the_path(self):
+        # force with en low on the parked register: the pad sees Rs, the force switch and park to ground
+        events = self.selection(0, words=[(1e-6, 16)]) + "3000.000 tester_r 10e3\n3000.000 tester_v 1.0\n"
+        trace = self.run_model(events, 5000, "T_WAKE 0.5e-6\nRS 100\nR_FORCE 700\nR_PARK 1200\n", ["+node=0"])
+        shunt = 1 / (1 / 2000 + 1 / 1e6)
+        self.assertAlmostEqual(trace[-1, 1], shunt / (10e3 + shunt), delta=1e-5)
+        self.assertEqual(trace[-1, 3], 0.2)
+        self.assertEqual(trace[-1, 2], 0)
+
     def test_observe_word_leaves_the_node_alone(self):
         words = [(1e-6, 8 | 3), (2e-6, 8 | 3)]
         events = self.selection(3, words=words) + "3000.000 tester_r 1e-3\n3000.000 tester_v 1.5\n"
