@@ -28,7 +28,7 @@ module model_tb;
 
     // SETTINGS
     // +events=FILE       lines TIME_NS NAME VALUE, sorted by time, for tck tdi tld pd (a negative level is x),
-    //                    ain0 to ain7, tester_v and tester_r
+    //                    ain0 to ain7, vddl, tester_v and tester_r
     // +trace=FILE        pad voltage, driven and the node of channel +node (0 unless given) every +every_ns
     //                    (1 unless given) from +from_ns to +stop_ns
     // +vdda=VOLTS        supply, with +ripple_hz and +ripple_v for a sine on it
@@ -78,6 +78,7 @@ module model_tb;
                 "tdi": tdi = level(value);
                 "tld": tld = level(value);
                 "pd": pd = level(value);
+                "vddl": vddl = value;
                 "tester_v": tester_v = value;
                 "tester_r": tester_r = value;
                 "ain0", "ain1", "ain2", "ain3", "ain4", "ain5", "ain6", "ain7": begin

@@ -310,6 +310,18 @@ class Model(unittest.TestCase):
         self.assertAlmostEqual(undriven[-1], (leave + stimulus.HIGH + stimulus.EDGE / 2) * 1e9 + 2000, delta=2.0)
         self.assertAlmostEqual(trace[-1, 1], 0.5, delta=0.1e-3)
 
+    def test_vddl_monitor_has_its_hysteresis(self):
+        # 0.8 V keeps the monitor released, 0.7 V trips it and clears the register, 0.85 V keeps it holding
+        events = self.selection(5) + "".join(f"{time:.3f} vddl {volts}\n" for time, volts in (
+            (3000, 0.8), (4000, 0.7), (5000, 0.85), (6000, 0.9)))
+        trace = self.run_model(events, 8000, "T_WAKE 0.5e-6\nVOS_SIGMA 0\n")
+        driven = {round(time): level for time, level in zip(trace[:, 0], trace[:, 2])}
+        pad = {round(time): volts for time, volts in zip(trace[:, 0], trace[:, 1])}
+        self.assertEqual([driven[time] for time in (3900, 4900, 5900, 7900)], [1, 0, 0, 1])
+        self.assertAlmostEqual(pad[3900], 0.7, delta=0.1e-3)
+        # released again with the register parked
+        self.assertLess(abs(pad[7900]), 1e-3)
+
     def test_unknown_pin_shows_on_driven(self):
         # tdi unknown from 3 to 4 us, then the buffer wakes again after T_WAKE
         events = self.selection(5) + "3000.000 tdi -1\n4000.000 tdi 0\n"
