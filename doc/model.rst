@@ -113,7 +113,7 @@ before this change stepped every 0.1 ns at about 92 s of CPU per simulated milli
    :header-rows: 1
    :widths: 52 24
 
-   * - 1 ms of
+   * - Case, 1 ms each
      - CPU s per ms, three runs of make model-speed
    * - idle, channel 1 settled
      - 0.002 to 0.029
@@ -125,8 +125,10 @@ before this change stepped every 0.1 ns at about 92 s of CPU per simulated milli
 The idle and powered-down figures are within the spread of the subtraction, at least 1500 times below the earlier
 model's.
 
-A channel change keeps the buffer stepping for about 0.83 us, until every rate is below 0.1 V/s. A step costs about
-25 us of CPU, more than the earlier model's 9 us, because of the force path and the unknown checks.
+A channel change keeps the buffer stepping for about 0.83 us (8273 steps, counted in a scratch copy), until every
+rate is below 0.1 V/s. With a supply ripple that keeps it stepping, a step cost about 25 us of CPU, against about
+15 us for the earlier model in the same kind of run. Function calls are costly in Icarus: taking the unknown checks
+once a step and the load's terms once at time zero brought the step down from 51 us.
 
 Parameters
 ----------
