@@ -299,6 +299,12 @@ Register never cleared in the wrapper
   deltas later. In the same wrapper, $isunknown of a concatenation returned 1 in Icarus 13 with every bit known,
   which set driven to x throughout; a reduction XOR compared with x is used instead.
 
+Undershoot at 50 pF and ff_hot
+  At ff_hot with 50 pF the transistors' falls undershoot by about 32 mV where the sink-limited slew ends, and
+  settle_error_pct was -10.63 % (model bench at ff_hot with cload=50p), just outside model_agreement_50p. Letting the
+  first stage run ahead of the sink-limited output, in a scratch copy on the saved waveforms, gave undershoots far
+  too large (34 to 37 % at 50 pF at every corner). Not fixed.
+
 Register flow
 -------------
 

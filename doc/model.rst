@@ -323,16 +323,66 @@ model_force_node, within 5 mV). With the path taken at 0.95 V alone the model ga
 Corners
 -------
 
-The figures above are at tt only. The earlier model, before force mode and before the load law, met
-model_agreement with 2.06 % at ss_cold and 5.36 % at ff_hot, and the rejection rows with at most 1.69 dB, from
-``signoff sim signoff/sopab.toml model --corner tt,ss_cold,ff_hot``. The present bench was not run at ss_cold and
-ff_hot.
+``signoff sim -j 2 signoff/sopab.toml model --corner ss_cold,ff_hot`` ran the same bench at the other two corners,
+each at 5, 20 and 50 pF with its own parameters taken at 20 pF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - settle_error_pct at 5 pF
+     - 1.81
+     - 1.68
+     - 3.52
+   * - settle_error_pct at 20 pF
+     - 2.62
+     - 2.03
+     - 5.95
+   * - settle_error_pct at 50 pF
+     - -6.60
+     - -5.25
+     - -10.63
+   * - psrr differences at 100 kHz, 1 MHz, 10 MHz (dB)
+     - 0.06, -1.20, -0.46
+     - -0.14, -1.65, -0.41
+     - 1.05, -0.96, -0.55
+   * - force_node_error_mv
+     - 1.14
+     - -2.76
+     - 2.71
+   * - T_WAKE (us)
+     - 2.47
+     - 4.51
+     - 1.26
+   * - I_SINK (uA), C_DRV (pF)
+     - 133.4, 17.4
+     - 94.6, 18.9
+     - 195.7, 15.8
+   * - R_PATH at 0.3, 0.95, 1.6 V (ohm)
+     - 2205, 2796, 3547
+     - 1940, 2601, 4344
+     - 2636, 3254, 3599
+   * - PAIR_EXPONENT, PAIR_DAMPING (ns/pF)
+     - -0.206, 0.104
+     - -0.175, 0.102
+     - -0.239, 0.112
+
+model_agreement_50p is missed at ff_hot by 0.63 %. There the transistors' falls undershoot by about 32 mV at the end
+of the sink-limited slew and come back 1 mV late (0.4645 against the model's 0.4151 us from 1.3 to 0.3 V), while
+the slew itself agrees within 0.4 % (2.95 against 2.96 V/us). The rises are 7 % late in the model at the same
+corner and load. A scratch copy in which the first stage kept slewing at SR_FALL while the output was held to the
+sink's rate gave the undershoot, but far too large (settle_error_pct 34 to 37 % at 50 pF on the saved transistor
+waveforms), and was dropped.
 
 What the model leaves out
 -------------------------
 
-- The output gate's excursion while the sink carries a fall, which sharpens the end of the fall at heavy loads and
-  at ff_hot.
+- The output gate's excursion while the sink carries a fall, which gives the transistors' falls their undershoot
+  at heavy loads and at ff_hot.
 - The delay of the level shifters and the kit buffers between sel and the switch, about 2 ns, and the charge that a
   switch dumps on amux when it opens.
 - Any change of the observe-mode parameters with the input level. They are taken at 0.95 V. Only the force path
