@@ -43,7 +43,7 @@ class Replicas(unittest.TestCase):
             self.assertEqual(replica, original, name)
 
     def test_startup_bench_copies_the_reference_diode(self):
-        bench = (ROOT / "benches" / "startup.sp").read_text()
+        bench = (ROOT / "benches" / "startup.inc").read_text()
         circuit = (ROOT / "circuits" / "sopab_bias.spice").read_text()
         (name, replica, original), = replicas(bench, circuit)
         self.assertEqual(name, "xrmp1")
