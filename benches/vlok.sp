@@ -10,7 +10,7 @@ vddl vddl 0 pwl(0 0 20u 0 220u {vddl} 300u {vddl} 500u 0 520u 0)
 xdut vddl ok okb por_l vdda 0 sopab_vlok
 
 * NEXT STAGES
-* the nine shifter resets of the mux, the power-down shifter and the register's reset input
+* the ten shifter resets of the mux, the power-down shifter and the register's reset input
 vlow low 0 0
 xls0 low en0 enb0 okb vddl vdda 0 sopab_ls
 xls1 low en1 enb1 okb vddl vdda 0 sopab_ls
@@ -21,7 +21,8 @@ xls5 low en5 enb5 okb vddl vdda 0 sopab_ls
 xls6 low en6 enb6 okb vddl vdda 0 sopab_ls
 xls7 low en7 enb7 okb vddl vdda 0 sopab_ls
 xls8 low en8 enb8 okb vddl vdda 0 sopab_ls
-xpdls low pd_h pdb_h okb vddl vdda 0 sopab_pdls
+xls9 low en9 enb9 okb vddl vdda 0 sopab_ls
+xpdls low low pd_h pdb_h okb vddl vdda 0 sopab_pdls
 xpor por_buf por_l vddl 0 sg13g2_buf_1
 
 .control
