@@ -286,3 +286,19 @@ Falling edge moved by the flow's reference constraints
 A mistyped port passed the timing
   A port name mistyped in the constraints gave only a warning in OpenSTA, and the slack was still printed. The flow
   script now fails on any OpenSTA warning or error.
+
+Force mode
+----------
+
+Park reading does not track the path at 1.6 V
+  The park reading (pad through Rs, the force switch and the park switch to vssa) scaled by the typical ratio of
+  each level predicts the channel path within 1 % at 0.3 V and within 6 % at 0.95 V, but at 1.6 V it is 29 % low at
+  ss_cold and 18 % high at ff_hot (forcepath bench). Near 0 V the path is the NMOS at full drive, which moves with
+  vdda, while at 1.6 V it is mostly the PMOS at about 0.7 V of overdrive, which moves with its own threshold and
+  not with vdda. The channel path over the park path runs from 1.46 at ff_hot to 2.43 at ss_cold at 1.6 V, so no
+  single table reaches 10 %. Neither a wider force switch nor a wider channel PMOS changes that ratio, and the
+  force_calibration row stays open.
+
+Calibration vectors lost after an operating point
+  The first forcepath bench read its DC sweep after the park operating point and found no vectors, because each
+  analysis opens a plot of its own. It now takes the sweep's vector by its plot name (dc1).
