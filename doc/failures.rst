@@ -296,8 +296,9 @@ Park reading does not track the path at 1.6 V
   ss_cold and 18 % high at ff_hot (forcepath bench). Near 0 V the path is the NMOS at full drive, which moves with
   vdda, while at 1.6 V it is mostly the PMOS at about 0.7 V of overdrive, which moves with its own threshold and
   not with vdda. The channel path over the park path runs from 1.46 at ff_hot to 2.43 at ss_cold at 1.6 V, so no
-  single table reaches 10 %. Neither a wider force switch nor a wider channel PMOS changes that ratio, and the
-  force_calibration row stays open.
+  single table reaches 10 %. In scratch copies a force switch four times a channel switch gave 1.47 to 2.48, and a
+  channel PMOS of twice the width 1.27 to 2.04, so neither narrows the spread, and the force_calibration row stays
+  open.
 
 Calibration vectors lost after an operating point
   The first forcepath bench read its DC sweep after the park operating point and found no vectors, because each
