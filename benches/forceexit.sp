@@ -12,7 +12,8 @@ Sopab force exit: leaving force mode for a channel 1 V away, and the switches co
 
 * SEQUENCE
 * Load edges near 10.5, 14.5 and 20.5 us: channel 2 observed, channel 2 forced, channel 6 observed. The tester
-* connects its source at the observed 0.6 V from 16 to 19 us, then releases the pad before the exit load.
+* sets its source to the observed 0.6 V and connects at 12.5 us, ahead of the force load, so the pad holds while
+* the buffer powers down. It releases the pad at 19 us, before the exit load.
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -48,7 +49,7 @@ rload pad 0 1meg
 
 * the tester's source and its relay, 50 ohm when closed
 vforce source 0 0.6
-vrelay relay 0 pwl(0 0 16u 0 16.01u 1 19u 1 19.01u 0)
+vrelay relay 0 pwl(0 0 12.5u 0 12.51u 1 19u 1 19.01u 0)
 srelay source pad relay 0 tester_relay
 .model tester_relay sw vt=0.5 vh=0.1 ron=50 roff=1e12
 
@@ -94,6 +95,19 @@ let closed = cpark + c0 + c1 + c2 + c3 + c4 + c5 + c6 + c7 + cpark * cforce
 let window = time ge tload1 - 1u
 let most = vecmax(closed * window)
 echo "most_closed = $&most"
+
+* STEP AT THE NODE ON ENTRY
+* Largest move of channel 2's input within 2 us of the load that forces it, printed with no row. The buffer
+* powers down at the load's rising edge with the channel still closed, which pulls its input down for some 30 ns.
+let tfrom = tload1
+let tto = tload1 + 2u
+meas tran entry_low min v(ain2) from=$&tfrom to=$&tto
+meas tran entry_high max v(ain2) from=$&tfrom to=$&tto
+let entry_mv = abs(entry_high - 0.6) * 1000
+if abs(entry_low - 0.6) * 1000 gt entry_mv
+  let entry_mv = abs(entry_low - 0.6) * 1000
+end
+echo "entry_mv = $&entry_mv"
 
 * FORCE SWITCH CLOSED WHILE FORCED
 let tfrom = tload1 + 1u
