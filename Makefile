@@ -91,9 +91,9 @@ doc/sopab_tap.png: $(FLOW_GDS) layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@ 600
 
 # LOGIC BENCHES
-# Both compile from the project root and run in the bench's folder. The logic bench compiles the
-# real-number model from SOPAB_MODEL, which may name another file with the same ports.
-SOPAB_MODEL ?= model/sopab_model.sv
+# Both compile from the project root and run in the bench's folder. The logic bench runs the register inside
+# the macro's real-number wrapper, whose files SOPAB_MODEL names.
+SOPAB_MODEL ?= model/sopab.sv model/sopab_model.sv
 LOGIC_DIR ?= $(or $(SIGNOFF_DIR),build/logic)
 
 .PHONY: logic reset

@@ -1,4 +1,4 @@
-// Self-checking testbench of the test-access register with the mux and buffer model on its outputs.
+// Self-checking testbench of the test-access register inside the real-number model of the macro.
 `timescale 1ns / 1ps
 
 module sopab_tap_tb;
@@ -10,7 +10,10 @@ module sopab_tap_tb;
     localparam real SETUP = 10.0;         // tdi and tld to the rising edge of tck
     localparam real HOLD = 10.0;
     localparam real LONG_LOAD = 500.0;
-    localparam real WAKE = 10000.0;       // from the release of pd to the load
+    localparam real WAKE = 10000.0;       // from the release of pd, por or hold to a load held to the band
+    localparam real VDDL = 1.2;
+    localparam real TESTER_R = 50.0;
+    localparam real RELEASED = 1e30;
 
     // CHECKS
     localparam real SETTLE = 2000.0;
@@ -18,42 +21,58 @@ module sopab_tap_tb;
     localparam real BAND = 1e-3;
     localparam real OFFSET = 15e-3;
     localparam real PARKED_BELOW = 0.3;
+    localparam real FORCE_BAND = 1e-3;    // force_v against the tester's source
+    localparam real OPEN = 1e29;          // force_r at or above this is an open path
     localparam real DRIVEN_DELAY = 10.0;
     localparam real STEP = 0.001;         // one unit of precision, so a change seen this late came in the same time step
     localparam real LIMIT = 50e6;
-    localparam int RANDOM_SELECTIONS = 300;
+    localparam int RANDOM_RUNS = 200;
 
     localparam logic [8:0] PARKED = 9'h100;
+    localparam int FRC = 10, HOLD_LINE = 9, PARK = 8;
 
-    logic tck = 0, tdi = 0, tld = 0, pd = 0, por = 0;
-    logic [7:0] sel;
-    logic park, clear, driven;
-    logic [8:0] outputs;
+    logic tck = 0, tdi = 0, tld = 0, pd = 0;
+    real vddl = VDDL, vdda = 3.3;
     real ain [8];
-    real vdda = 3.3;
+    real tester_v = 0.0, tester_r = RELEASED;
     real pad;
+    logic driven;
+    real force_v [8], force_r [8];
 
-    assign clear = pd | por;
-    assign outputs = {park, sel};
+    logic [7:0] sel;
+    logic park, frc, hold, por, clear;
+    logic [10:0] outputs;    // {frc, hold, park, sel}
 
-    // DEVICES
-    sopab_tap dut (.tck, .tdi, .tld, .pd, .por, .sel, .park);
-
-    // The monitor holds the buffer in power-down whenever it asserts por, so the model sees either one.
-    sopab_model model (
+    // DEVICE
+    sopab dut (
+        .tck, .tdi, .tld, .pd, .vddl, .vdda,
         .ain0(ain[0]), .ain1(ain[1]), .ain2(ain[2]), .ain3(ain[3]),
         .ain4(ain[4]), .ain5(ain[5]), .ain6(ain[6]), .ain7(ain[7]),
-        .vdda, .sel, .park, .pd(clear), .pad, .driven
+        .tester_v, .tester_r, .pad, .driven,
+        .force_v0(force_v[0]), .force_v1(force_v[1]), .force_v2(force_v[2]), .force_v3(force_v[3]),
+        .force_v4(force_v[4]), .force_v5(force_v[5]), .force_v6(force_v[6]), .force_v7(force_v[7]),
+        .force_r0(force_r[0]), .force_r1(force_r[1]), .force_r2(force_r[2]), .force_r3(force_r[3]),
+        .force_r4(force_r[4]), .force_r5(force_r[5]), .force_r6(force_r[6]), .force_r7(force_r[7])
     );
 
+    // The register's outputs and the monitor's reset are read inside the wrapper, which has no port for them.
+    assign sel = dut.tap.sel;
+    assign park = dut.tap.park;
+    assign frc = dut.tap.frc;
+    assign hold = dut.tap.hold;
+    assign por = dut.tap.por;
+    assign clear = pd | por;
+    assign outputs = {frc, hold, park, sel};
+
     // COUNTS
-    localparam int ONE_HOT = 0, REFERENCE = 1, CLEAR = 2, POWER_DOWN = 3, DECODED = 4, GAP = 5, SETTLING = 6,
-                   LEVEL = 7, SELECTION = 8;
-    string kinds [9] = '{"at most one switch closed", "outputs against the reference", "clear opens every switch",
-                         "buffer off in power-down", "decoded switch after a load", "break-before-make gap",
-                         "pad settled 2 us after the load edge", "pad level of the closed switch",
-                         "switch of an uninterrupted selection"};
-    int tally [9] = '{0, 0, 0, 0, 0, 0, 0, 0, 0};
+    localparam int ONE_HOT = 0, REFERENCE = 1, CLEAR = 2, POWER_DOWN = 3, DECODED = 4, GAP = 5, ORDER = 6,
+                   SETTLING = 7, LEVEL = 8, DIRECTED = 9, FORCE_PORTS = 10, SAFETY = 11;
+    string kinds [12] = '{"at most one switch closed", "outputs against the reference", "clear opens every switch",
+                          "buffer off in power-down and hold", "outputs after a load", "break-before-make gap",
+                          "order of hold and frc", "pad settled 2 us after the load edge",
+                          "pad at the requested channel", "state named by a directed case",
+                          "force ports against the forced channel", "frc only with hold, one switch, buffer off"};
+    int tally [12] = '{0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0};
     int checks = 0, failures = 0;
     string scenario = "power-up";
 
@@ -66,14 +85,28 @@ module sopab_tap_tb;
         end
     endtask
 
-    function automatic logic [8:0] decode(input logic [3:0] word);
-        return word[3] ? 9'(1) << word[2:0] : PARKED;
+    // CHANNEL TABLE
+    // {park, sel} for each {en, ch}, typed out rather than decoded
+    function automatic logic [8:0] channel_table(input logic [3:0] choice);
+        case (choice)
+            4'b1000: return 9'b0_0000_0001;
+            4'b1001: return 9'b0_0000_0010;
+            4'b1010: return 9'b0_0000_0100;
+            4'b1011: return 9'b0_0000_1000;
+            4'b1100: return 9'b0_0001_0000;
+            4'b1101: return 9'b0_0010_0000;
+            4'b1110: return 9'b0_0100_0000;
+            4'b1111: return 9'b0_1000_0000;
+            default: return 9'b1_0000_0000;
+        endcase
     endfunction
 
+    // 0 to 7 for a channel, 8 for park, -1 for none or several
     function automatic int index(input logic [8:0] value);
         index = -1;
         for (int i = 0; i < 9; i++)
-            if (value[i] === 1'b1) index = i;
+            if (value[i] === 1'b1) index = index < 0 ? i : -2;
+        if (index < -1) index = -1;
     endfunction
 
     // $countones of a concatenation gives wrong counts in Icarus 13, so the bench counts by hand.
@@ -87,86 +120,125 @@ module sopab_tap_tb;
         return a - b < STEP / 2 && b - a < STEP / 2;
     endfunction
 
+    function automatic real magnitude(input real value);
+        return value < 0.0 ? -value : value;
+    endfunction
+
+    function automatic string force_ports;
+        force_ports = "";
+        for (int i = 0; i < 8; i++)
+            force_ports = {force_ports, $sformatf(" %0d: %0.6f V behind %g ohm;", i, force_v[i], force_r[i])};
+    endfunction
+
+    // {frc, hold, park, sel} of a settled state, channel 8 being park
+    function automatic logic [10:0] state(input int channel, input bit forced);
+        return {forced, forced, 9'(1) << channel};
+    endfunction
+
     // TESTER STATE
     real rise_time = -1e9, pulse_high = HIGH;
-    int clears = 0, pulses = 0;
+    int clears = 0, pulses = 0, por_clears = 0;
 
     always @(posedge clear) clears++;
+    always @(posedge por) por_clears++;
 
     // REFERENCE
-    logic armed = 0;           // set by the first clear
-    logic [3:0] word;          // the last four bits shifted since the last clear
-    logic [8:0] expected;      // {park, sel}
+    logic armed = 0;
+    logic [4:0] bits = 0;          // the last five bits shifted
+    int count = 0;                 // shifts since the last load or clear, up to 6
+    logic [8:0] present = PARKED;  // {park, sel} closed now
+    logic present_force = 0;
+    logic [10:0] expected = 0;
     logic [8:0] target;
+    logic target_force;
+    int requested;
     logic closing = 0;
     logic [8:0] prior;
+    logic prior_force;
     real load_rise, load_high;
-    int events = 0;            // load edges and clear changes, which end a settling window
-    real released = -1e9;
+    int events = 0;                // load edges and clear changes, which end a settling window
+    real released = -1e9, woken = -1e9;
 
-    // The outputs pass through unknown values in the time step of the first clear.
+    // The outputs are unknown until the monitor's first reset.
     initial begin
-        @(posedge clear);
+        wait (clear === 1'b1);
         #(STEP);
         armed = 1;
     end
 
     always @(posedge clear) begin
-        word = 0;
+        count = 0;
+        present = PARKED;
+        present_force = 0;
         expected = 0;
         closing = 0;
         events++;
     end
 
     always @(negedge clear) begin
-        expected = PARKED;
+        expected = {2'b00, PARKED};
         released = $realtime;
+        woken = $realtime;
         events++;
     end
 
     always @(posedge tck)
         if (clear === 1'b0) begin
             if (tld) begin
-                prior = expected;
-                target = decode(word);
-                expected = expected & target;
+                target = count == 5 ? channel_table(bits[3:0]) : PARKED;
+                requested = index(target);
+                target_force = count == 5 && bits[4] && target == present;
+                prior = present;
+                prior_force = present_force;
+                expected = {present_force & target_force, present_force | target_force, present & target};
+                count = 0;
                 closing = 1;
                 load_rise = $realtime;
                 load_high = pulse_high;
                 events++;
-                // As in the tester procedure, only a load at least WAKE after the release of pd is held to the band.
-                if ($realtime - released >= WAKE) fork check_settle(events, scenario); join_none
+                // As in the tester procedure, a load is held to the band only once the buffer has woken.
+                if (!prior_force && !target_force && $realtime - woken >= WAKE && tester_r >= OPEN)
+                    fork check_settle(events, requested, scenario); join_none
+                if (prior_force && !target_force && tester_r >= OPEN)
+                    fork check_exit(events, requested, scenario); join_none
             end else begin
-                word = {word[2:0], tdi};
+                bits = {bits[3:0], tdi};
+                if (count < 6) count++;
             end
         end
 
+    // The pad is the tester's while it drives, so connecting or releasing it ends a settling window as well.
+    always @(tester_r) events++;
+
     always @(negedge tck)
         if (clear === 1'b0 && closing) begin
-            expected = target;
+            expected = {target_force, target_force, target};
+            present = target;
+            present_force = target_force;
             closing = 0;
-            fork check_load(prior, target, load_rise, load_high, $realtime, scenario); join_none
+            if (prior_force && !target_force) woken = $realtime;
+            fork check_load(prior, prior_force, target, target_force, load_rise, load_high, $realtime, scenario); join_none
         end
 
-    // SWITCH EVENTS
-    real opened [9], closed [9];
-    logic [8:0] previous = 'x;
+    // OUTPUT EVENTS
+    real rose [11], fell [11];
+    logic [10:0] previous = 'x;
 
     initial
-        for (int i = 0; i < 9; i++) begin
-            opened[i] = -1.0;
-            closed[i] = -1.0;
+        for (int i = 0; i < 11; i++) begin
+            rose[i] = -1.0;
+            fell[i] = -1.0;
         end
 
     always @(outputs) begin
-        for (int i = 0; i < 9; i++) begin
-            if (previous[i] === 1'b1 && outputs[i] !== 1'b1) opened[i] = $realtime;
-            if (previous[i] !== 1'b1 && outputs[i] === 1'b1) closed[i] = $realtime;
+        for (int i = 0; i < 11; i++) begin
+            if (previous[i] === 1'b1 && outputs[i] !== 1'b1) fell[i] = $realtime;
+            if (previous[i] !== 1'b1 && outputs[i] === 1'b1) rose[i] = $realtime;
         end
         previous = outputs;
         if (armed)
-            check(ONE_HOT, !$isunknown(outputs) && closed_count(outputs) <= 1, scenario,
-                  $sformatf("switch enables {park, sel} = %b, more than one closed or unknown", outputs));
+            check(ONE_HOT, !$isunknown(outputs) && closed_count(outputs[8:0]) <= 1, scenario,
+                  $sformatf("{frc, hold, park, sel} = %b, more than one switch closed or an output unknown", outputs));
     end
 
     // AGAINST THE REFERENCE
@@ -174,44 +246,99 @@ module sopab_tap_tb;
         #(STEP);
         if (armed)
             check(REFERENCE, outputs === expected, scenario,
-                  $sformatf("switch enables {park, sel} = %b, expected %b", outputs, expected));
+                  $sformatf("{frc, hold, park, sel} = %b, expected %b", outputs, expected));
+    end
+
+    // The force switch closes only with the buffer down and exactly one switch behind it.
+    always @(posedge frc) begin
+        #(STEP);
+        if (armed)
+            check(SAFETY, hold === 1'b1 && closed_count(outputs[8:0]) == 1 && driven === 1'b0, scenario,
+                  $sformatf("frc closed with hold = %b, {park, sel} = %b, driven = %b", hold, outputs[8:0], driven));
+    end
+
+    // FORCE PORTS
+    // Only the channel that is forced now presents a finite resistance, and with the tester connected its source
+    // is the tester's voltage.
+    always @(outputs or tester_v or tester_r or force_v[0] or force_v[1] or force_v[2] or force_v[3] or force_v[4]
+             or force_v[5] or force_v[6] or force_v[7] or force_r[0] or force_r[1] or force_r[2] or force_r[3]
+             or force_r[4] or force_r[5] or force_r[6] or force_r[7]) begin
+        #(STEP);
+        if (armed) begin
+            bit passed;
+            int channel;
+            passed = 1;
+            channel = expected[FRC] === 1'b1 ? index(expected[8:0]) : -1;
+            for (int i = 0; i < 8; i++)
+                if (i == channel) begin
+                    if (tester_r < OPEN)
+                        passed &= force_r[i] < OPEN && magnitude(force_v[i] - tester_v) <= FORCE_BAND;
+                end else begin
+                    passed &= force_r[i] >= OPEN;
+                end
+            check(FORCE_PORTS, passed, scenario,
+                  $sformatf("forced channel %0d, tester at %0.6f V behind %g ohm, force ports%s",
+                            channel, tester_v, tester_r, force_ports()));
+        end
     end
 
     // CLEAR
     always @(posedge pd or posedge por) begin
         #(STEP);
-        check(CLEAR, outputs === 9'b0, scenario, $sformatf("pd or por left {park, sel} = %b instead of opening every switch", outputs));
+        check(CLEAR, outputs === 11'b0, scenario,
+              $sformatf("pd or por left {frc, hold, park, sel} = %b instead of opening every switch", outputs));
     end
 
+    // BUFFER OFF
+    logic down;
     logic woke = 0;
 
-    always @(posedge clear) begin
+    assign down = clear | hold;
+
+    always @(posedge down) begin
         woke = 0;
         #(DRIVEN_DELAY);
-        if (clear)
+        if (armed && down)
             check(POWER_DOWN, driven === 1'b0, scenario,
-                  $sformatf("the buffer still drives the pad %0.0f ns after power-down", DRIVEN_DELAY));
+                  $sformatf("the buffer still drives the pad %0.0f ns after power-down or hold", DRIVEN_DELAY));
     end
 
     always @(posedge driven)
-        if (clear) woke = 1;
+        if (down) woke = 1;
 
-    always @(negedge clear)
-        check(POWER_DOWN, !woke, scenario, "the buffer drove the pad while powered down");
+    always @(negedge down)
+        if (armed)
+            check(POWER_DOWN, !woke, scenario, "the buffer drove the pad while powered down or held");
 
     // LOAD
-    task automatic check_load(input logic [8:0] old, chosen, input real rise, high, fall, input string name);
+    task automatic check_load(input logic [8:0] old, input logic old_force, input logic [8:0] chosen,
+                              input logic new_force, input real rise, high, fall, input string name);
         int from = index(old), to = index(chosen);
         #(STEP);
-        check(DECODED, outputs === chosen, name, $sformatf("after the load {park, sel} = %b, the shifted word gives %b", outputs, chosen));
+        check(DECODED, outputs === {new_force, new_force, chosen}, name,
+              $sformatf("after the load {frc, hold, park, sel} = %b, the word gives %b", outputs, {new_force, new_force, chosen}));
+
         if (old === chosen)
-            check(GAP, outputs[to] === 1'b1 && opened[to] < rise && closed[to] < rise, name,
+            check(GAP, to >= 0 && outputs[to] === 1'b1 && fell[to] < rise && rose[to] < rise, name,
                   "a load of the selected switch opened it");
         else
-            check(GAP, from >= 0 && to >= 0 && near(opened[from], rise) && near(closed[to], fall)
-                  && near(closed[to] - opened[from], high), name,
+            check(GAP, from >= 0 && to >= 0 && near(fell[from], rise) && near(rose[to], fall)
+                  && near(rose[to] - fell[from], high), name,
                   $sformatf("switch %0d opened at %0.3f ns and switch %0d closed at %0.3f ns, for a load edge at %0.3f ns of %0.3f ns high",
-                            from, from >= 0 ? opened[from] : -1.0, to, to >= 0 ? closed[to] : -1.0, rise, high));
+                            from, from >= 0 ? fell[from] : -1.0, to, to >= 0 ? rose[to] : -1.0, rise, high));
+
+        // hold leads frc into force by the high time, and frc leads hold out of it
+        if (!old_force && new_force)
+            check(ORDER, near(rose[HOLD_LINE], rise) && near(rose[FRC], fall) && near(rose[FRC] - rose[HOLD_LINE], high), name,
+                  $sformatf("entering force, hold rose at %0.3f ns and frc at %0.3f ns, for a load edge at %0.3f ns of %0.3f ns high",
+                            rose[HOLD_LINE], rose[FRC], rise, high));
+        else if (old_force && !new_force)
+            check(ORDER, near(fell[FRC], rise) && near(fell[HOLD_LINE], fall) && near(fell[HOLD_LINE] - fell[FRC], high), name,
+                  $sformatf("leaving force, frc fell at %0.3f ns and hold at %0.3f ns, for a load edge at %0.3f ns of %0.3f ns high",
+                            fell[FRC], fell[HOLD_LINE], rise, high));
+        else if (old_force && new_force)
+            check(ORDER, rose[FRC] < rise && rose[HOLD_LINE] < rise && fell[FRC] < rose[FRC] && fell[HOLD_LINE] < rose[HOLD_LINE], name,
+                  "a force load of the forced selection moved frc or hold");
     endtask
 
     // SETTLING
@@ -224,9 +351,16 @@ module sopab_tap_tb;
             if (pad > highest) highest = pad;
         end
 
-    task automatic check_settle(input int serial, input string name);
+    task automatic check_level(input int channel, input real value, input string name);
+        if (channel == 8)
+            check(LEVEL, value < PARKED_BELOW, name, $sformatf("pad at %0.6f V for park", value));
+        else
+            check(LEVEL, channel >= 0 && magnitude(value - ain[channel]) <= OFFSET, name,
+                  $sformatf("pad at %0.6f V for channel %0d", value, channel));
+    endtask
+
+    task automatic check_settle(input int serial, input int channel, input string name);
         real final_value;
-        int channel;
         #(SETTLE);
         if (events != serial) return;
         window = serial;
@@ -239,12 +373,16 @@ module sopab_tap_tb;
         check(SETTLING, highest - final_value <= BAND && final_value - lowest <= BAND, name,
               $sformatf("pad between %0.6f and %0.6f V from 2 us after the load edge, final value %0.6f V",
                         lowest, highest, final_value));
-        channel = index(outputs);
-        if (channel == 8)
-            check(LEVEL, final_value < PARKED_BELOW, name, $sformatf("parked pad at %0.6f V", final_value));
-        else
-            check(LEVEL, channel >= 0 && final_value - ain[channel] <= OFFSET && ain[channel] - final_value <= OFFSET, name,
-                  $sformatf("pad at %0.6f V with switch %0d closed", final_value, channel));
+        check_level(channel, final_value, name);
+    endtask
+
+    // Leaving force is a wake-up of the buffer, so the level is read only once it has had WAKE.
+    task automatic check_exit(input int serial, input int channel, input string name);
+        #(WAKE + REST);
+        if (events != serial) return;
+        if (tester_r < OPEN) return;
+        check(POWER_DOWN, driven === 1'b1, name, "the buffer does not drive the pad after leaving force");
+        check_level(channel, pad, name);
     endtask
 
     // TESTER
@@ -285,9 +423,10 @@ module sopab_tap_tb;
         end
     endtask
 
-    task automatic select(input logic [3:0] word, input real load = HIGH, input int holds = 1,
-                          input real period = PERIOD, high = HIGH, lead = SETUP);
-        for (int i = 3; i >= 0; i--) cycle(word[i], 1'b0, period, high, lead);
+    // the low LENGTH bits of BITS, MSB first, then HOLDS load edges
+    task automatic send(input logic [7:0] bits, input int length = 5, input real load = HIGH, input int holds = 1,
+                        input real period = PERIOD, high = HIGH, lead = SETUP);
+        for (int i = length - 1; i >= 0; i--) cycle(bits[i], 1'b0, period, high, lead);
         for (int i = 0; i < holds; i++) cycle(tdi, 1'b1, period, load, lead);
     endtask
 
@@ -295,24 +434,63 @@ module sopab_tap_tb;
         wait (pulses == 0 && clear === 1'b0);
     endtask
 
-    // A selection that no clear touched must leave its own decoded switch closed.
+    // A directed case names the state it must leave, unless a clear came in between.
     function automatic int mark;
         return clear === 1'b0 && pulses == 0 ? clears : -1;
     endfunction
 
-    task automatic selected(input logic [3:0] word, input int clears_before);
+    task automatic settled(input int channel, input bit forced, input int clears_before, input string what);
         stop;
         #(STEP);
         if (clears == clears_before && clear === 1'b0)
-            check(SELECTION, outputs === decode(word), scenario,
-                  $sformatf("{park, sel} = %b after selecting en = %b, ch = %0d", outputs, word[3], word[2:0]));
+            check(DIRECTED, outputs === state(channel, forced), scenario,
+                  $sformatf("{frc, hold, park, sel} = %b after %s, expected %b", outputs, what, state(channel, forced)));
     endtask
 
-    task automatic choose(input logic [3:0] word, input real load = HIGH, input int holds = 1, input real rest = REST + 500.0);
+    task automatic load_bits(input logic [7:0] bits, input int length, input int channel, input bit forced,
+                             input real load = HIGH, input int holds = 1, input real rest = REST + 500.0);
         int start = mark();
-        select(word, load, holds);
-        selected(word, start);
+        send(bits, length, load, holds);
+        settled(channel, forced, start, $sformatf("%0d bits %b with %0d load edges", length, bits[4:0], holds));
         #(rest);
+    endtask
+
+    // WORDS
+    task automatic observe(input int channel, input int expect_channel = -1, input real load = HIGH,
+                           input real rest = REST + 500.0);
+        load_bits({3'b000, 2'b01, 3'(channel)}, 5, expect_channel < 0 ? channel : expect_channel, 0, load, 1, rest);
+    endtask
+
+    task automatic observe_park(input int code = 0, input int expect_channel = 8, input real load = HIGH,
+                                input real rest = REST + 500.0);
+        load_bits({3'b000, 2'b00, 3'(code)}, 5, expect_channel, 0, load, 1, rest);
+    endtask
+
+    // As in the tester procedure, the tester sets its source to the reading and connects before the force word.
+    task automatic connect;
+        tester_v = pad;
+        tester_r = TESTER_R;
+    endtask
+
+    task automatic release_tester;
+        tester_r = RELEASED;
+    endtask
+
+    task automatic force_channel(input int channel, input int expect_channel = -1, input bit expect_force = 1,
+                                 input real load = HIGH, input real rest = 2000.0);
+        load_bits({3'b000, 2'b11, 3'(channel)}, 5, expect_channel < 0 ? channel : expect_channel, expect_force, load, 1,
+                  rest);
+    endtask
+
+    task automatic force_park(input int code = 0, input int expect_channel = 8, input bit expect_force = 1,
+                              input real load = HIGH, input real rest = 2000.0);
+        load_bits({3'b000, 2'b10, 3'(code)}, 5, expect_channel, expect_force, load, 1, rest);
+    endtask
+
+    // Leaving force is a wake-up, so the next level is read after WAKE as well.
+    task automatic leave(input int channel, input real load = HIGH);
+        release_tester;
+        observe(channel, channel, load, WAKE + REST + 500.0);
     endtask
 
     task automatic pulse(input bit use_por, input real delay, width);
@@ -320,9 +498,10 @@ module sopab_tap_tb;
         fork
             begin
                 #(delay);
-                if (use_por) por = 1; else pd = 1;
+                if (use_por) vddl = 0.0; else pd = 1;
                 #(width);
-                if (use_por) por = 0; else pd = 0;
+                if (use_por) vddl = VDDL; else pd = 0;
+                wait (clear === 1'b0);
                 pulses--;
             end
         join_none
@@ -335,11 +514,19 @@ module sopab_tap_tb;
         return low + {$random(seed)} % (high - low + 1);
     endfunction
 
-    task automatic random_selection;
-        logic [3:0] word;
+    task automatic random_run;
+        logic [7:0] bits;
         real period, high, lead, load;
-        int holds, pause, start;
-        word = {pick(0, 3) != 0, 3'(pick(0, 7))};
+        int length, holds, pause, now_closed;
+
+        // Force words mostly name what is closed now, so that force lands often.
+        now_closed = index(present);
+        case (pick(0, 5))
+            0, 1: bits = {3'b000, 1'b1, now_closed == 8 ? 1'b0 : 1'b1, 3'(now_closed == 8 ? pick(0, 7) : now_closed)};
+            2, 3: bits = {3'b000, 1'b0, pick(0, 4) != 0, 3'(pick(0, 7))};
+            default: bits = 8'(pick(0, 255));
+        endcase
+        length = pick(0, 7) == 0 ? pick(3, 7) : 5;
         period = pick(100, 400);
         high = pick(40, period - 40);
         lead = pick(10, period - 10);
@@ -349,14 +536,16 @@ module sopab_tap_tb;
             default: load = pick(40, 500);
         endcase
         holds = pick(0, 7) == 0 ? pick(2, 4) : 1;
-        pause = pick(0, 9) == 0 ? pick(0, 3) : -1;
-        start = mark();
+        pause = pick(0, 9) == 0 ? pick(0, length - 1) : -1;
+
+        if (bits[4] && pick(0, 3) != 0) connect;
+        else if (pick(0, 1) == 0) release_tester;
 
         // Releases fall on half nanoseconds and every edge of tck on whole ones, so none coincide.
-        if (pick(0, 5) == 0) pulse(pick(0, 1), pick(0, 6 * period), pick(20, 2000) + 0.5);
+        if (pick(0, 5) == 0) pulse(pick(0, 1), pick(0, 7 * period), pick(20, 2000) + 0.5);
 
-        for (int i = 3; i >= 0; i--) begin
-            cycle(word[i], 1'b0, period, high, lead);
+        for (int i = length - 1; i >= 0; i--) begin
+            cycle(bits[i], 1'b0, period, high, lead);
             if (i == pause) begin
                 stop;
                 #(pick(100, 5000));
@@ -367,12 +556,12 @@ module sopab_tap_tb;
         case (pick(0, 9))
             0, 1, 2: ;
             3, 4, 5, 6: begin
-                selected(word, start);
+                stop;
                 quiet;
                 #(pick(1, 3000));
             end
             default: begin
-                selected(word, start);
+                stop;
                 quiet;
                 #(REST + pick(1, 2000));
             end
@@ -383,121 +572,211 @@ module sopab_tap_tb;
     real offsets [5] = '{-5.0, 0.0, 20.0, 40.0, 45.0};
     string signals [2] = '{"pd", "por"};
     string names [5] = '{"before", "at the rising edge of", "during", "at the falling edge of", "after"};
+    string loads [3] = '{"observe", "entering force", "leaving force"};
 
     initial begin
         ain = '{0.30, 1.30, 0.55, 1.55, 0.80, 1.60, 1.05, 0.40};
 
-        // power-up with pd held, por from the monitor
+        // The register starts unknown, then vddl drops and ramps up again with pd held. A clear that is already
+        // asserted at time zero would reach no flop in simulation.
         #5;
         pd = 1;
-        por = 1;
-        #100 por = 0;
-        #900 pd = 0;
+        vddl = 0.0;
+        #1000;
+        for (int i = 1; i <= 100; i++) #10 vddl = VDDL * i / 100.0;
+        #1000 pd = 0;
         #(WAKE);
 
         scenario = "every channel";
         for (int channel = 0; channel < 8; channel++) begin
-            choose({1'b1, 3'(channel)});
-            choose({1'b0, 3'(channel)});
+            observe(channel);
+            observe_park(channel);
         end
 
-        for (int longest = 0; longest < 2; longest++) begin
-            real load;
-            load = longest ? LONG_LOAD : HIGH;
-            scenario = $sformatf("load pulse %0.0f ns", load);
-            choose(4'b1000, load);
-            choose(4'b1001, load);
-            choose(4'b1000, load);
-            choose(4'b1010, load);
-            choose(4'b1011, load);
-            choose(4'b1010, load);
-            choose(4'b0101, load);
-            choose(4'b1111, load);
+        scenario = "force every channel";
+        for (int channel = 0; channel < 8; channel++) begin
+            observe(channel);
+            connect;
+            force_channel(channel);
+            force_channel(channel);
+            leave(channel % 2 ? (channel + 3) % 8 : channel);
         end
 
-        scenario = "back-to-back loads";
-        select(4'b1100);
-        select(4'b1011);
-        select(4'b0011);
-        select(4'b1110, LONG_LOAD);
-        select(4'b1001);
-        choose(4'b1101);
+        scenario = "force on park";
+        observe_park(3);
+        connect;
+        force_park(5);
+        force_park(0);
+        leave(2);
+        connect;
+        force_park(2, 8, 0);
+        force_park(7);
+        release_tester;
+        force_channel(4, 4, 0);
+        #(WAKE);
+        observe(4);
+
+        scenario = "force only on the present selection";
+        observe(2);
+        connect;
+        force_channel(5, 5, 0, HIGH, REST + 500.0);
+        connect;
+        force_channel(5);
+        release_tester;
+        force_channel(6, 6, 0, HIGH, WAKE + REST + 500.0);
+        connect;
+        force_channel(6);
+        release_tester;
+        force_park(1, 8, 0, HIGH, WAKE + REST + 500.0);
+        observe(3);
+        connect;
+        force_channel(3);
+        leave(3);
+        connect;
+        force_channel(3);
+        release_tester;
+        observe_park(6, 8, HIGH, WAKE + REST + 500.0);
+
+        // A word of four bits, as before force mode, and every other length parks.
+        scenario = "five-shift rule";
+        observe(1);
+        load_bits(8'b1001, 4, 8, 0);
+        observe(3);
+        load_bits(8'b01011, 6, 8, 0);
+        observe(7);
+        load_bits(8'b111, 3, 8, 0);
+        load_bits(8'b1_1100, 5, 4, 0);
+        observe(5);
+        load_bits(8'b0, 0, 8, 0);
+        observe(4);
+        connect;
+        force_channel(4);
+        release_tester;
+        load_bits(8'b1100, 4, 8, 0, HIGH, 1, WAKE + REST + 500.0);
 
         scenario = "tld held over 2 edges";
-        choose(4'b1010, HIGH, 2);
+        load_bits(8'b01010, 5, 8, 0, HIGH, 2);
         scenario = "tld held over 3 edges";
-        choose(4'b1110, LONG_LOAD, 3);
+        observe(6);
+        load_bits(8'b11110, 5, 8, 0, LONG_LOAD, 3, WAKE + REST + 500.0);
         scenario = "tld held over 6 edges";
-        choose(4'b1000, HIGH, 6);
-
-        scenario = "tck stopped after a load";
-        choose(4'b1011, HIGH, 1, 50000.0);
+        load_bits(8'b01000, 5, 8, 0, HIGH, 6);
 
         scenario = "tck stopped within a shift";
-        cycle(1'b1, 1'b0);
+        cycle(1'b0, 1'b0);
         cycle(1'b1, 1'b0);
         stop;
         #5000;
+        cycle(1'b1, 1'b0);
         cycle(1'b0, 1'b0);
         cycle(1'b1, 1'b0);
         cycle(1'b0, 1'b1);
-        selected(4'b1101, clears);
+        settled(5, 0, clears, "a word split by a pause");
         #(REST + 500.0);
 
+        for (int width = 0; width < 4; width++) begin
+            real load;
+            load = width == 0 ? HIGH : width == 1 ? 120.0 : width == 2 ? 300.0 : LONG_LOAD;
+            scenario = $sformatf("load pulse %0.0f ns", load);
+            observe(0, 0, load);
+            observe(1, 1, load);
+            connect;
+            force_channel(1, 1, 1, load);
+            leave(4, load);
+            connect;
+            force_channel(4, 4, 1, load);
+            leave(4, load);
+            observe_park(0, 8, load);
+            connect;
+            force_park(0, 8, 1, load);
+            leave(7, load);
+        end
+
+        scenario = "back-to-back loads";
+        observe(2);
+        connect;
+        send(8'b01100);
+        send(8'b11100);
+        send(8'b11100);
+        send(8'b01011);
+        send(8'b11011);
+        send(8'b00000);
+        send(8'b10000, 5, LONG_LOAD);
+        send(8'b11111);
+        send(8'b01111);
+        release_tester;
+        load_bits(8'b01101, 5, 5, 0, HIGH, 1, WAKE + REST + 500.0);
+
+        scenario = "tck stopped after a load";
+        observe(3, 3, HIGH, 50000.0);
+
         // PD AND POR AT EVERY POINT
-        // From idle the rising edges of a selection fall at whole multiples of PERIOD after its start. The pulse starts
-        // before, at, during and after each edge; no release lands on a rising edge.
+        // From idle the rising edges of a word fall at whole multiples of PERIOD after its start. The pulse starts
+        // before, at, during and after each edge, the load's too; no release lands on an edge.
         for (int signal = 0; signal < 2; signal++)
             for (int width = 0; width < 2; width++)
-                for (int number = 1; number <= 5; number++)
+                for (int number = 1; number <= 6; number++)
                     for (int point = 0; point < 5; point++) begin
                         real length;
-                        int serial;
-                        logic [3:0] from, to, after;
+                        int serial, kind, from, to, after;
                         length = width ? 250.0 : 25.0;
-                        serial = ((signal * 2 + width) * 5 + number) * 5 + point;
-                        from = {1'b1, 3'(serial % 8)};
-                        to = {serial % 4 != 0, 3'((serial + 3) % 8)};
-                        after = {1'b1, 3'((serial + 5) % 8)};
-                        scenario = $sformatf("%s %s edge %0d, %0.0f ns", signals[signal], names[point], number, length);
-                        choose(from, HIGH, 1, 200.0);
+                        serial = ((signal * 2 + width) * 6 + number) * 5 + point;
+                        kind = serial % 3;
+                        from = serial % 8;
+                        to = kind == 1 ? from : serial % 4 == 0 ? 8 : (serial + 3) % 8;
+                        after = (serial + 5) % 8;
+                        scenario = $sformatf("%s %s edge %0d, %0.0f ns, %s", signals[signal], names[point], number,
+                                             length, loads[kind]);
+                        observe(from, from, HIGH, 200.0);
+                        if (kind != 0) connect;
+                        if (kind == 2) begin
+                            force_channel(from, from, 1, HIGH, 200.0);
+                            release_tester;
+                        end
                         pulse(signal, number * PERIOD + offsets[point], length);
-                        select(to);
+                        if (kind == 1) send({3'b000, 2'b11, 3'(to)});
+                        else send({3'b000, 1'b0, to != 8, 3'(to)});
                         stop;
                         quiet;
+                        release_tester;
                         #100;
-                        if (width && point == 4) #(WAKE);
-                        choose(after, HIGH, 1, width && point == 4 ? REST + 500.0 : 200.0);
+                        if (width && point == 4 || kind == 2) #(WAKE);
+                        observe(after, after, HIGH, width && point == 4 || kind == 2 ? REST + 500.0 : 200.0);
                     end
 
         scenario = "por within pd";
-        choose(4'b1100, HIGH, 1, 200.0);
+        observe(4, 4, HIGH, 200.0);
         pulse(0, 150.0, 400.0);
         pulse(1, 250.0, 100.0);
-        select(4'b1101);
+        send(8'b01101);
         stop;
         quiet;
         #(WAKE);
-        choose(4'b1100);
+        observe(4);
 
         scenario = "pd within por";
+        connect;
+        force_channel(4, 4, 1, HIGH, 200.0);
         pulse(1, 150.0, 400.0);
-        pulse(0, 250.0, 350.0);
-        select(4'b1010);
+        pulse(0, 250.0, 330.5);
+        send(8'b11100);
         stop;
         quiet;
+        release_tester;
         #(WAKE);
-        choose(4'b1001);
+        observe(1);
 
-        for (int n = 0; n < RANDOM_SELECTIONS; n++) begin
-            scenario = $sformatf("random selection %0d", n);
-            random_selection;
+        for (int n = 0; n < RANDOM_RUNS; n++) begin
+            scenario = $sformatf("random run %0d", n);
+            random_run;
         end
         stop;
         quiet;
-        #(REST + 500.0);
+        release_tester;
+        #(WAKE + REST + 500.0);
 
-        foreach (kinds[i]) $display("%-40s %6d", kinds[i], tally[i]);
+        foreach (kinds[i]) $display("%-45s %6d", kinds[i], tally[i]);
+        $display("clears by pd or por: %0d, of which por: %0d", clears, por_clears);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;
