@@ -268,33 +268,29 @@ module sopab_tap_tb;
     end
 
     // FORCE PORTS
-    // Only the channel that is forced now presents a finite resistance.
-    always @(outputs or tester_r or force_r[0] or force_r[1] or force_r[2] or force_r[3] or force_r[4] or force_r[5]
-             or force_r[6] or force_r[7]) begin
-        #(STEP);
-        if (armed) begin
-            bit passed;
-            int channel;
-            passed = 1;
-            channel = forced_channel();
-            for (int i = 0; i < 8; i++)
-                passed &= i == channel && tester_r < OPEN ? force_r[i] < OPEN : i == channel || force_r[i] >= OPEN;
-            check(FORCE_PORTS, passed, scenario,
-                  $sformatf("forced channel %0d, tester behind %g ohm, force ports%s", channel, tester_r, force_ports()));
-        end
-    end
+    // Only the channel that is forced now presents a finite resistance, and with the tester connected its node sees
+    // the tester's voltage less the drop across the tester's own resistance, below 1 % of the difference against
+    // the node's source. Both are read as the outputs switch and again once the pad has settled.
+    task automatic check_force_ports;
+        bit passed;
+        int channel;
+        passed = 1;
+        channel = forced_channel();
+        for (int i = 0; i < 8; i++)
+            if (i != channel)
+                passed &= force_r[i] >= OPEN;
+            else if (tester_r < OPEN)
+                passed &= force_r[i] < OPEN && magnitude(force_v[i] - tester_v) <= FORCE_BAND + 0.01 * magnitude(ain[i] - tester_v);
+        check(FORCE_PORTS, passed, scenario,
+              $sformatf("forced channel %0d, tester at %0.6f V behind %g ohm, force ports%s",
+                        channel, tester_v, tester_r, force_ports()));
+    endtask
 
-    // With the tester connected, the forced node sees the tester's voltage less the drop across the tester's own
-    // resistance, which is below 1 % of the difference against the node's source. The pad has settled 100 ns on.
     always @(outputs or tester_v or tester_r) begin
-        #(PAD_DELAY);
-        if (armed && forced_channel() >= 0 && forced_channel() < 8 && tester_r < OPEN) begin
-            int channel;
-            channel = forced_channel();
-            check(FORCE_PORTS, magnitude(force_v[channel] - tester_v) <= FORCE_BAND + 0.01 * magnitude(ain[channel] - tester_v),
-                  scenario, $sformatf("forced channel %0d, tester at %0.6f V behind %g ohm, force ports%s",
-                                      channel, tester_v, tester_r, force_ports()));
-        end
+        #(STEP);
+        if (armed) check_force_ports();
+        #(PAD_DELAY - STEP);
+        if (armed) check_force_ports();
     end
 
     // CLEAR
