@@ -1,4 +1,4 @@
-// Reset test of the test-access register, counting unknown outputs after pd or por from any state.
+// Reset test of the test-access register, counting outputs that are unknown at any time during or after a clear.
 `timescale 1ns / 1ps
 
 module sopab_tap_reset;
@@ -25,7 +25,7 @@ module sopab_tap_reset;
             total_unknown += unknown[i];
             total_cases += cases[i];
         end
-        $display("starting states run: %0d, each sampled three times on nine outputs", total_cases);
+        $display("starting states run: %0d, power-up among them, eleven outputs watched through each clear", total_cases);
         $display("unknown_outputs = %0d", total_unknown);
         $finish;
     end
@@ -49,20 +49,29 @@ module sopab_tap_reset_case #(
     localparam real PERIOD = 100.0;
     localparam real HIGH = 40.0;
     localparam real PULSE = 250.0;
+    localparam real AFTER = 5 * PERIOD;
     localparam real STEP = 0.001;
 
-    logic [3:0] odd_shifts [4] = '{4'bxxxx, 4'b1xxx, 4'bx000, 4'b0zz1};
-    logic [8:0] edge_states [17] = '{
-        9'h001, 9'h002, 9'h004, 9'h008, 9'h010, 9'h020, 9'h040, 9'h080, 9'h100,
-        9'h000, 9'h1ff, 9'h003, 9'h101, 9'h180, 9'bx_xxxx_xxxx, 9'b1_0000_x000, 9'bz_zzzz_zzzz
+    // STARTING STATES
+    logic [4:0] shifts [7] = '{5'b00000, 5'b10101, 5'b11111, 5'b01011, 5'bxxxxx, 5'b1xxxx, 5'b0zz1x};
+    logic [2:0] counts [6] = '{3'd0, 3'd4, 3'd5, 3'd6, 3'd7, 3'bxxx};
+    logic [9:0] edge_states [20] = '{
+        10'h001, 10'h002, 10'h004, 10'h008, 10'h010, 10'h020, 10'h040, 10'h080, 10'h100, 10'h000,
+        10'h3ff, 10'h201, 10'h280, 10'h300, 10'h101, 10'h200,
+        10'bxx_xxxx_xxxx, 10'b1x_0000_0000, 10'b01_0000_x000, 10'bzz_zzzz_zzzz
     };
 
     logic tck = 0, tdi = 0, tld = 0, pd = 0, por = 0;
     logic [7:0] sel;
-    logic park;
+    logic park, frc, hold;
+    logic [10:0] outputs;
     logic running = 0;
+    logic watching = 0;
+    logic [10:0] seen = 0;    // outputs found unknown in this case
 
-    sopab_tap dut (.tck, .tdi, .tld, .pd, .por, .sel, .park);
+    assign outputs = {frc, hold, park, sel};
+
+    sopab_tap dut (.tck, .tdi, .tld, .pd, .por, .sel, .park, .frc, .hold);
 
     initial begin
         unknown = 0;
@@ -70,11 +79,12 @@ module sopab_tap_reset_case #(
         done = 0;
     end
 
-    task automatic sample;
-        for (int i = 0; i < 8; i++)
-            if ($isunknown(sel[i])) unknown++;
-        if ($isunknown(park)) unknown++;
-    endtask
+    // WATCH
+    // From one time unit after the clear is asserted, every change of an output is looked at until the case ends.
+    always @(outputs or watching)
+        if (watching)
+            for (int i = 0; i < 11; i++)
+                if ($isunknown(outputs[i])) seen[i] = 1'b1;
 
     // CLOCK
     // Rising edges fall 30 ns after each whole period from the start of a case, away from the clear's edges.
@@ -92,44 +102,49 @@ module sopab_tap_reset_case #(
 
     task automatic clear_case;
         cases++;
+        seen = 0;
         tld = CLOCK == 2;
         running = CLOCK != 0;
         #10;
         if (USE_POR) por = 1; else pd = 1;
-        #(PULSE / 2);
-        sample;
-        #(PULSE / 2);
-        if (USE_POR) por = 0; else pd = 0;
         #(STEP);
-        sample;
-        #(5 * PERIOD);
-        sample;
+        watching = 1;
+        #(PULSE - STEP);
+        if (USE_POR) por = 0; else pd = 0;
+        #(AFTER);
+        watching = 0;
+        for (int i = 0; i < 11; i++)
+            unknown += seen[i];
         running = 0;
         wait (tck === 1'b0);
         tld = 0;
         #(PERIOD);
     endtask
 
-    // STARTING STATES
-    // The first case starts from power-up, where no register has a value yet. The others force a state into the three
+    // The first case starts from power-up, where no register has a value yet. The others force a state into the four
     // registers and release it, which leaves the state in place until the register is next written.
-    task forced_case(input logic [3:0] shift, input logic [8:0] loaded, closed);
+    task forced_case(input logic [4:0] shift, input logic [2:0] count, input logic [9:0] loaded, closed);
         force dut.shift = shift;
+        force dut.count = count;
         force dut.loaded = loaded;
         force dut.closed = closed;
         #1;
         release dut.shift;
+        release dut.count;
         release dut.loaded;
         release dut.closed;
         clear_case;
     endtask
 
     initial begin
+        int serial;
+        serial = 0;
         clear_case;
-        for (int shift = 0; shift < 20; shift++)
-            for (int loaded = 0; loaded < 17; loaded++)
-                for (int closed = 0; closed < 17; closed++)
-                    forced_case(shift < 16 ? 4'(shift) : odd_shifts[shift - 16], edge_states[loaded], edge_states[closed]);
+        for (int loaded = 0; loaded < 20; loaded++)
+            for (int closed = 0; closed < 20; closed++) begin
+                forced_case(shifts[serial % 7], counts[serial % 6], edge_states[loaded], edge_states[closed]);
+                serial++;
+            end
         done = 1;
     end
 
