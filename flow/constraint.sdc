@@ -18,11 +18,12 @@ set_load 0.01 [all_outputs]  ;# a level shifter's input inverter and its wire, i
 set_input_delay -clock tck -max 90 [get_ports {tdi tld}]
 set_input_delay -clock tck -min 10 [get_ports {tdi tld}]
 
-# SWITCH ENABLES
-# Each output must settle within 10 ns of the edge that launches it, rising for an opening switch and falling
-# for a closing one. The two delays below give exactly that to both edges' flops. With the level shifter's
-# 20 ns, break-before-make keeps at least 10 ns of the 40 ns high time. The shifters are not clocked, so the
-# hold budget is zero.
+# SWITCH ENABLES AND HOLD
+# Each output must settle within 10 ns of the edge that launches it. The rising edge opens a switch, drops frc
+# and raises hold, and the falling edge closes a switch, raises frc and drops hold. The two delays below give
+# exactly that to both edges' flops. With the level shifter's 20 ns, break-before-make keeps at least 10 ns of
+# the 40 ns high time, and so does the buffer's power-down ahead of the force switch. The shifters are not
+# clocked, so the hold budget is zero.
 set_output_delay -clock tck -min 0 [all_outputs]
 set_output_delay -clock tck -max 50 -add_delay [all_outputs]
 set_output_delay -clock tck -clock_fall -max 30 -add_delay [all_outputs]
