@@ -30,7 +30,7 @@ module sopab_tap_tb;
     localparam int RANDOM_RUNS = 200;
 
     localparam logic [8:0] PARKED = 9'h100;
-    localparam int FRC = 10, HOLD_LINE = 9, PARK = 8;
+    localparam int FRC = 10, HOLD_LINE = 9;
 
     logic tck = 0, tdi = 0, tld = 0, pd = 0;
     real vddl = VDDL, vdda = 3.3;
@@ -106,19 +106,19 @@ module sopab_tap_tb;
         endcase
     endfunction
 
-    // 0 to 7 for a channel, 8 for park, -1 for none or several
-    function automatic int index(input logic [8:0] value);
-        index = -1;
-        for (int i = 0; i < 9; i++)
-            if (value[i] === 1'b1) index = index < 0 ? i : -2;
-        if (index < -1) index = -1;
-    endfunction
-
     // $countones of a concatenation gives wrong counts in Icarus 13, so the bench counts by hand.
     function automatic int closed_count(input logic [8:0] value);
         closed_count = 0;
         for (int i = 0; i < 9; i++)
             if (value[i] === 1'b1) closed_count++;
+    endfunction
+
+    // 0 to 7 for a channel, 8 for park, -1 for none or several
+    function automatic int index(input logic [8:0] value);
+        index = -1;
+        if (closed_count(value) == 1)
+            for (int i = 0; i < 9; i++)
+                if (value[i] === 1'b1) index = i;
     endfunction
 
     function automatic bit near(input real a, input real b);
