@@ -311,3 +311,19 @@ Falling edge moved by the flow's reference constraints
 A mistyped port passed the timing
   A port name mistyped in the constraints gave only a warning in OpenSTA, and the slack was still printed. The flow
   script now fails on any OpenSTA warning or error.
+
+Logic bench
+-----------
+
+Six minutes through the wrapper
+  The first logic bench through the macro's wrapper took 6 min 24 s (`make logic`). The model stepped at 0.1 ns
+  while the buffer moved, at about 50 us of CPU a step in Icarus, and a tester left on the pad while the buffer
+  woke up made it step at a twentieth of the pad's 1 ns time constant for the whole wake-up. The bench now steps the
+  model at 1 ns, which on a 1 V channel change moves the 1 mV exit by 3 ns at most and leaves the final value as it
+  was, and the tester is connected only around force words and lets go of the pad at every clear. The bench runs in
+  about 15 s.
+
+A clear in the time step of a falling edge
+  A por that rose in the same time step as the falling edge of a load came after that edge in the bench's own
+  reference, which took the load as done, so the check one time unit later found every switch open and failed twice.
+  The register was right. A load's check now stands down when a clear comes before it is read.
