@@ -319,7 +319,7 @@ Six minutes through the wrapper
   The first logic bench through the macro's wrapper took 6 min 24 s (`make logic`). The model stepped at 0.1 ns
   while the buffer moved, at about 50 us of CPU a step in Icarus, and a tester left on the pad while the buffer
   woke up made it step at a twentieth of the pad's 1 ns time constant for the whole wake-up. The bench now steps the
-  model at 1 ns, which on a 1 V channel change moves the 1 mV exit by 3 ns at most and leaves the final value as it
+  model at 1 ns, which on a 1 V channel change moves the 1 mV exit by 3.2 ns at most and leaves the final value as it
   was, and the tester is connected only around force words and lets go of the pad at every clear. The bench runs in
   about 15 s.
 

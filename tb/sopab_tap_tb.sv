@@ -57,7 +57,7 @@ module sopab_tap_tb;
     );
 
     // The model steps at 1 ns instead of 0.1 ns, which keeps the run ten times shorter. On this model a 1 V channel
-    // change then leaves the 1 mV band 3 ns later at most, and settles to the same final value.
+    // change then leaves the 1 mV band about 3 ns later, and settles to the same final value.
     defparam dut.model.STEP = 1e-9;
 
     // The register's outputs and the monitor's reset are read inside the wrapper, which has no port for them.
