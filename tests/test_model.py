@@ -280,6 +280,15 @@ class Model(unittest.TestCase):
         self.assertAlmostEqual(trace[-1, 3], node, delta=0.2e-3)
         self.assertGreater(abs(trace[-1, 3] - (0.3 + 3000 / 13000)), 5e-3)
 
+    def test_park_forced_reads_the_path(self):
+        # force with en low on the parked register: the pad sees Rs, the force switch and park to ground
+        events = self.selection(0, words=[(1e-6, 16)]) + "3000.000 tester_r 10e3\n3000.000 tester_v 1.0\n"
+        trace = self.run_model(events, 5000, "T_WAKE 0.5e-6\nRS 100\nR_FORCE 700\nR_PARK 1200\n", ["+node=0"])
+        shunt = 1 / (1 / 2000 + 1 / 1e6)
+        self.assertAlmostEqual(trace[-1, 1], shunt / (10e3 + shunt), delta=1e-5)
+        self.assertEqual(trace[-1, 3], 0.2)
+        self.assertEqual(trace[-1, 2], 0)
+
     def test_observe_word_leaves_the_node_alone(self):
         words = [(1e-6, 8 | 3), (2e-6, 8 | 3)]
         events = self.selection(3, words=words) + "3000.000 tester_r 1e-3\n3000.000 tester_v 1.5\n"
@@ -300,6 +309,18 @@ class Model(unittest.TestCase):
         undriven = trace[(trace[:, 0] > 3000) & (trace[:, 2] == 0), 0]
         self.assertAlmostEqual(undriven[-1], (leave + stimulus.HIGH + stimulus.EDGE / 2) * 1e9 + 2000, delta=2.0)
         self.assertAlmostEqual(trace[-1, 1], 0.5, delta=0.1e-3)
+
+    def test_vddl_monitor_has_its_hysteresis(self):
+        # 0.8 V keeps the monitor released, 0.7 V trips it and clears the register, 0.85 V keeps it holding
+        events = self.selection(5) + "".join(f"{time:.3f} vddl {volts}\n" for time, volts in (
+            (3000, 0.8), (4000, 0.7), (5000, 0.85), (6000, 0.9)))
+        trace = self.run_model(events, 8000, "T_WAKE 0.5e-6\nVOS_SIGMA 0\n")
+        driven = {round(time): level for time, level in zip(trace[:, 0], trace[:, 2])}
+        pad = {round(time): volts for time, volts in zip(trace[:, 0], trace[:, 1])}
+        self.assertEqual([driven[time] for time in (3900, 4900, 5900, 7900)], [1, 0, 0, 1])
+        self.assertAlmostEqual(pad[3900], 0.7, delta=0.1e-3)
+        # released again with the register parked
+        self.assertLess(abs(pad[7900]), 1e-3)
 
     def test_unknown_pin_shows_on_driven(self):
         # tdi unknown from 3 to 4 us, then the buffer wakes again after T_WAKE
