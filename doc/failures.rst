@@ -274,6 +274,31 @@ Output-gate wind-up at 22 pF
   the model needed two constants that no block simulation gives, so it was left out, and the difference of 7.0 % at
   22 pF stands.
 
+Falls at 50 pF too fast from the sink over the load
+  With the parameters taken at 20 pF and the falls bounded by the output sink over the load and the pad alone
+  (133.4 uA over 50.3 pF), the model fell at 2.65 V/us at 50 pF against the transistors' 1.96 V/us, and
+  settle_error_pct was -25.1 % (model bench at tt with cload=50p). Once the output PMOS is cut off, the sink also
+  discharges Cc and the output devices at drv. The bench now measures that capacitance from a fall into 40 pF
+  (17.4 pF at tt), which gave -6.6 % on the same transistor waveform.
+
+Forced node 12 mV high
+  With the force path taken at 0.95 V (RS, R_FORCE and R_ON, 2801 ohm), the model's forced node was 0.7313 V
+  against 0.7193 V from the transistors (model bench at tt). The path is 2205 ohm at 0.3 V, and this node's path sits
+  near 0.66 V. The bench now measures the path at 0.3, 0.95 and 1.6 V, and the model interpolates it at the middle
+  of the pad and the node, which gave 1.1 mV.
+
+Wake-up lost after force mode
+  The first long-step scheduler compared the buffer's state with the one that the same long step had just
+  published, so the end of T_WAKE never restarted the stepping, and after leaving force mode the pad went on
+  decaying as if powered down (unit test test_leaving_force_is_a_wake_up). The state is now taken before the long
+  step.
+
+Register never cleared in the wrapper
+  With pd high from time zero, the register's asynchronous clear saw no edge in Icarus, so the register kept x and
+  the first selection closed nothing. The wrapper now starts pd and por low for the register and raises por a few
+  deltas later. In the same wrapper, $isunknown of a concatenation returned 1 in Icarus 13 with every bit known,
+  which set driven to x throughout; a reduction XOR compared with x is used instead.
+
 Register flow
 -------------
 
@@ -286,3 +311,19 @@ Falling edge moved by the flow's reference constraints
 A mistyped port passed the timing
   A port name mistyped in the constraints gave only a warning in OpenSTA, and the slack was still printed. The flow
   script now fails on any OpenSTA warning or error.
+
+Logic bench
+-----------
+
+Six minutes through the wrapper
+  The first logic bench through the macro's wrapper took 6 min 24 s (`make logic`). The model stepped at 0.1 ns
+  while the buffer moved, at about 50 us of CPU a step in Icarus, and a tester left on the pad while the buffer
+  woke up made it step at a twentieth of the pad's 1 ns time constant for the whole wake-up. The bench now steps the
+  model at 1 ns, which on a 1 V channel change moves the 1 mV exit by 3.2 ns at most and leaves the final value as it
+  was, and the tester is connected only around force words and lets go of the pad at every clear. The bench runs in
+  about 15 s.
+
+A clear in the time step of a falling edge
+  A por that rose in the same time step as the falling edge of a load came after that edge in the bench's own
+  reference, which took the load as done, so the check one time unit later found every switch open and failed twice.
+  The register was right. A load's check now stands down when a clear comes before it is read.

@@ -192,7 +192,7 @@ class TesterEvents(unittest.TestCase):
             self.assertEqual(times, sorted(times))
             clock, _, _, rise = stimulus.selection(1e-6, 8 | 3)
             rises = [float(time) for time, pin, level in events if pin == "tck" and level == "1"]
-            self.assertEqual(len(rises), 5)
+            self.assertEqual(len(rises), 6)
             self.assertAlmostEqual(rises[-1], (rise + stimulus.EDGE / 2) * 1e9, places=3)
             self.assertIn(["0.000", "ain4", "1.6"], events)
 
@@ -200,30 +200,36 @@ class TesterEvents(unittest.TestCase):
 class Model(unittest.TestCase):
     """The model alone behind the register, a few microseconds at a time."""
 
-    def run_model(self, events, stop_ns, parameters="", extra=()):
+    def run_model(self, events, stop_ns, parameters="", extra=(), unknown=False):
         with tempfile.TemporaryDirectory() as folder:
             folder = Path(folder)
             (folder / "model.events").write_text(events)
             (folder / "model.params").write_text(parameters)
             subprocess.run(["iverilog", "-g2012", "-o", str(folder / "tb.vvp"), str(ROOT / "benches/model_tb.sv"),
-                            str(ROOT / "model/sopab_model.sv"), str(ROOT / "rtl/sopab_tap.sv")], check=True)
+                            str(ROOT / "model/sopab.sv"), str(ROOT / "model/sopab_model.sv"),
+                            str(ROOT / "rtl/sopab_tap.sv")], check=True)
             done = subprocess.run(["vvp", "-n", str(folder / "tb.vvp"), f"+sopab_params={folder / 'model.params'}",
                                    f"+events={folder / 'model.events'}", f"+trace={folder / 'trace.txt'}", "+vdda=3.3",
                                    f"+stop_ns={stop_ns}", *extra], capture_output=True, text=True)
             if done.returncode or "FATAL" in done.stdout + done.stderr:
                 raise RuntimeError(done.stdout + done.stderr)
-            return model.read_columns(folder / "trace.txt", 3)
+            if unknown:
+                # driven is x while an input is unknown, read here as nan
+                return np.loadtxt(folder / "trace.txt", ndmin=2, converters={2: lambda word: float("nan") if word in
+                                  (b"x", "x") else float(word)})
+            return model.read_columns(folder / "trace.txt", 4)
 
-    def selection(self, channel, start=1e-6):
+    def selection(self, channel, start=1e-6, words=None):
         text = "".join(f"0.000 ain{k} {0.2 + 0.1 * k}\n" for k in range(8)) + "201.000 pd 0\n"
         events = []
-        clock, data, load, _ = stimulus.selection(start, 8 | channel)
-        for pin, points in (("tck", clock), ("tdi", data), ("tld", load)):
-            events += [(time + stimulus.EDGE / 2, pin, level) for time, level in points]
+        for start, code in words or [(start, 8 | channel)]:
+            clock, data, load, _ = stimulus.selection(start, code)
+            for pin, points in (("tck", clock), ("tdi", data), ("tld", load)):
+                events += [(time + stimulus.EDGE / 2, pin, level) for time, level in points]
         return text + "".join(f"{time * 1e9:.3f} {pin} {level}\n" for time, pin, level in sorted(events))
 
     def test_selected_channel_reaches_the_pad(self):
-        trace = self.run_model(self.selection(5), 4000, "T_WAKE 0.5e-6\nVOS 2e-3\n")
+        trace = self.run_model(self.selection(5), 4000, "T_WAKE 0.5e-6\nVOS 2e-3\nVOS_SIGMA 0\n")
         self.assertAlmostEqual(trace[-1, 1], 0.7 + 2e-3, delta=0.1e-3)
 
     def test_driven_after_the_wake_up_time(self):
@@ -237,7 +243,8 @@ class Model(unittest.TestCase):
         events = self.selection(5) + "5000.000 pd 1\n"
         trace = self.run_model(events, 7000, "T_WAKE 0.5e-6\nC_PAD 0.3e-12\n")
         level = np.interp(5000, trace[:, 0], trace[:, 1])
-        self.assertAlmostEqual(np.interp(7000, trace[:, 0], trace[:, 1]) / level, math.exp(-2 / 20.3), delta=1e-3)
+        # the model steps the decay at a 200th of its time constant, and the trace holds between steps
+        self.assertAlmostEqual(np.interp(7000, trace[:, 0], trace[:, 1]) / level, math.exp(-2 / 20.3), delta=6e-3)
         self.assertEqual(trace[-1, 2], 0)
 
     def test_unknown_parameter_fails(self):
@@ -247,6 +254,140 @@ class Model(unittest.TestCase):
     def test_garbled_parameter_line_fails(self):
         with self.assertRaises(RuntimeError):
             self.run_model(self.selection(5), 100, "R_ON\n")
+
+
+    def test_forced_node_divides_with_its_source(self):
+        # channel 3 at 0.5 V behind 10 kohm, tester 1.5 V stiff: node at 0.5 + 1 V * 10k / (10k + path)
+        words = [(1e-6, 8 | 3), (2e-6, 16 | 8 | 3)]
+        events = self.selection(3, words=words) + "3000.000 tester_r 1e-3\n3000.000 tester_v 1.5\n"
+        paths = "R_PATH_LOW 2800\nR_PATH_MID 2800\nR_PATH_HIGH 2800\n"
+        trace = self.run_model(events, 5000, "T_WAKE 0.5e-6\n" + paths, ["+node=3"])
+        self.assertAlmostEqual(trace[-1, 3], 0.5 + 1.0 * 10e3 / (10e3 + 2800), delta=1e-4)
+        self.assertAlmostEqual(trace[-1, 1], 1.5, delta=1e-4)
+        self.assertEqual(trace[-1, 2], 0)
+
+    def test_forced_path_follows_the_level(self):
+        # path 2, 3 and 4 kohm at 0.3, 0.95 and 1.6 V, linear; the pad at 0.3 V fights channel 3 at 1.3 V
+        words = [(1e-6, 8 | 3), (2e-6, 16 | 8 | 3)]
+        events = self.selection(3, words=words).replace("ain3 0.5", "ain3 1.3")
+        events += "3000.000 tester_r 1e-3\n3000.000 tester_v 0.3\n"
+        paths = "R_PATH_LOW 2000\nR_PATH_MID 3000\nR_PATH_HIGH 4000\n"
+        trace = self.run_model(events, 5000, "T_WAKE 0.5e-6\n" + paths, ["+node=3"])
+        node = 0.8
+        for _ in range(50):
+            path = 2000 + 2000 * ((0.3 + node) / 2 - 0.3) / 1.3
+            node = 0.3 + 1.0 * path / (path + 10e3)
+        self.assertAlmostEqual(trace[-1, 3], node, delta=0.2e-3)
+        self.assertGreater(abs(trace[-1, 3] - (0.3 + 3000 / 13000)), 5e-3)
+
+    def test_park_forced_reads_the_path(self):
+        # force with en low on the parked register: the pad sees Rs, the force switch and park to ground
+        events = self.selection(0, words=[(1e-6, 16)]) + "3000.000 tester_r 10e3\n3000.000 tester_v 1.0\n"
+        trace = self.run_model(events, 5000, "T_WAKE 0.5e-6\nRS 100\nR_FORCE 700\nR_PARK 1200\n", ["+node=0"])
+        shunt = 1 / (1 / 2000 + 1 / 1e6)
+        self.assertAlmostEqual(trace[-1, 1], shunt / (10e3 + shunt), delta=1e-5)
+        self.assertEqual(trace[-1, 3], 0.2)
+        self.assertEqual(trace[-1, 2], 0)
+
+    def test_observe_word_leaves_the_node_alone(self):
+        words = [(1e-6, 8 | 3), (2e-6, 8 | 3)]
+        events = self.selection(3, words=words) + "3000.000 tester_r 1e-3\n3000.000 tester_v 1.5\n"
+        trace = self.run_model(events, 5000, "T_WAKE 0.5e-6\n", ["+node=3"])
+        self.assertEqual(trace[-1, 3], 0.5)
+
+    def test_force_on_another_channel_observes_it(self):
+        words = [(1e-6, 8 | 3), (2e-6, 16 | 8 | 4)]
+        trace = self.run_model(self.selection(3, words=words), 5000, "T_WAKE 0.5e-6\nVOS_SIGMA 0\n")
+        self.assertAlmostEqual(trace[-1, 1], 0.6, delta=0.1e-3)
+        self.assertEqual(trace[-1, 2], 1)
+
+    def test_leaving_force_is_a_wake_up(self):
+        words = [(1e-6, 8 | 3), (2e-6, 16 | 8 | 3), (4e-6, 8 | 3)]
+        trace = self.run_model(self.selection(3, words=words), 9000, "T_WAKE 2e-6\nVOS_SIGMA 0\n")
+        # hold falls with the falling tck edge of the load that leaves force
+        _, _, _, leave = stimulus.selection(4e-6, 8 | 3)
+        undriven = trace[(trace[:, 0] > 3000) & (trace[:, 2] == 0), 0]
+        self.assertAlmostEqual(undriven[-1], (leave + stimulus.HIGH + stimulus.EDGE / 2) * 1e9 + 2000, delta=2.0)
+        self.assertAlmostEqual(trace[-1, 1], 0.5, delta=0.1e-3)
+
+    def test_vddl_monitor_has_its_hysteresis(self):
+        # 0.8 V keeps the monitor released, 0.7 V trips it and clears the register, 0.85 V keeps it holding
+        events = self.selection(5) + "".join(f"{time:.3f} vddl {volts}\n" for time, volts in (
+            (3000, 0.8), (4000, 0.7), (5000, 0.85), (6000, 0.9)))
+        trace = self.run_model(events, 8000, "T_WAKE 0.5e-6\nVOS_SIGMA 0\n")
+        driven = {round(time): level for time, level in zip(trace[:, 0], trace[:, 2])}
+        pad = {round(time): volts for time, volts in zip(trace[:, 0], trace[:, 1])}
+        self.assertEqual([driven[time] for time in (3900, 4900, 5900, 7900)], [1, 0, 0, 1])
+        self.assertAlmostEqual(pad[3900], 0.7, delta=0.1e-3)
+        # released again with the register parked
+        self.assertLess(abs(pad[7900]), 1e-3)
+
+    def test_unknown_pin_shows_on_driven(self):
+        # tdi unknown from 3 to 4 us, then the buffer wakes again after T_WAKE
+        events = self.selection(5) + "3000.000 tdi -1\n4000.000 tdi 0\n"
+        trace = self.run_model(events, 6000, "T_WAKE 1e-6\n", unknown=True)
+        driven = {round(time): level for time, level in zip(trace[:, 0], trace[:, 2])}
+        self.assertEqual(driven[2999], 1)
+        self.assertTrue(np.isnan(driven[3500]))
+        self.assertEqual(driven[4500], 0)
+        self.assertEqual(driven[5500], 1)
+
+    def test_offset_draw_follows_the_seed(self):
+        pads = [self.run_model(self.selection(5), 4000, f"T_WAKE 0.5e-6\nVOS 0\nVOS_SIGMA 1e-3\nSEED {seed}\n")[-1, 1]
+                for seed in (1, 1, 2)]
+        self.assertEqual(pads[0], pads[1])
+        self.assertNotAlmostEqual(pads[0], pads[2], delta=1e-6)
+        self.assertLess(max(abs(pad - 0.7) for pad in pads), 5e-3)
+
+
+class PairLaw(unittest.TestCase):
+    def test_known_law_is_recovered(self):
+        c_pad, exponent, damping = 0.3e-12, -0.2, 5e-6
+        loads = (10e-12, 40e-12)
+
+        def pair(load):
+            frequency = 30e6 * ((load + c_pad) / (20e-12 + c_pad)) ** exponent
+            return frequency, 1 / (2 * math.pi * frequency * (5e-9 + damping * (load - 20e-12)))
+
+        found = model.pair_law(loads, [pair(load) for load in loads], c_pad)
+        self.assertAlmostEqual(found[0], exponent, places=9)
+        self.assertAlmostEqual(found[1] / damping, 1, places=6)
+
+    def test_falling_frequency_gives_a_negative_exponent(self):
+        exponent, damping = model.pair_law((10e-12, 40e-12), [(40e6, 1.2), (20e6, 0.9)], 0.0)
+        self.assertAlmostEqual(exponent, -0.5, places=9)
+        self.assertGreater(damping, 0)
+        with self.assertRaises(ValueError):
+            model.pair_law((40e-12, 10e-12), [(20e6, 0.9), (40e6, 1.2)], 0.0)
+
+    def test_nonpositive_fit_fails(self):
+        with self.assertRaises(ValueError):
+            model.pair_law((10e-12, 40e-12), [(40e6, 1.2), (20e6, -0.9)], 0.0)
+
+
+class DrvCapacitance(unittest.TestCase):
+    def test_known_capacitance(self):
+        # 120 uA over 40 + 0.3 + 17.7 pF falls at 2.069 V/us
+        rate = -120e-6 / 58e-12
+        self.assertAlmostEqual(model.drv_capacitance(120e-6, rate, 40e-12, 0.3e-12) / 17.7e-12, 1, places=9)
+
+    def test_rising_or_too_fast_fails(self):
+        with self.assertRaises(ValueError):
+            model.drv_capacitance(120e-6, 2e6, 40e-12, 0.3e-12)
+        with self.assertRaises(ValueError):
+            model.drv_capacitance(120e-6, -4e6, 40e-12, 0.3e-12)
+        with self.assertRaises(ValueError):
+            model.drv_capacitance(-120e-6, -2e6, 40e-12, 0.3e-12)
+
+
+class WakeTime(unittest.TestCase):
+    def test_printed_time(self):
+        self.assertAlmostEqual(model.wake_time("t_wake = 3.5e-06\n"), 3.5e-6)
+
+    def test_missing_or_outside_fails(self):
+        for text in ("", "t_wake = -1e-07\n", "t_wake = 4e-05\n", "t_wake = nan\n"):
+            with self.assertRaises(ValueError):
+                model.wake_time(text)
 
 
 if __name__ == "__main__":
