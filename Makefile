@@ -91,9 +91,9 @@ doc/sopab_tap.png: $(FLOW_GDS) layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@ 600
 
 # LOGIC BENCHES
-# Both compile from the project root and run in the bench's folder. The logic bench compiles the
-# real-number model from SOPAB_MODEL, which may name another file with the same ports.
-SOPAB_MODEL ?= model/sopab_model.sv
+# Both compile from the project root and run in the bench's folder. The logic bench runs the register inside
+# the macro's real-number wrapper, whose files SOPAB_MODEL names.
+SOPAB_MODEL ?= model/sopab.sv model/sopab_model.sv
 LOGIC_DIR ?= $(or $(SIGNOFF_DIR),build/logic)
 
 .PHONY: logic reset
@@ -108,7 +108,12 @@ reset:
 	@iverilog -g2012 -o $(LOGIC_DIR)/reset.vvp tb/sopab_tap_reset.sv $(RTL)
 	@cd $(LOGIC_DIR) && vvp -n reset.vvp
 
-# the model bench at typical with 18, 20 and 22 pF at the pad, outside CI; figures go to doc/model.rst
-.PHONY: model-loads
+# the model bench at typical with 5, 20 and 50 pF at the pad, outside CI; figures go to doc/model.rst
+.PHONY: model-loads model-speed
 model-loads: rtl layout
-	signoff sim -j 2 signoff/sopab.toml model --corner tt --at cload=18p,20p,22p
+	signoff sim -j 2 signoff/sopab.toml model --corner tt --at cload=5p,20p,50p
+
+# CPU time of the real-number wrapper idle, powered down and with channel changes, outside CI; figures go to
+# doc/model.rst
+model-speed:
+	python3 benches/model_speed.py
