@@ -41,8 +41,8 @@ set num_threads=1
 
 * LARGEST SWING AT AN UNSELECTED INPUT
 * An AC run at the bottom, middle and top of the 1 Vpp swing stands for the transient. The open switches stay
-* off over the whole swing, so the coupling is their capacitance, and a transient could not resolve 30 uV on
-* a node at 1.6 V within the solver's tolerance.
+* off over the whole swing, so the coupling is their capacitance. A transient at reltol=1e-4 may err by 160 uV on
+* a node at 1.6 V, more than the 30 uV swing it would measure.
 let worst = -1000
 foreach level 0.45 0.95 1.45
   alter vtester dc=$level
