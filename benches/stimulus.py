@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the tester's PWL sources for the channels, settle, power, disturb and startup benches."""
+"""Types out the tester's PWL sources for the macro benches that load the register."""
 
 import sys
 from pathlib import Path
@@ -97,6 +97,10 @@ def main(folder):
     # DISTURB
     # ch1 0.3 V, then ch2 1.3 V and back to ch1, 7 us apart
     write(folder / "disturb.stim", [(3e-6 + n * 7e-6, 8 | channel, HIGH) for n, channel in enumerate([1, 2, 1])])
+
+    # FORCE EXIT
+    # channel 2 observed, forced, then channel 6 observed
+    write(folder / "forceexit.stim", [(10e-6, 8 | 2, HIGH), (14e-6, 16 | 8 | 2, HIGH), (20e-6, 8 | 6, HIGH)])
 
     # STARTUP
     # one load in each deck of the start-up sequence, after its last window and before vddl falls
