@@ -24,6 +24,7 @@ module sopab_tap (
     logic       forced;
     logic [9:0] loaded;   // {force, park, sel}, taken on the rising edge of tck
     logic [9:0] closed;   // taken on the falling edge of tck
+    logic       changing; // a load enters or leaves force
 
     assign clear = pd | por;
 
@@ -65,8 +66,13 @@ module sopab_tap (
     // reaches park through a flop, later than the direct clear, so asserting the clear cannot pulse park.
     // hold rises with the rising edge that enters force and falls with the falling edge that leaves it, so
     // the buffer is down before the force switch closes and stays down until it has opened.
-    assign sel  = loaded[7:0] & closed[7:0];
-    assign park = loaded[8] & closed[8] & ~clear;
+    // The selected switch also opens for the high time of a load that enters or leaves force. The buffer's
+    // power-down pulls its input through the gate capacitance of the pair, and with the switch closed that
+    // charge (about 0.5 pC) would land on the observed node; it recloses together with the force switch,
+    // whose path to the tester then takes most of it.
+    assign changing = loaded[9] ^ closed[9];
+    assign sel  = loaded[7:0] & closed[7:0] & {8{~changing}};
+    assign park = loaded[8] & closed[8] & ~changing & ~clear;
     assign frc  = loaded[9] & closed[9];
     assign hold = loaded[9] | closed[9];
 

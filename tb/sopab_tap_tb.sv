@@ -195,7 +195,9 @@ module sopab_tap_tb;
                 target_force = count == 5 && bits[4] && target == present;
                 prior = present;
                 prior_force = present_force;
-                expected = {present_force & target_force, present_force | target_force, present & target};
+                // a load that enters or leaves force opens every switch until the falling edge
+                expected = {present_force & target_force, present_force | target_force,
+                            present_force == target_force ? present & target : 9'b0};
                 count = 0;
                 closing = 1;
                 load_rise = $realtime;
@@ -330,9 +332,13 @@ module sopab_tap_tb;
         check(DECODED, outputs === {new_force, new_force, chosen}, name,
               $sformatf("after the load {frc, hold, park, sel} = %b, the word gives %b", outputs, {new_force, new_force, chosen}));
 
-        if (old === chosen)
+        if (old === chosen && old_force == new_force)
             check(GAP, to >= 0 && outputs[to] === 1'b1 && fell[to] < rise && rose[to] < rise, name,
                   "a load of the selected switch opened it");
+        else if (old === chosen)
+            check(GAP, to >= 0 && outputs[to] === 1'b1 && near(fell[to], rise) && near(rose[to], fall), name,
+                  $sformatf("switch %0d opened at %0.3f ns and closed at %0.3f ns, for a load into or out of force at %0.3f ns of %0.3f ns high",
+                            to, to >= 0 ? fell[to] : -1.0, to >= 0 ? rose[to] : -1.0, rise, high));
         else
             check(GAP, from >= 0 && to >= 0 && near(fell[from], rise) && near(rose[to], fall)
                   && near(rose[to] - fell[from], high), name,
