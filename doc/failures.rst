@@ -317,3 +317,36 @@ Falling edge moved by the flow's reference constraints
 A mistyped port passed the timing
   A port name mistyped in the constraints gave only a warning in OpenSTA, and the slack was still printed. The flow
   script now fails on any OpenSTA warning or error.
+
+Logic bench
+-----------
+
+Six minutes through the wrapper
+  The first logic bench through the macro's wrapper took 6 min 24 s (`make logic`). The model stepped at 0.1 ns
+  while the buffer moved, at about 50 us of CPU a step in Icarus, and a tester left on the pad while the buffer
+  woke up made it step at a twentieth of the pad's 1 ns time constant for the whole wake-up. The bench now steps the
+  model at 1 ns, which on a 1 V channel change moves the 1 mV exit by 3.2 ns at most and leaves the final value as it
+  was, and the tester is connected only around force words and lets go of the pad at every clear. The bench runs in
+  about 15 s.
+
+A clear in the time step of a falling edge
+  A por that rose in the same time step as the falling edge of a load came after that edge in the bench's own
+  reference, which took the load as done, so the check one time unit later found every switch open and failed twice.
+  The register was right. A load's check now stands down when a clear comes before it is read.
+
+Force mode
+----------
+
+Park reading does not track the path at 1.6 V
+  The park reading (pad through Rs, the force switch and the park switch to vssa) scaled by the typical ratio of
+  each level predicts the channel path within 1 % at 0.3 V and within 6 % at 0.95 V, but at 1.6 V it is 29 % low at
+  ss_cold and 18 % high at ff_hot (forcepath bench). Near 0 V the path is the NMOS at full drive, which moves with
+  vdda, while at 1.6 V it is mostly the PMOS at about 0.7 V of overdrive, which moves with its own threshold and
+  not with vdda. The channel path over the park path runs from 1.46 at ff_hot to 2.43 at ss_cold at 1.6 V, so no
+  single table reaches 10 %. In scratch copies a force switch four times a channel switch gave 1.47 to 2.48, and a
+  channel PMOS of twice the width 1.27 to 2.04, so neither narrows the spread, and the force_calibration row stays
+  open.
+
+Calibration vectors lost after an operating point
+  The first forcepath bench read its DC sweep after the park operating point and found no vectors, because each
+  analysis opens a plot of its own. It now takes the sweep's vector by its plot name (dc1).
