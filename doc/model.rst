@@ -397,8 +397,9 @@ Planted fault
 The fault model_switch_body (tests/cases/faults/switch_body.patch) ties the body of the channel switch's PMOS to the
 channel input. Every open switch then clamps amux to a diode drop above its own input, so ch2 settles at 1.211 V
 instead of 1.3 V and ch4 at 1.367 V instead of 1.6 V. The model's parameters, measured with every input at mid-range,
-do not change, and settle_error_pct went to 32.2 % at tt in the earlier model, which fails model_agreement. It was
-not run again with the present bench.
+do not change, and settle_error_pct went to 32.2 % at tt in the earlier model, which fails model_agreement. With the
+present bench it gave 32.1 % at tt (``signoff sim signoff/sopab.toml model --corner tt --at cload=20p`` on a scratch
+copy with the patch applied), and the other model rows were met.
 
 Other slips were tried first on the earlier model, each on a scratch copy with ``signoff sim signoff/sopab.toml
 model --corner tt``, and none failed a model row:
