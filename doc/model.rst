@@ -399,7 +399,7 @@ channel input. Every open switch then clamps amux to a diode drop above its own 
 instead of 1.3 V and ch4 at 1.367 V instead of 1.6 V. The model's parameters, measured with every input at mid-range,
 do not change, and settle_error_pct went to 32.2 % at tt in the earlier model, which fails model_agreement. With the
 present bench it gave 32.1 % at tt (``signoff sim signoff/sopab.toml model --corner tt --at cload=20p`` on a scratch
-copy with the patch applied), and the other model rows were met.
+copy with the patch applied), while the rejection rows and model_force_node were met.
 
 Other slips were tried first on the earlier model, each on a scratch copy with ``signoff sim signoff/sopab.toml
 model --corner tt``, and none failed a model row:
