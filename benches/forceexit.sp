@@ -96,18 +96,15 @@ let window = time ge tload1 - 1u
 let most = vecmax(closed * window)
 echo "most_closed = $&most"
 
-* STEP AT THE NODE ON ENTRY
-* Largest move of channel 2's input within 2 us of the load that forces it, printed with no row. The buffer
-* powers down at the load's rising edge with the channel still closed, which pulls its input down for some 30 ns.
+* CHARGE INTO THE NODE ON ENTRY
+* Charge through channel 2's 10 kohm source within 2 us of the load that forces it. The buffer powers down during
+* the load pulse with the channel open, and the channel recloses together with the force switch.
 let tfrom = tload1
 let tto = tload1 + 2u
-meas tran entry_low min v(ain2) from=$&tfrom to=$&tto
-meas tran entry_high max v(ain2) from=$&tfrom to=$&tto
-let entry_mv = abs(entry_high - 0.6) * 1000
-if abs(entry_low - 0.6) * 1000 gt entry_mv
-  let entry_mv = abs(entry_low - 0.6) * 1000
-end
-echo "entry_mv = $&entry_mv"
+let into = (v(ain2) - 0.6) / 10k
+meas tran charge integ into from=$&tfrom to=$&tto
+let entry_pc = abs(charge) * 1e12
+echo "entry_pc = $&entry_pc"
 
 * FORCE SWITCH CLOSED WHILE FORCED
 let tfrom = tload1 + 1u

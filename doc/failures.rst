@@ -336,11 +336,27 @@ Park reading does not track the path at 1.6 V
   each level predicts the channel path within 1 % at 0.3 V and within 6 % at 0.95 V, but at 1.6 V it is 29 % low at
   ss_cold and 18 % high at ff_hot (forcepath bench). Near 0 V the path is the NMOS at full drive, which moves with
   vdda, while at 1.6 V it is mostly the PMOS at about 0.7 V of overdrive, which moves with its own threshold and
-  not with vdda. The channel path over the park path runs from 1.46 at ff_hot to 2.43 at ss_cold at 1.6 V, so no
-  single table reaches 10 %. In scratch copies a force switch four times a channel switch gave 1.47 to 2.48, and a
-  channel PMOS of twice the width 1.27 to 2.04, so neither narrows the spread, and the force_calibration row stays
-  open.
+  its body effect against vdda. The channel path over the park path at 1.6 V runs from 1.46 at ff_hot to 2.43 at
+  ss_cold, against 1.73 at tt, so a single table would need the spread below 1.22 to reach 10 %. Three sizings
+  were tried, with these ratios at 1.6 V between ff_hot and ss_cold:
+
+  1. the force switch at three times a channel switch (the design): ratio 1.46 to 2.43, error -28.7 to +18.1 %;
+  2. the force switch at four times a channel switch (scratch copy): 1.47 to 2.48;
+  3. the PMOS of sopab_tg, so of every channel and the park switch, at twice the width (scratch copy): 1.27 to
+     2.04.
+
+  None narrows the spread, since every path near 0 V is NMOS alone however the PMOS is sized, and the row stays
+  open with the design's figures. The datasheet gives the path resistance per corner beside the ratio table, so
+  the tester can bound the error at 1.6 V.
 
 Calibration vectors lost after an operating point
   The first forcepath bench read its DC sweep after the park operating point and found no vectors, because each
   analysis opens a plot of its own. It now takes the sweep's vector by its plot name (dc1).
+
+Power-down charge on the node when entering force
+  With the first sequence the buffer powered down at the rising edge of the load that enters force while the
+  channel was still closed. The power-down pulls the pair's source, and through the pair's gate capacitance about
+  0.5 pC went into the observed node (forceexit bench at tt, 618 mV for some 30 ns on a node with nothing but its
+  10 kohm source). The register now opens the selected switch for the high time of a load that enters or leaves
+  force and recloses it with the force switch, whose path to the tester takes most of what amux holds. In a scratch
+  run at tt the charge into the node fell to 0.039 pC; the force_entry row holds it to 0.1 pC.
