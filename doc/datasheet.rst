@@ -8,14 +8,17 @@ resistor and the ESD network. The buffer senses at the pad, after the series res
 is parked at vssa, and with pd high every switch is open and the pad is high impedance. A vddl monitor holds the
 switches open, the buffer off and the register in reset while the logic supply is missing.
 
+In force mode the path runs the other way. The buffer is powered down, a force switch joins drv to amux, and the
+tester drives the selected node from the pad through Rs, the force switch and the channel switch.
+
 ::
 
     ain0..7 --(10 kohm)--[sopab_tg x 8]--+-- amux --> sopab_ota --> drv --[Rs]--+-- pad --> tester 5 to 50 pF, 1 Mohm
-                                          |                ^                    |
-                       vssa --[park]------+                +---- sense --[Rsn]--+    ESD diodes and clamps on
-                              ^ en, enb                    |                         pad, drv and sense
-                        sopab_ls x 9                    sopab_bias (beta multiplier, start-up)
-                              ^ sel[7:0], park
+                                          |   |            ^          |         |
+                     vssa --[park, tg]----+   +--[force]---|----------+         |    ESD diodes and clamps on
+                              ^ en, enb                    +---- sense --[Rsn]--+    pad, drv and sense
+                        sopab_ls x 10                   sopab_bias (beta multiplier, start-up)
+                              ^ sel[7:0], park, frc           ^ pd_h = pd or hold
     tck tdi tld pd --> sopab_tap (1.2 V)      sopab_vlok: vddl monitor, holds switches open and the register in reset
 
 The buffer and its bias (sopab_core) are drawn and every figure below that involves them is simulated from the
@@ -49,7 +52,7 @@ Ports
      - 0.3 to 1.6 V
      - analog out
      - to the tester, 5 to 50 pF in parallel with 1 Mohm; high impedance with pd high, and may then sit anywhere
-       from 0 to 3.6 V
+       from 0 to 3.6 V. In force mode it is an input, driven by the tester from 0.3 to 1.6 V
    * - tck
      - 1.2 V
      - in
@@ -85,7 +88,7 @@ flow's constraints (flow/constraint.sdc) hold exactly these figures at the slow 
      - valid from 10 ns before to 10 ns after each rising edge of tck
    * - pd
      - asynchronous; the tester waits 10 us after releasing it before the first clock
-   * - sel[7:0], park (inner)
+   * - sel[7:0], park, frc, hold (inner)
      - settled within 10 ns of the tck edge that launches them, so that with the level shifter's 20 ns at least
        10 ns of the 40 ns break-before-make gap remains
 
@@ -97,8 +100,10 @@ Tester procedure
 2. Release pd and wait 10 us. The supply current settles within the startup row's time after the release or after
    the end of a supply ramp, and until the bias is up the output stage is held off, so the pad stays below 0.3 V
    (wake_pad row, 5 pF).
-3. Shift the word {en, ch[2:0]} into tdi, MSB first, with tld low, one bit on each rising edge of tck. en = 0 parks
-   the buffer input at vssa, so the pad reads below 0.3 V.
+3. Shift the five-bit word {force, en, ch[2:0]} into tdi, MSB first, with tld low, one bit on each rising edge of
+   tck. For observation force is 0. en = 0 parks the buffer input at vssa, so the pad reads below 0.3 V. A load
+   acts only when exactly five bits were shifted since the last load, pd or power-on, and any other count parks the
+   input, so a framing slip shows at once as a pad below 0.3 V.
 4. Hold tld high for one rising edge of tck. The closed switch opens at that edge, and the new channel connects when
    tck falls again, so the tck high time of the load pulse is also the break-before-make gap. Loading the channel
    that is already selected leaves its switch closed.
@@ -109,6 +114,65 @@ Tester procedure
    that offset, not within 1 mV.
 6. tck may stop after the load pulse; the channel stays connected.
 7. Setting pd opens every switch at once and makes the pad high impedance.
+
+Force mode
+----------
+
+In force mode the tester drives the selected node from the pad, to override a bias or reference node or to measure
+its impedance with the tester's own source and meter. The buffer is powered down exactly as with pd, so drv is
+high impedance, and the force switch (sopab_force) joins drv to amux. The path from the pad is Rs, the force switch
+and the channel switch. The force switch is a transmission gate three times as wide as a channel switch. Its PMOS
+sits in a well of its own that follows the higher of vdda and drv, and its gate is driven to that well, so the
+switch stays open with the pad at 3.6 V over a 3.0 V vdda while the buffer is down.
+
+1. Observe the node as above and read the pad.
+2. Set the tester's source to the reading and connect it to the pad.
+3. Load the force word {1, 1, ch} for the channel that is selected now. A force word for any other channel acts as
+   an observe word of that channel, so the force switch never meets a newly closed channel. The load's rising edge
+   powers the buffer down and opens the channel switch for the high time of the load pulse, and its falling edge
+   closes the channel and the force switch together. The node sees no step, because the source matches the node,
+   and the power-down of the buffer does not reach it (force_entry row).
+4. Force the node anywhere from 0.3 to 1.6 V. While the tester drives, the node sits at the source voltage less
+   the path's drop, the current times the path resistance below.
+5. Disconnect the source from the pad before the load pulse that leaves force.
+6. Load any observe word. Its rising edge opens the force switch (and the channel, for another channel), its
+   falling edge closes the new channel and releases the buffer. Leaving force is a wake-up of the buffer: the pad
+   is within 1 mV of its final value within the force_exit row's time, at most 10 us.
+
+The forced range is the observed range. The channel switches' PMOS wells sit on vdda, so a node cannot be forced
+above vdda.
+
+The path resistance depends on the level and on process, supply and temperature. The force_path row gives its
+largest value from 0.3 to 1.6 V at each corner, with 10 uA either way:
+
+«PATH TABLE»
+
+To measure this part's own path, select park (word {0, 0, 0}), load the force word {1, 0, 0}, and push 10 uA into
+the pad. The force switch and the park switch, a transmission gate sized like a channel switch, then carry the
+current to vssa, and the pad voltage over the current is the park reading. The channel path at a level is the park
+reading times the ratio below, taken from the typical corner (forcepath bench at tt). Near 0 V the park path is the
+NMOS alone, so the ratio grows with the level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Level
+     - Channel path over park reading
+     - Channel path at tt
+   * - 0.3 V
+     - 1.074
+     - «R03» ohm
+   * - 0.95 V
+     - 1.361
+     - «R095» ohm
+   * - 1.6 V
+     - 1.729
+     - «R16» ohm
+
+The prediction holds to 6 % at 0.3 and 0.95 V over the corners. At 1.6 V the path is mostly the PMOS, which the
+park reading does not see, and the prediction is off by up to «CAL» (force_calibration row, pending): use the path
+table above to bound the error there.
 
 Electrical figures
 ------------------
@@ -452,16 +516,53 @@ the leakage in power-down.
 Register
 --------
 
-sopab_tap is a 4-bit shift register {en, ch[2:0]} with registered one-hot outputs. A rising edge of tck with tld
-high loads the decoded channel into the rising-edge register, which opens the old switch at once, and the
+sopab_tap is a five-bit shift register {force, en, ch[2:0]} with registered one-hot outputs. A rising edge of tck
+with tld high loads the decoded selection into the rising-edge register, which opens the old switch at once, and the
 falling-edge register closes the new one half a clock later. An output is high only where both registers agree.
-pd, and the power-on reset from the vddl monitor, clear both registers asynchronously and open every switch.
+pd, and the power-on reset from the vddl monitor, clear both registers, the shift register and its count
+asynchronously and open every switch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Word {force, en, ch}
+     - Load
+   * - 0, 1, n
+     - observe channel n
+   * - 0, 0, any
+     - park: amux at vssa, the pad below 0.3 V
+   * - 1, 1, n
+     - force channel n, if channel n is selected now; otherwise observe channel n
+   * - 1, 0, any
+     - force on park, if park is selected now; otherwise park
+   * - any word, after other than exactly five shifts
+     - park
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Output
+     - Function
+   * - sel[7:0]
+     - channel switch enables, one-hot
+   * - park
+     - park switch enable; never high together with a sel bit
+   * - frc
+     - force switch enable, high where both edge registers hold force
+   * - hold
+     - buffer power-down, high while either edge register holds force
+
+A load that enters force raises hold at its rising edge and frc at its falling edge, so the buffer is down a load
+pulse's high time before the force switch closes. A load that leaves force drops frc at its rising edge, and hold
+falls with the new channel's closing at its falling edge.
 
 The register goes through the kit's stock OpenROAD flow (flow/run.sh) at the slow (1.08 V, 125 C) and fast
-(1.32 V, -40 C) Liberty corners with a 5 % derate. The routed block, run by `make flow` on 2026-12-25, is 97.1 by
-97.1 um with 98 cells, 22 of them flops; its slack and violations are the flow rows above. The self-checking
-testbench (tb/sopab_tap_tb.sv) runs the register with the model, and the reset test (tb/sopab_tap_reset.sv) counts
-unknown outputs after pd or por.
+(1.32 V, -40 C) Liberty corners with a 5 % derate. «FLOW» Its slack and violations are the flow rows above. The
+self-checking testbench (tb/sopab_tap_tb.sv) runs the register inside the model's wrapper against a reference
+written apart from the RTL, and the reset test (tb/sopab_tap_reset.sv) counts unknown outputs over the whole of
+every clear.
 
 .. image:: sopab_tap.png
    :width: 300

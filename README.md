@@ -1,24 +1,26 @@
 # Sopab
 
-Sopab is an analog test-observation macro for IHP SG13G2. A serial register picks one of eight internal nodes
-(0.3 to 1.6 V, up to 10 kohm source impedance), transmission gates pass it to a unity-gain buffer, and the buffer
-drives one pad into the production tester's 5 to 50 pF and 1 Mohm. No two channels are ever closed at once, and with
-pd high the pad is high-impedance and only leaks. The analog side runs from vdda (3.0 to 3.6 V, sg13_hv devices),
-the register from vddl (1.2 V), over -40 to 125 C.
+Sopab is an analog test-observation macro for IHP SG13G2. A serial register picks one of eight internal nodes (0.3
+to 1.6 V, up to 10 kohm source impedance), transmission gates pass it to a unity-gain buffer, and the buffer drives
+one pad into the production tester's 5 to 50 pF and 1 Mohm. In force mode the buffer is powered down and the tester
+drives the selected node from the pad through a force switch. No two channels are ever closed at once, and with pd
+high the pad is high-impedance and only leaks. The analog side runs from vdda (3.0 to 3.6 V, sg13_hv devices), the
+register from vddl (1.2 V), over -40 to 125 C.
 
 ```
  tck tdi tld   pd                      vddl side | vdda side
   |   |   |    |                                 |
  +--------------+ sel0..7, park +-------------+   |   en, enb   +-----------------+ amux +-----------+
- | sopab_tap    |-------------->| kit buffers |---+-->sopab_ls-->| sopab_tg x 8    |----->| sopab_ota |
- | (RTL)        |               +-------------+   |     x 9     | park NMOS       |      | Cc to the |
- +--------------+                                 |     ^ rst   +-----------------+      | Ahuja node|
-        ^ por_l                                   |     |                                +-----------+
-        |                        +------------+   |     |                        sense ^      | drv
-        +------------------------| sopab_vlok |---+-----+ okb                          |      v
-                                 +------------+   |                              +----------------+
-   pd ---------------------------> sopab_pdls ----+--> pd_h, pdb_h -> sopab_bias | sopab_pad      |--> pad
-                                                  |                  and OTA     | Rs, ESD diodes |
+ | sopab_tap    |-------------->| kit buffers |---+-->sopab_ls-->| sopab_tg x 8    |--+-->| sopab_ota |
+ | (RTL)        |-------------->|             |   |     x 10    | park tg to vssa |  |   | Cc to the |
+ +--------------+  frc          +-------------+   |     ^ rst   +-----------------+  |   | Ahuja node|
+        ^ por_l    hold                           |     |       | sopab_force     |<-+   +-----------+
+        |           |            +------------+   |     |       | drv to amux     |<-+  sense ^  | drv
+        +-----------|------------| sopab_vlok |---+-----+ okb   +-----------------+  +-------|--+
+                    |            +------------+   |                                         |  v
+                    |                             |                              +----------------+
+   pd --------------|------------> sopab_pdls ----+--> pd_h, pdb_h -> sopab_bias | sopab_pad      |--> pad
+                    +------------>  pd or hold    |                  and OTA     | Rs, ESD diodes |
                                                   |                              +----------------+
 ```
 
@@ -103,12 +105,13 @@ not met or not built yet, with its reason; CI prints it.
 
 | block | file | what it is |
 |---|---|---|
-| sopab_tap | rtl/sopab_tap.sv | 4-bit shift register {en, ch[2:0]}, load on tld, switch closes on the next falling tck, park when en is 0, clear on pd and por |
+| sopab_tap | rtl/sopab_tap.sv | 5-bit shift register {force, en, ch[2:0]}, load on tld after exactly five shifts, switch closes on the next falling tck, park when en is 0, force only on the present selection, clear on pd and por |
 | sopab_ls | circuits/sopab_ls.spice | 1.2 to 3.3 V latch shifter with a reset that forces it open |
 | sopab_vlok | circuits/sopab_vlok.spice | vddl monitor on vdda: holds switches open, buffer off and register in reset while vddl is missing |
-| sopab_pdls | circuits/sopab_pdls.spice | pd shifted to vdda, forced to power-down while vddl is missing |
+| sopab_pdls | circuits/sopab_pdls.spice | pd or hold shifted to vdda, forced to power-down while vddl is missing |
 | sopab_tg | circuits/sopab_tg.spice | hv NMOS and PMOS channel switch |
-| sopab_mux | circuits/sopab_mux.spice | eight channels and the park switch |
+| sopab_force | circuits/sopab_force.spice | force switch from drv to amux, its PMOS in a well that follows the higher of vdda and drv |
+| sopab_mux | circuits/sopab_mux.spice | eight channels, the park switch (a channel switch to vssa) and the force switch |
 | sopab_bias | circuits/sopab_bias.spice | beta multiplier on rppd with start-up and power-down |
 | sopab_ota | circuits/sopab_ota.spice | PMOS pair in its own well, folded cascode, PMOS output stage, Cc to the Ahuja node, switched output well |
 | sopab_core | circuits/sopab_core.spice, layout/sopab_core.py | bias and OTA, the drawn core |
