@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was read against the specification before any circuit was drawn, and a second reading added five cases.
-A third reading covered the plan for the drawn core, the supply disturbance, the model and the logic, after the
-first whole channel had met every row on the schematic. Each case below was worked through step by step; the last column names
-the bench or run that must show the fix. A case that is covered only by a bench that does not exist yet is also on
-the pending list.
+The plan was read against the specification before any circuit was drawn, and a second reading added five cases. A
+third reading covered the plan for the drawn core, the supply disturbance, the model and the logic, after the first
+whole channel had met every row on the schematic, and a fourth the plan for force mode, after the observe path was
+signed off. Each case below was worked through step by step; the last column names the bench or run that must show
+the fix. A case of the specification that is covered only by a bench that does not exist yet is also on the pending
+list.
 
 First reading
 -------------
@@ -195,3 +196,92 @@ its extracted layout and the other blocks from their schematics, as tt / ss_cold
      - low
      - Fixed. The tail and the output gate are held off until the start-up node rises.
      - startup wake_pad_mv with 5 pF: 27.5 / 40.1 / 32.7 mV
+
+Fourth reading
+--------------
+
+After the observe path was signed off, the landed circuits, benches, model, register and flow were read again with
+short runs at one corner in scratch copies, and the plan for force mode and the further drawn blocks was read by
+hand. The cases below were checked against the files before the plan was changed. Force mode was then built to the
+changed plan. Figures in the last column come from `signoff run signoff/sopab.toml` on «DATE», with the core
+simulated from its extracted layout and the other blocks from their schematics, as tt / ss_cold / ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The shift register was not cleared by a load, and force would be the first bit shifted. A four-bit word
+       after a load of ch1, or one extra edge on a five-bit word, leaves an old bit in the force position, and the
+       tester reads a plausible, wrong value through the path.
+     - high
+     - Fixed. A load acts only after exactly five shifts since the last load or clear, and any other count parks
+       the input, so the slip shows as a pad below 0.3 V. A planted copy of the register without the count
+       (unframed_load) fails the logic bench.
+     - logic: «LOGIC»; the four-bit word, the extra edge, the short word and tld held over several edges are
+       directed cases
+   * - A force word after another force word for a different channel kept the force switch closed while the new
+       channel closed, so a 0.3 V node met an amux held at 1.5 V.
+     - high
+     - Fixed. Force acts only on the present selection, and a force word for anything else is an observe word.
+       The tester observes, matches its source, connects and then forces. The force switch cannot meet a newly
+       closed channel. The buffer's power-down, which the first build of this sequence did with the channel
+       closed, put 0.5 pC into the node, so the channel now opens for the high time of a load that enters or
+       leaves force.
+     - logic (force on another channel acts as observe); forceexit most_closed: «MOST»; entry_pc: «ENTRY» pC
+   * - Keeping the bias and first stage alive in force mode needs new ports on the drawn core, and the exit still
+       waits for the sink gate to recharge.
+     - high
+     - Fixed. The core is powered down in force exactly as with pd (pd_h is pd or hold, shifted), so the drawn
+       core keeps its ports and its layout. The force switch's PMOS has a well of its own that follows the higher
+       of vdda and drv. Leaving force is a wake-up.
+     - forceoff off_na at 125 C: «OFF» nA; forceexit exit_us: «EXIT» us; leakage with the force switch: «LEAK»
+       nA; force_well fault fails leakage
+   * - The model's ports were one-way reals, so neither pad nor ain could be driven from two sides, and a node
+       that fights the tester could not be settled.
+     - medium
+     - Fixed. One-way Thevenin ports: the tester's voltage and resistance come in on ports of their own, and each
+       channel gives a force voltage and resistance. The fighting node runs on the model and on the transistors.
+     - forcepath node_error_mv: «NODE» mV; model force_node_error_mv: «MNODE» mV
+   * - One datasheet resistance per corner leaves about 0.9 kohm of doubt in an impedance measurement, 45 % on a
+       2 kohm node.
+     - medium
+     - Built as planned. Forcing the park selection closes the force switch with park, a transmission gate sized
+       like a channel switch, and the datasheet gives the ratio of the channel path to the park reading at each
+       level. At 1.6 V the ratio does not track, because the park path near 0 V is the NMOS alone and the path at
+       1.6 V mostly the PMOS. Three sizings were tried (Design failures, Park reading does not track the path at
+       1.6 V), and the row stays on the pending list.
+     - forcepath calibration_pct: «CAL» % (pending); path_ohm: «PATH» ohm
+   * - The drawn pad network cannot pass LVS through Magic, since the kit's ESD diodes need an extracted netlist of
+       our own with wiring capacitance, and a mux drawn with the monitor and the power-down shifter inside would
+       not match the sopab_mux schematic.
+     - high
+     - Plan changed, not built yet. The pad network stays a schematic. Where a drawing groups blocks, the schematic
+       gains a level that groups them the same way, and a drawn parent replaces its children on the cell list.
+     - nothing yet; the mux and the monitor are drawn next, each with a configuration of its own
+   * - The model matched only at the 20 pF it was fitted at: with 50 pF its falls settled 34 % early, and its slew
+       figures came from the changes that the agreement row compares.
+     - medium
+     - Fixed. «MODELFIX»
+     - model settle_error_pct at 5, 20 and 50 pF: «MAGREE»
+   * - The model did not drop into a chip simulation: it had the inner enables for ports, treated an unknown
+       input as open, always drove the pad, and stepped every 0.1 ns even in power-down. T_WAKE was typed in and VOS
+       had no spread.
+     - medium
+     - Fixed. «WRAPFIX»
+     - model tests; logic bench through the wrapper; `make model-speed` in the model note
+   * - The procedure promises 2 us for any load from 5 to 50 pF, but only 20 pF was a row; at 50 pF and ss_cold a
+       change takes 1.38 us.
+     - medium
+     - Fixed. Rows of our own hold the settle bench's changes at 5 and 50 pF to 2 us.
+     - settle at 5 pF: «S5» us; at 50 pF: «S50» us
+   * - The logic bench's decode was the RTL's line copied, its level check compared the pad with whichever switch
+       was closed, and the reset test sampled three instants a case.
+     - low
+     - Fixed. The bench's reference is a typed-out channel table with its own shift count, the pad is held to the
+       voltage of the channel that the word asks for, and the reset test watches every output at every change from
+       the clear to 500 ns after its release.
+     - logic: «LOGIC»; reset: «RESET» unknown outputs over 2406 starting states
