@@ -226,6 +226,28 @@ def drv_capacitance(sink, rate, load, c_pad):
     return found
 
 
+def undershoot(time, volts, start, final):
+    """How far a fall after start goes below its final value, the mean over the window final."""
+    level = time_average(time, volts, *final)
+    after = (time > start) & (time < final[1])
+    if not np.any(after):
+        raise ValueError(f"the waveform holds nothing after {start:g} s")
+    return level - float(np.min(volts[after]))
+
+
+def bisect(measure, target, low, high, steps=12):
+    """The value between low and high at which measure, rising with it, reaches target."""
+    if not measure(low) <= target <= measure(high):
+        raise ValueError(f"{target:g} lies outside what {low:g} to {high:g} give")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if measure(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
 def wake_time(text):
     """Seconds from the power-down release to the last exit of the supply current from its 5 % band."""
     value = printed_values(text, ["t_wake"])["t_wake"]
@@ -342,9 +364,9 @@ def prepare(folder, cload):
     return steps
 
 
-def model_run(folder, name, events, stop, supply, ripple_hz=0.0, start=0.0):
+def model_run(folder, name, events, stop, supply, ripple_hz=0.0, start=0.0, parameters="model.params"):
     """Runs the model behind the register and returns its trace: seconds, pad volts and channel 0's node."""
-    arguments = ["vvp", "-n", "model_tb.vvp", "+sopab_params=model.params", f"+events={events}", f"+trace={name}.txt",
+    arguments = ["vvp", "-n", "model_tb.vvp", f"+sopab_params={parameters}", f"+events={events}", f"+trace={name}.txt",
                  f"+vdda={supply}", f"+stop_ns={stop * 1e9:.3f}", f"+from_ns={start * 1e9:.3f}"]
     if ripple_hz:
         arguments += [f"+ripple_hz={ripple_hz}", f"+ripple_v={RIPPLE_V}"]
@@ -428,6 +450,23 @@ def main():
         "G_SUPPLY_HF": open_loop(10e6, "supply_10m_re", "supply_10m_im"),
         "VDDA_NOMINAL": supply, "T_WAKE": wake,
     }
+
+    # WIND-UP
+    # The bound on the first stage's lead is set so that the model's fall from 1.3 to 0.3 V into SINK_LOAD
+    # undershoots as far as the transistors' fall in model_sink.sp.
+    sink_undershoot = undershoot(sink_data[:, 0], sink_data[:, 1], 2e-6, (3.8e-6, 4e-6))
+    tester_events(folder / "windup.events", [FIRST, FIRST + 2e-6], [8 | 2, 8 | 1])
+    fall_edge = stimulus.load_edge(FIRST + 2e-6)
+
+    def model_undershoot(bound):
+        trial = dict(parameters, CLOAD=SINK_LOAD, WINDUP=bound)
+        (folder / "windup.params").write_text("".join(f"{name} {value:.9g}\n" for name, value in trial.items()))
+        time, pad, _ = model_run(folder, "model_windup", "windup.events", fall_edge + 2e-6, supply,
+                                 start=fall_edge - 0.1e-6, parameters="windup.params")
+        return undershoot(time, pad, fall_edge, (fall_edge + 1.7e-6, fall_edge + 1.9e-6))
+
+    windup = bisect(model_undershoot, sink_undershoot, 0.0, 0.2, steps=8)
+    parameters["WINDUP"] = windup
     (folder / "model.params").write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
 
     # MODEL
@@ -490,6 +529,8 @@ def main():
     print(f"sink_ua = {blocks['i_sink'] * 1e6:.4g}")
     print(f"slew_fall_40p_v_per_us = {-sink_rate * 1e-6:.4g}")
     print(f"c_drv_pf = {c_drv * 1e12:.4g}")
+    print(f"undershoot_40p_mv = {sink_undershoot * 1e3:.4g}")
+    print(f"windup_mv = {windup * 1e3:.4g}")
     print(f"wake_us = {wake * 1e6:.4g}")
     print(f"dc_gain_db = {20 * math.log10(dc_gain):.4g}")
     print(f"crossover_mhz = {unity * 1e-6:.4g}")

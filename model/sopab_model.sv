@@ -39,6 +39,7 @@ module sopab_model (
     parameter real SR_FALL = 3.504e6;         // slew_fall_v_per_us, 30 to 70 % of the falling steps
     parameter real I_SINK = 133.4e-6;         // sink_ua, output sink with the loop driven low, A
     parameter real C_DRV = 17.36e-12;         // c_drv_pf, discharged by the sink with the load, from a fall into 40 pF
+    parameter real WINDUP = 0.0617;           // windup_mv, first stage's lead in a sink-limited fall, V
     parameter real A0 = 2.033e5;              // dc_gain_db, loop gain at 1 Hz
     parameter real F_U = 3.950e6;             // crossover_mhz, loop gain fit
     parameter real F_0 = 29.19e6;             // pair_mhz, loop gain fit at C_REF, output pole pair
@@ -62,7 +63,7 @@ module sopab_model (
     real r_source, c_load, r_load, r_on, r_park, r_force, c_in, c_gs, vos, vos_sigma, sr_rise, i_sink, a0, f_u;
     real r_path_low, r_path_mid, r_path_high;
     real f_0, q_0, c_ref, pair_exponent, pair_damping, rs, c_pad, g_supply_lf, g_supply_hf, vdda_nominal, t_wake;
-    real sr_fall, c_drv;
+    real sr_fall, c_drv, windup;
     integer seed;
 
     // OVERRIDES
@@ -101,6 +102,7 @@ module sopab_model (
                 "SR_FALL": sr_fall = value;
                 "I_SINK": i_sink = value;
                 "C_DRV": c_drv = value;
+                "WINDUP": windup = value;
                 "A0": a0 = value;
                 "F_U": f_u = value;
                 "F_0": f_0 = value;
@@ -128,7 +130,7 @@ module sopab_model (
     real pad_node = 0.0;     // pad, V
     real pad_rate = 0.0;     // its derivative over the last step, V/s
     real offset;             // VOS with this part's draw, V
-    real w_u, w_0, damping, k_supply, fall;
+    real w_u, w_0, damping, k_supply, sink;
     realtime released = 0;   // last fall of pd, ns
     realtime last = 0;       // time of the last update, ns
     bit active = 1'b0;       // stepping at STEP
@@ -333,7 +335,7 @@ module sopab_model (
         w_0 = 2.0 * PI * f_0 * ((c_load + c_pad) / (c_ref + c_pad)) ** pair_exponent;
         damping = 1.0 / (q_0 * 2.0 * PI * f_0) + pair_damping * (c_load - c_ref);
         k_supply = (g_supply_lf - g_supply_hf) / a0;
-        fall = smaller(sr_fall, i_sink / (c_load + c_pad + c_drv));
+        sink = i_sink / (c_load + c_pad + c_drv);
     endtask
 
     task step;
@@ -349,20 +351,26 @@ module sopab_model (
         // BUFFER
         // In a fall the output PMOS turns down, at tt and ff_hot until it is cut off, and the sink carries the
         // load. The transistors end a fall abruptly, so the falling rate is the linear first stage clipped at
-        // SR_FALL, or where that is lower at the sink current over the load and the capacitance at drv (Cc and
-        // the output devices), without the rounding of the tail-limited rise.
+        // SR_FALL, without the rounding of the tail-limited rise. The output falls no faster than the sink
+        // current over the load and the capacitance at drv (Cc and the output devices). Meanwhile the output
+        // gate swings beyond cut-off, so the first stage runs ahead of the output by up to WINDUP, and a
+        // sink-limited fall ends with an undershoot.
         if (on) begin
             if (error > 0.0)
                 rate = sr_rise * $tanh(error * w_u / sr_rise);
             else
-                rate = w_u * error < -fall ? -fall : w_u * error;
+                rate = w_u * error < -sr_fall ? -sr_fall : w_u * error;
             integrator_rate = rate - integrator * w_u / a0;
             integrator += STEP * integrator_rate;
             if (integrator > vdda)
                 integrator = vdda;
             if (integrator < 0.0)
                 integrator = 0.0;
+            if (integrator < stage - windup)
+                integrator = stage - windup;
             stage_rate += STEP * (w_0 * w_0 * (integrator - stage) - w_0 * w_0 * damping * stage_rate);
+            if (stage_rate < -sink)
+                stage_rate = -sink;
             stage += STEP * stage_rate;
             drv = stage + g_supply_hf * (vdda - vdda_nominal);
         end else begin
@@ -428,6 +436,7 @@ module sopab_model (
         sr_fall = SR_FALL;
         i_sink = I_SINK;
         c_drv = C_DRV;
+        windup = WINDUP;
         a0 = A0;
         f_u = F_U;
         f_0 = F_0;

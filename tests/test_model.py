@@ -380,6 +380,34 @@ class DrvCapacitance(unittest.TestCase):
             model.drv_capacitance(-120e-6, -2e6, 40e-12, 0.3e-12)
 
 
+class Undershoot(unittest.TestCase):
+    def test_dip_below_the_final_value(self):
+        time = np.linspace(0, 4e-6, 4001)
+        volts = np.where(time < 2e-6, 1.3, 0.3 - 0.027 * np.exp(-(time - 2.4e-6) ** 2 / 1e-14))
+        self.assertAlmostEqual(model.undershoot(time, volts, 2e-6, (3.8e-6, 4e-6)), 0.027, delta=1e-6)
+
+    def test_overshoot_above_is_not_an_undershoot(self):
+        time = np.linspace(0, 4e-6, 4001)
+        volts = np.where(time < 2e-6, 1.3, 0.3 + 0.027 * np.exp(-(time - 2.4e-6) ** 2 / 1e-14))
+        self.assertAlmostEqual(model.undershoot(time, volts, 2e-6, (3.8e-6, 4e-6)), 0.0, delta=1e-6)
+
+    def test_nothing_after_the_start_fails(self):
+        time = np.linspace(0, 4e-6, 4001)
+        with self.assertRaises(ValueError):
+            model.undershoot(time, np.zeros_like(time), 4.5e-6, (3.8e-6, 4e-6))
+
+
+class Bisect(unittest.TestCase):
+    def test_root_of_a_rising_function(self):
+        self.assertAlmostEqual(model.bisect(lambda x: x ** 2, 0.25, 0.0, 1.0, steps=30), 0.5, places=6)
+
+    def test_target_out_of_reach_fails(self):
+        with self.assertRaises(ValueError):
+            model.bisect(lambda x: x, 2.0, 0.0, 1.0)
+        with self.assertRaises(ValueError):
+            model.bisect(lambda x: -x, -0.5, 0.0, 1.0)
+
+
 class WakeTime(unittest.TestCase):
     def test_printed_time(self):
         self.assertAlmostEqual(model.wake_time("t_wake = 3.5e-06\n"), 3.5e-6)
