@@ -302,8 +302,10 @@ Register never cleared in the wrapper
 Undershoot at 50 pF and ff_hot
   At ff_hot with 50 pF the transistors' falls undershoot by about 32 mV where the sink-limited slew ends, and
   settle_error_pct was -10.63 % (model bench at ff_hot with cload=50p), just outside model_agreement_50p. Letting the
-  first stage run ahead of the sink-limited output, in a scratch copy on the saved waveforms, gave undershoots far
-  too large (34 to 37 % at 50 pF at every corner). Not fixed.
+  first stage run freely ahead of the sink-limited output, in a scratch copy on the saved waveforms, gave
+  undershoots far too large (34 to 37 % at 50 pF at every corner). The lead is now bounded by WINDUP, which the
+  bench sets so that the model's fall into 40 pF undershoots as far as the transistors' block fall (27.1 mV at tt).
+  That gave -2.32 % at tt and 7.33 % at ff_hot with 50 pF, and 4.05 % at ff_hot with 20 pF.
 
 Register flow
 -------------

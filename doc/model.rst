@@ -57,9 +57,12 @@ The model is written as its equations, one state variable each.
 - The input pair's gate-source capacitance C_GS ties amux to the tail node, which follows the input that carries
   the tail current: the pad while a rise slews, amux while a fall slews and halfway between in the linear range.
 - The first stage charges Cc. A rise is tail-limited, dV/dt = SR_RISE tanh(vd / V_LIN) with V_LIN = SR_RISE /
-  omega_u. A fall is the linear first stage, omega_u vd, clipped at SR_FALL, or at I_SINK / (CLOAD + C_PAD + C_DRV)
-  where that is lower. The second bound is the output sink discharging the load and the capacitance at drv once
-  the output PMOS is cut off. A leak of omega_u / A0 sets the finite DC gain.
+  omega_u. A fall is the linear first stage, omega_u vd, clipped at SR_FALL. A leak of omega_u / A0 sets the
+  finite DC gain.
+- The output falls no faster than I_SINK / (CLOAD + C_PAD + C_DRV), the output sink discharging the load and the
+  capacitance at drv once the output PMOS is cut off. The output gate then swings beyond cut-off, so the first
+  stage may run ahead of the output, by at most WINDUP, and a sink-limited fall ends with an undershoot. At tt
+  the sink bound lies below SR_FALL from about 20 pF up.
 - The output stage is the pole pair F_0 and Q_0 of the loop gain at C_REF (20 pF). The pair moves with the load:
   its frequency goes as ((CLOAD + C_PAD) / (C_REF + C_PAD)) to the power PAIR_EXPONENT, and 1 / (Q_0 omega_0)
   grows by PAIR_DAMPING per farad. It drives the pad through RS into CLOAD, C_PAD, RLOAD and the tester.
@@ -181,6 +184,10 @@ below come from ``signoff sim signoff/sopab.toml model --corner tt``.
    * - C_DRV
      - I_SINK over the 30 to 70 % slew of a 1 V fall into 40 pF, less the load and C_PAD
      - 17.4 pF
+   * - WINDUP
+     - bisection on the model's own fall from 1.3 to 0.3 V into 40 pF until it undershoots as far as the same
+       fall on the transistors (27.1 mV)
+     - 62.1 mV
    * - A0
      - loop gain at 1 Hz, corrected for the dominant pole
      - 106.2 dB
@@ -220,13 +227,13 @@ Model bench
 
 The command bench ``model`` (benches/model.py) runs once per corner and load in its run folder. It reads the load
 under test from SIGNOFF_CLOAD (20 pF unless set). It simulates the blocks at 20 pF (model_blocks.sp, model_wake.sp,
-model_force.sp, model_loop.sp at 10, 20 and 40 pF, model_steps.sp, model_sink.sp), writes the parameter file with
-CLOAD set to the load under test, and runs the wrapper in Icarus and the transistors (model_settle.sp) through the
-same four changes. These are the changes of the settle bench: 0.3 to 1.3 V, 1.3 to 0.3 V, 0.6 to 1.6 V and 1.6 to
-0.6 V through tdi, tck and tld at 10 MHz with the 40 ns load pulse, 10 kohm sources and 1 Mohm. On both waveforms
-one function takes the final value as the mean from 3.1 to 3.3 us after the load edge and times the last exit from
-the 1 mV band from the load edge. settle_error_pct is the largest of the four differences, model minus transistors
-over transistors, with its sign.
+model_force.sp, model_loop.sp at 10, 20 and 40 pF, model_steps.sp, model_sink.sp), sets WINDUP by ten runs of the
+wrapper into 40 pF, and writes the parameter file with CLOAD set to the load under test. It then runs the wrapper in
+Icarus and the transistors (model_settle.sp) through the same four changes. These are the changes of the settle
+bench: 0.3 to 1.3 V, 1.3 to 0.3 V, 0.6 to 1.6 V and 1.6 to 0.6 V through tdi, tck and tld at 10 MHz with the 40 ns
+load pulse, 10 kohm sources and 1 Mohm. On both waveforms one function takes the final value as the mean from 3.1 to
+3.3 us after the load edge and times the last exit from the 1 mV band from the load edge. settle_error_pct is the
+largest of the four differences, model minus transistors over transistors, with its sign.
 
 At 20 pF the bench also runs the supply rejection on both (a 10 mV sine on vdda, read at the pad by correlation
 over 20 us of whole periods, against model_psrr.sp). At any other load it leaves the rejection out and prints a
@@ -262,7 +269,7 @@ Settling to 1 mV in us, transistors and model, at tt, with the parameters taken 
      - 0.4394
      - 0.4509
      - 0.6658
-     - 0.6218
+     - 0.6601
    * - 0.6 to 1.6 V
      - 0.4849
      - 0.4835
@@ -276,20 +283,21 @@ Settling to 1 mV in us, transistors and model, at tt, with the parameters taken 
      - 0.4422
      - 0.4509
      - 0.6552
-     - 0.6218
+     - 0.6601
    * - settle_error_pct
      - 1.81
      -
      - 2.62
      -
-     - -6.60
+     - -2.32
      -
 
-All three columns come from one run, ``signoff sim signoff/sopab.toml model --corner tt``, which ran the bench at 20
-pF and at the loads of the rows. Each run took 4.5 to 5.2 minutes on one core of a busy machine, 2.7 minutes of it
-in the transistors' settle run. The rows model_agreement (locked, 20 pF), model_agreement_5p and model_agreement_50p
-hold settle_error_pct within 10 %. The falls carry the largest errors. At 50 pF the transistors' fall is still
-sink-limited, and it ends with an undershoot of about 15 mV that the model does not have.
+All three columns come from one run, ``signoff sim -j 2 signoff/sopab.toml model --corner tt,ff_hot``, which ran
+the bench at 20 pF and at the loads of the rows. The run at 20 pF took 4.9 minutes on one core of a busy machine:
+2.2 minutes in the transistors' settle run, 1.5 minutes in the other block runs, 25 s to set WINDUP and 28 s for
+the model's supply rejection. The runs at 5 and 50 pF leave out the rejection. The rows model_agreement (locked,
+20 pF), model_agreement_5p and model_agreement_50p hold settle_error_pct within 10 %. At 20 pF and below the falls
+carry the largest errors. At 50 pF both falls are sink-limited and end with an undershoot.
 
 Supply rejection in dB at 20 pF, whole path for the transistors and the model with channel 0 at 0.95 V, same run as
 the 20 pF column:
@@ -427,5 +435,5 @@ Earlier versions
 - With SR_FALL, F_0 and Q_0 fixed at their 20 pF values, and the parameters measured at the load under test, the
   falls at 50 pF settled in 0.437 us against the transistors' 0.66 us. With the parameters at 20 pF, the pair's law
   and the sink bound over the load alone (I_SINK / (CLOAD + C_PAD)), settle_error_pct was -25.1 % at 50 pF: the
-  transistors fell at 1.96 V/us against the model's 2.65 V/us. C_DRV brought it to -6.6 % in the same run's
-  folder.
+  transistors fell at 1.96 V/us against the model's 2.65 V/us. C_DRV brought it to -6.6 % at tt and -10.6 % at
+  ff_hot, where the transistors' falls end with an undershoot of 32 mV. WINDUP brought these to -2.3 % and 7.3 %.

@@ -39,7 +39,7 @@ module sopab_model (
     parameter real SR_FALL = 3.504e6;         // slew_fall_v_per_us, 30 to 70 % of the falling steps
     parameter real I_SINK = 133.4e-6;         // sink_ua, output sink with the loop driven low, A
     parameter real C_DRV = 17.36e-12;         // c_drv_pf, discharged by the sink with the load, from a fall into 40 pF
-    parameter real WINDUP = 0.0617;           // windup_mv, first stage's lead in a sink-limited fall, V
+    parameter real WINDUP = 0.0621;           // windup_mv, first stage's lead in a sink-limited fall, V
     parameter real A0 = 2.033e5;              // dc_gain_db, loop gain at 1 Hz
     parameter real F_U = 3.950e6;             // crossover_mhz, loop gain fit
     parameter real F_0 = 29.19e6;             // pair_mhz, loop gain fit at C_REF, output pole pair
