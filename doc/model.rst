@@ -117,16 +117,17 @@ before this change stepped every 0.1 ns at about 92 s of CPU per simulated milli
    :widths: 52 24
 
    * - Case, 1 ms each
-     - CPU s per ms, three runs of make model-speed
+     - CPU s per ms, four runs of make model-speed
    * - idle, channel 1 settled
-     - 0.002 to 0.029
+     - 0.009 to 0.077
    * - powered down by pd
-     - 0.031 to 0.058
+     - 0.050 to 0.30
    * - a channel change every 100 us
-     - 1.86
+     - 1.75 to 1.90
 
-The idle and powered-down figures are within the spread of the subtraction, at least 1500 times below the earlier
-model's.
+The four runs were made with the final model on a machine shared with other simulations. The idle and powered-down
+figures are within the spread of the subtraction, and at least 300 times below the earlier model's. The logic bench
+(``make logic``, 4 ms of simulated time through the wrapper) took 12.3 s of CPU.
 
 A channel change keeps the buffer stepping for about 0.83 us (8273 steps, counted in a scratch copy), until every
 rate is below 0.1 V/s. With a supply ripple that keeps it stepping, a step cost about 25 us of CPU, against about
@@ -331,8 +332,8 @@ model_force_node, within 5 mV). With the path taken at 0.95 V alone the model ga
 Corners
 -------
 
-``signoff sim -j 2 signoff/sopab.toml model --corner ss_cold,ff_hot`` ran the same bench at the other two corners,
-each at 5, 20 and 50 pF with its own parameters taken at 20 pF.
+``signoff sim -j 2 signoff/sopab.toml model --corner tt,ff_hot`` and the same with ``--corner ss_cold`` ran the bench
+at every corner, each at 5, 20 and 50 pF with its own parameters taken at 20 pF.
 
 .. list-table::
    :header-rows: 1
@@ -349,11 +350,11 @@ each at 5, 20 and 50 pF with its own parameters taken at 20 pF.
    * - settle_error_pct at 20 pF
      - 2.62
      - 2.03
-     - 5.95
+     - 4.05
    * - settle_error_pct at 50 pF
-     - -6.60
-     - -5.25
-     - -10.63
+     - -2.32
+     - 1.98
+     - 7.33
    * - psrr differences at 100 kHz, 1 MHz, 10 MHz (dB)
      - 0.06, -1.20, -0.46
      - -0.14, -1.65, -0.41
@@ -370,6 +371,10 @@ each at 5, 20 and 50 pF with its own parameters taken at 20 pF.
      - 133.4, 17.4
      - 94.6, 18.9
      - 195.7, 15.8
+   * - WINDUP (mV), from an undershoot at 40 pF of
+     - 62.1, 27.1 mV
+     - 56.6, 27.0 mV
+     - 70.7, 27.9 mV
    * - R_PATH at 0.3, 0.95, 1.6 V (ohm)
      - 2205, 2796, 3547
      - 1940, 2601, 4344
@@ -379,12 +384,8 @@ each at 5, 20 and 50 pF with its own parameters taken at 20 pF.
      - -0.175, 0.102
      - -0.239, 0.112
 
-model_agreement_50p is missed at ff_hot by 0.63 %. There the transistors' falls undershoot by about 32 mV at the end
-of the sink-limited slew and come back 1 mV late (0.4645 against the model's 0.4151 us from 1.3 to 0.3 V), while
-the slew itself agrees within 0.4 % (2.95 against 2.96 V/us). The rises are 7 % late in the model at the same
-corner and load. A scratch copy in which the first stage kept slewing at SR_FALL while the output was held to the
-sink's rate gave the undershoot, but far too large (settle_error_pct 34 to 37 % at 50 pF on the saved transistor
-waveforms), and was dropped.
+The largest figure, 7.33 % at ff_hot with 50 pF, comes from the rises, which the model takes 7 % longer to settle
+there (0.3097 against 0.2886 us from 0.3 to 1.3 V), while its falls agree within 1.2 %.
 
 What the model leaves out
 -------------------------
