@@ -121,7 +121,7 @@ Force mode
 In force mode the tester drives the selected node from the pad, to override a bias or reference node or to measure
 its impedance with the tester's own source and meter. The buffer is powered down exactly as with pd, so drv is
 high impedance, and the force switch (sopab_force) joins drv to amux. The path from the pad is Rs, the force switch
-and the channel switch. The force switch is a transmission gate three times as wide as a channel switch. Its PMOS
+and the channel switch. The force switch is a transmission gate ten times as wide as a channel switch. Its PMOS
 sits in a well of its own that follows the higher of vdda and drv, and its gate is driven to that well, so the
 switch stays open with the pad at 3.6 V over a 3.0 V vdda while the buffer is down.
 
