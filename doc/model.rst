@@ -156,13 +156,13 @@ below come from ``signoff sim signoff/sopab.toml model --corner tt``.
      - 1492 ohm
    * - R_FORCE
      - 10 mV across the force switch at 0.95 V
-     - 653 ohm
+     - 196 ohm
    * - R_PATH_LOW, _MID, _HIGH
      - 25 mV from the pad to channel 0 forced at 0.3, 0.95 and 1.6 V, macro with the register held
-     - 2205, 2796, 3547 ohm
+     - 1844, 2340, 2971 ohm
    * - C_IN
      - AC current into amux at 100 kHz, channel 0 selected, buffer following
-     - 86.4 fF
+     - 93.4 fF
    * - C_GS
      - lift of amux while the rising block steps slew, over the slew rate and the source resistance
      - 349 fF
@@ -212,7 +212,7 @@ below come from ``signoff sim signoff/sopab.toml model --corner tt``.
      - -1.35
    * - G_SUPPLY_HF
      - closed-loop supply gain at 10 MHz times 1 + L, taken back through RS and the load to drv
-     - 0.0351
+     - 0.0363
    * - T_WAKE
      - last exit of the core's vdda current from 5 % of its final value after pd_h falls, as the start-up bench
        times the bias
@@ -259,44 +259,44 @@ Settling to 1 mV in us, transistors and model, at tt, with the parameters taken 
      - model
    * - 0.3 to 1.3 V
      - 0.4838
-     - 0.4835
-     - 0.4723
-     - 0.4710
-     - 0.4430
+     - 0.4834
+     - 0.4722
+     - 0.4709
+     - 0.4429
      - 0.4338
    * - 1.3 to 0.3 V
      - 0.4550
-     - 0.4633
+     - 0.4632
      - 0.4394
      - 0.4509
-     - 0.6658
+     - 0.6659
      - 0.6601
    * - 0.6 to 1.6 V
      - 0.4849
-     - 0.4835
-     - 0.4734
-     - 0.4710
-     - 0.4442
+     - 0.4834
+     - 0.4733
+     - 0.4709
+     - 0.4439
      - 0.4338
    * - 1.6 to 0.6 V
      - 0.4571
      - 0.4632
-     - 0.4422
+     - 0.4421
      - 0.4509
-     - 0.6552
+     - 0.6553
      - 0.6601
    * - settle_error_pct
      - 1.81
      -
      - 2.62
      -
-     - -2.32
+     - -2.29
      -
 
-All three columns come from one run, ``signoff sim -j 2 signoff/sopab.toml model --corner tt,ff_hot``, which ran
-the bench at 20 pF and at the loads of the rows. The run at 20 pF took 4.9 minutes on one core of a busy machine:
-2.2 minutes in the transistors' settle run, 1.5 minutes in the other block runs, 25 s to set WINDUP and 28 s for
-the model's supply rejection. The runs at 5 and 50 pF leave out the rejection. The rows model_agreement (locked,
+All three columns come from one run, ``signoff sim -j 2 signoff/sopab.toml model --corner tt``, which ran the bench
+at 20 pF and at the loads of the rows. The run at 20 pF took 5.4 minutes on one core of a busy machine: 2.5 minutes
+in the transistors' settle run, 1.8 minutes in the other block runs, 24 s to set WINDUP and 28 s for the model's
+supply rejection. The runs at 5 and 50 pF leave out the rejection. The rows model_agreement (locked,
 20 pF), model_agreement_5p and model_agreement_50p hold settle_error_pct within 10 %. At 20 pF and below the falls
 carry the largest errors. At 50 pF both falls are sink-limited and end with an undershoot.
 
@@ -312,22 +312,23 @@ the 20 pF column:
      - model
      - difference
    * - 100 kHz
-     - 60.98
-     - 61.03
-     - 0.06
+     - 60.66
+     - 60.73
+     - 0.07
    * - 1 MHz
-     - 42.39
-     - 41.20
-     - -1.20
+     - 42.03
+     - 40.89
+     - -1.14
    * - 10 MHz
-     - 28.29
-     - 27.83
+     - 27.98
+     - 27.52
      - -0.46
 
 Our own rows model_psrr_100k, model_psrr_1m and model_psrr_10m hold each difference within 3 dB at 20 pF.
 
-The forced node came out at 0.7193 V on the transistors and 0.7205 V in the model, a difference of 1.1 mV (row
-model_force_node, within 5 mV). With the path taken at 0.95 V alone the model gave 0.7313 V, 12 mV high.
+The forced node came out at 0.7030 V on the transistors and 0.7040 V in the model, a difference of 1.0 mV (row
+model_force_node, within 5 mV). With the force switch at a third of its present width, and the path taken at
+0.95 V alone, the model had been 12 mV high.
 
 Corners
 -------
@@ -352,7 +353,7 @@ at every corner, each at 5, 20 and 50 pF with its own parameters taken at 20 pF.
      - 2.03
      - 4.05
    * - settle_error_pct at 50 pF
-     - -2.32
+     - -2.29
      - 1.98
      - 7.33
    * - psrr differences at 100 kHz, 1 MHz, 10 MHz (dB)

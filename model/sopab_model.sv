@@ -26,11 +26,11 @@ module sopab_model (
     parameter real RLOAD = 1e6;               // tester load, ohm
     parameter real R_ON = 2067.0;             // r_on_ohm, channel switch at 0.95 V
     parameter real R_PARK = 1492.0;           // r_park_ohm, park switch at 10 mV
-    parameter real R_FORCE = 653.4;           // r_force_ohm, force switch at 0.95 V
-    parameter real R_PATH_LOW = 2205.0;       // path_low_ohm, pad to a forced channel's input at 0.3 V
-    parameter real R_PATH_MID = 2796.0;       // path_mid_ohm, the same at 0.95 V
-    parameter real R_PATH_HIGH = 3547.0;      // path_high_ohm, the same at 1.6 V
-    parameter real C_IN = 86.4e-15;           // c_in_pf, amux at 100 kHz with the buffer following
+    parameter real R_FORCE = 196.4;           // r_force_ohm, force switch at 0.95 V
+    parameter real R_PATH_LOW = 1844.0;       // path_low_ohm, pad to a forced channel's input at 0.3 V
+    parameter real R_PATH_MID = 2340.0;       // path_mid_ohm, the same at 0.95 V
+    parameter real R_PATH_HIGH = 2971.0;      // path_high_ohm, the same at 1.6 V
+    parameter real C_IN = 93.4e-15;           // c_in_pf, amux at 100 kHz with the buffer following
     parameter real C_GS = 349e-15;            // c_gs_pf, amux lift while the rising steps slew
     parameter real VOS = -3.0e-6;             // vos_mv, pad minus source at 0.95 V
     parameter real VOS_SIGMA = 1.18e-3;       // offset row at tt, a sixth of its mean plus and minus 3 sigma, V
@@ -50,7 +50,7 @@ module sopab_model (
     parameter real RS = 81.45;                // rs_ohm, series resistor from drv to the pad
     parameter real C_PAD = 0.271e-12;         // c_pad_pf, pad network at the pad
     parameter real G_SUPPLY_LF = -1.349;      // supply_gain_lf_db with its sign, vdda to the pad at 1 Hz, open loop
-    parameter real G_SUPPLY_HF = 0.03508;     // supply_gain_hf_db with its sign, vdda to drv at 10 MHz, open loop
+    parameter real G_SUPPLY_HF = 0.03634;     // supply_gain_hf_db with its sign, vdda to drv at 10 MHz, open loop
     parameter real VDDA_NOMINAL = 3.3;        // supply at which VOS and the supply gains were taken, V
     parameter real T_WAKE = 2.469e-6;         // wake_us, bias within 5 % after a power-down release, s
 
