@@ -333,8 +333,8 @@ model_force_node, within 5 mV). With the force switch at a third of its present 
 Corners
 -------
 
-``signoff sim -j 2 signoff/sopab.toml model --corner tt,ff_hot`` and the same with ``--corner ss_cold`` ran the bench
-at every corner, each at 5, 20 and 50 pF with its own parameters taken at 20 pF.
+``signoff sim -j 2 signoff/sopab.toml model --corner tt`` and the same with ``--corner ss_cold,ff_hot`` ran the
+bench at every corner, each at 5, 20 and 50 pF with its own parameters taken at 20 pF.
 
 .. list-table::
    :header-rows: 1
@@ -346,24 +346,24 @@ at every corner, each at 5, 20 and 50 pF with its own parameters taken at 20 pF.
      - ff_hot
    * - settle_error_pct at 5 pF
      - 1.81
-     - 1.68
-     - 3.52
+     - 1.67
+     - 3.49
    * - settle_error_pct at 20 pF
      - 2.62
      - 2.03
-     - 4.05
+     - 4.04
    * - settle_error_pct at 50 pF
      - -2.29
-     - 1.98
-     - 7.33
+     - 1.97
+     - 7.49
    * - psrr differences at 100 kHz, 1 MHz, 10 MHz (dB)
-     - 0.06, -1.20, -0.46
-     - -0.14, -1.65, -0.41
-     - 1.05, -0.96, -0.55
+     - 0.07, -1.14, -0.46
+     - -0.14, -1.59, -0.41
+     - 1.04, -0.89, -0.54
    * - force_node_error_mv
-     - 1.14
-     - -2.76
-     - 2.71
+     - 0.96
+     - -2.64
+     - 2.42
    * - T_WAKE (us)
      - 2.47
      - 4.51
@@ -377,16 +377,16 @@ at every corner, each at 5, 20 and 50 pF with its own parameters taken at 20 pF.
      - 56.6, 27.0 mV
      - 70.7, 27.9 mV
    * - R_PATH at 0.3, 0.95, 1.6 V (ohm)
-     - 2205, 2796, 3547
-     - 1940, 2601, 4344
-     - 2636, 3254, 3599
+     - 1844, 2340, 2971
+     - 1628, 2188, 3683
+     - 2199, 2715, 3000
    * - PAIR_EXPONENT, PAIR_DAMPING (ns/pF)
      - -0.206, 0.104
      - -0.175, 0.102
      - -0.239, 0.112
 
-The largest figure, 7.33 % at ff_hot with 50 pF, comes from the rises, which the model takes 7 % longer to settle
-there (0.3097 against 0.2886 us from 0.3 to 1.3 V), while its falls agree within 1.2 %.
+The largest figure, 7.49 % at ff_hot with 50 pF, comes from the rises, which the model takes 7 % longer to settle
+there (0.3100 against 0.2884 us from 0.3 to 1.3 V), while its falls agree within 1.2 %.
 
 What the model leaves out
 -------------------------
