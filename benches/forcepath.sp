@@ -11,7 +11,7 @@ vddl vddl 0 {vddl}
 
 * Path of channel 0 over park, each level's ratio at tt. Typed from the tt run of this deck, and given in the
 * datasheet, since the tester scales its own park reading by it.
-.csparam ratio0=1.0739 ratio1=1.3607 ratio2=1.7294
+.csparam ratio0=1.0743 ratio1=1.3617 ratio2=1.7321
 
 * CHANNEL 0 FORCED
 * the tester's meter pushes 10 uA into the pad, ain0 held at each level

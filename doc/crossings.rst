@@ -280,6 +280,82 @@ The tightest places are the monitor's release at ss_cold_hv (0.971 V against the
 hold at ff_hot_lv (0.626 V against 0.6 V), and the switch's on-resistance at sf_hot. The power-down shifter, the
 start-up bench and the ESD bench were not run at the crossing corners.
 
+Force mode
+----------
+
+The force benches with static selections (forcepath, forceoff, forceiso) were run once at the same corners on
+2026-12-26 with `signoff sim -j 2 benches/crossings.toml BENCH --corner LIST`, after the force switch was widened to
+ten times a channel switch (Design failures, Force path above 5 kohm at 3.0 V and 125 C). The force exit bench,
+which runs through the register, was not run at the crossing corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 10 10 10 10 10 10 10 8
+
+   * - Figure
+     - ss_cold_hv
+     - ff_hot_lv
+     - sf_cold
+     - sf_hot
+     - fs_cold
+     - fs_hot
+     - ss_cold_bcs
+     - ff_hot_wcs
+     - Limit
+   * - forcepath path_ohm
+     - 2213
+     - 4045
+     - 3081
+     - 4888
+     - 2893
+     - 4801
+     - 3743
+     - 3042
+     - 5000 max
+   * - forcepath calibration_pct
+     - 11.4
+     - -11.3
+     - -17.2
+     - -14.2
+     - -16.9
+     - -13.6
+     - -29.8
+     - 18.6
+     - within 10 (pending)
+   * - forcepath node_error_mv
+     - 0.42
+     - 0.82
+     - 0.79
+     - 1.26
+     - 0.56
+     - 0.95
+     - 0.94
+     - 0.39
+     - within 5
+   * - forceoff off_na at 125 C
+     - 10.7
+     - 18.6
+     - 10.9
+     - 10.9
+     - 15.9
+     - 15.9
+     - 11.0
+     - 18.2
+     - 100 max
+   * - forceiso isolation_db
+     - -90.3
+     - -90.3
+     - -90.2
+     - -90.3
+     - -90.2
+     - -90.3
+     - -90.2
+     - -90.3
+     - -50 max
+
+The path stays below 5 kohm at every crossing, closest at sf_hot. The calibration misses at every crossing, as it
+does at ss_cold and ff_hot, and stays on the pending list.
+
 Mismatch
 --------
 

@@ -150,7 +150,8 @@ largest value from 0.3 to 1.6 V at each corner, with 10 uA either way:
 To measure this part's own path, select park (word {0, 0, 0}), load the force word {1, 0, 0}, and push 10 uA into
 the pad. The force switch and the park switch, a transmission gate sized like a channel switch, then carry the
 current to vssa, and the pad voltage over the current is the park reading. The channel path at a level is the park
-reading times the ratio below, taken from the typical corner (forcepath bench at tt). Near 0 V the park path is the
+reading times the ratio below, taken from the typical corner (forcepath bench at tt, where the park reading is
+1716 ohm). Near 0 V the park path is the
 NMOS alone, so the ratio grows with the level.
 
 .. list-table::
@@ -162,13 +163,13 @@ NMOS alone, so the ratio grows with the level.
      - Channel path at tt
    * - 0.3 V
      - 1.074
-     - «R03» ohm
+     - 1844 ohm
    * - 0.95 V
-     - 1.361
-     - «R095» ohm
+     - 1.362
+     - 2337 ohm
    * - 1.6 V
-     - 1.729
-     - «R16» ohm
+     - 1.732
+     - 2973 ohm
 
 The prediction holds to 6 % at 0.3 and 0.95 V over the corners. At 1.6 V the path is mostly the PMOS, which the
 park reading does not see, and the prediction is off by up to «CAL» (force_calibration row, pending): use the path

@@ -345,8 +345,10 @@ Park reading does not track the path at 1.6 V
   3. the PMOS of sopab_tg, so of every channel and the park switch, at twice the width (scratch copy): 1.27 to
      2.04.
 
-  None narrows the spread, since every path near 0 V is NMOS alone however the PMOS is sized, and the row stays
-  open with the design's figures. The datasheet gives the path resistance per corner beside the ratio table, so
+  None narrows the spread, since every path near 0 V is NMOS alone however the PMOS is sized. The force switch was
+  later widened to ten times a channel switch for the path resistance at the crossing corners (Force path above
+  5 kohm at 3.0 V and 125 C), which left the error at 1.6 V at -29.4 % (ss_cold) and +18.3 % (ff_hot), and the row
+  stays open. The datasheet gives the path resistance per corner beside the ratio table, so
   the tester can bound the error at 1.6 V.
 
 Calibration vectors lost after an operating point
@@ -360,3 +362,10 @@ Power-down charge on the node when entering force
   10 kohm source). The register now opens the selected switch for the high time of a load that enters or leaves
   force and recloses it with the force switch, whose path to the tester takes most of what amux holds. In a scratch
   run at tt the charge into the node fell to 0.039 pC; the force_entry row holds it to 0.1 pC.
+
+Force path above 5 kohm at 3.0 V and 125 C
+  With the force switch at three times a channel switch the path from the pad to the forced input reached 5877 ohm
+  at sf_hot and 5772 ohm at fs_hot (forcepath bench at the crossing corners), because a channel switch alone reaches
+  4.3 kohm there. Scratch copies gave 5179 ohm at six times and 4894 ohm at ten times. The force switch is now ten
+  times a channel switch (NMOS 10/0.45 um, PMOS 20/0.4 um) with its gate driver doubled, and the path stays at
+  4888 ohm at sf_hot; the loop gain, leakage, feedthrough and force rows were run again at tt, ss_cold and ff_hot.
