@@ -63,7 +63,7 @@ signoff: rtl layout
 test: synth unit rules signoff
 
 # block benches at the crossing corners, once outside CI; figures go to doc/crossings.rst
-CROSSING_BENCHES = vlok shifter bias switch padnet channels settle loopgain psrr feedthrough leakage op
+CROSSING_BENCHES = vlok shifter bias switch padnet channels settle loopgain psrr feedthrough leakage op forcepath forceoff forceiso
 CROSSING_CORNERS = ss_cold_hv,ff_hot_lv,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_bcs,ff_hot_wcs
 
 # a missed row is recorded, not fatal; a bench that cannot run stops the target
