@@ -480,11 +480,17 @@ The disturb row holds the pad within 1 mV from 2 to 4 us after a 1 V channel cha
 Real-number model
 -----------------
 
-model/sopab_model.sv models the mux and the buffer for the chip's simulations. Connect its ain0 to ain7, vdda, sel,
-park and pd to the same nets as the macro's, and read pad (and driven, low while the pad is undriven). Its
-parameters default to the typical corner. For another corner or load, pass ``+sopab_params=FILE`` with one
-``NAME VALUE`` line for each parameter to change; the model bench writes such a file at every corner, and the note
-Sopab real-number model lists each parameter's value at tt, ss_cold and ff_hot.
+model/sopab.sv is the macro for the chip's simulations, with the macro's own pins: tck, tdi, tld and pd as logic,
+vddl, vdda and ain0 to ain7 as real voltages, the pad as a real output with driven beside it, and force mode through
+one-way Thevenin ports (the tester's source in on tester_v and tester_r, and a force voltage and resistance out for
+each channel, force_v0 to force_v7 and force_r0 to force_r7). It holds the register as RTL, a model of the vddl
+monitor and the real-number model of the mux and buffer (model/sopab_model.sv). An unknown pin or supply shows as
+an unknown driven. The model steps only while the buffer moves, so an idle or powered-down macro costs little. The
+note Sopab real-number model gives the ports, the equations, each parameter's value at tt, ss_cold and ff_hot, and
+the CPU time of `make model-speed`.
+
+Its parameters default to the typical corner. For another corner, pass ``+sopab_params=FILE`` with one
+``NAME VALUE`` line for each parameter to change; the model bench writes such a file at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -496,22 +502,29 @@ Sopab real-number model lists each parameter's value at tt, ss_cold and ff_hot.
      - source resistance of every observed node, and the tester load (10 kohm, 20 pF, 1 Mohm by default)
    * - R_ON, R_PARK, C_IN, C_GS
      - channel and park switch resistance, amux capacitance, input pair's gate-source capacitance
-   * - VOS
-     - offset added at the input (systematic only; the offset row gives the spread)
-   * - SR_RISE, SR_FALL, A0, F_U, F_0, Q_0
-     - slew rates, DC loop gain, crossover and the output pole pair fitted to the loop gain
+   * - R_FORCE, R_PATH_LOW, R_PATH_MID, R_PATH_HIGH
+     - force switch resistance, and the path from the pad to a forced input at 0.3, 0.95 and 1.6 V
+   * - VOS, VOS_SIGMA, SEED
+     - offset added at the input, its spread, and the seed of the part's draw
+   * - SR_RISE, SR_FALL, I_SINK, C_DRV, WINDUP
+     - slew rates, the output sink's current and the capacitance it discharges with the load, and the first
+       stage's lead in a sink-limited fall
+   * - A0, F_U, F_0, Q_0, C_REF, PAIR_EXPONENT, PAIR_DAMPING
+     - DC loop gain, crossover, and the output pole pair fitted to the loop gain at C_REF with its change with the
+       load
    * - RS, C_PAD
      - series resistor and the pad network's capacitance, which with the load give the third pole
    * - G_SUPPLY_LF, G_SUPPLY_HF, VDDA_NOMINAL
      - open-loop supply gain at 1 Hz and at 10 MHz, and the supply at which they were taken
    * - T_WAKE
-     - time from the fall of pd to a driven pad, 10 us (the startup limit), not measured
+     - time from the release of pd or hold to a driven pad, from a power-down release of the transistors
    * - STEP
-     - fixed integration step, 0.1 ns, a module parameter that the file does not set
+     - integration step while the buffer moves, 0.1 ns
 
-The model's settling and rejection against the transistors are the rows model_agreement and model_psrr_100k,
-model_psrr_1m and model_psrr_10m above. It leaves out the level shifters' delay of about 2 ns, the switches' charge
-injection, any change of its parameters with the input level (all are taken at 0.95 V), the wake-up transient and
+The model's settling against the transistors is held at 5, 20 and 50 pF (rows model_agreement_5p, model_agreement
+and model_agreement_50p), its rejection by model_psrr_100k, model_psrr_1m and model_psrr_10m, and a node fighting
+the tester by model_force_node. It leaves out the level shifters' delay of about 2 ns, the switches' charge
+injection, the change of the buffer's parameters with the input level (taken at 0.95 V), the wake-up transient and
 the leakage in power-down.
 
 Register

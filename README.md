@@ -134,8 +134,9 @@ sign-off.
     make crossings  # the block and macro benches at the crossing corners, outside CI
     make picture    # redraws doc/sopab_core.png from the layout
     make results    # rewrites the results table above from the last signoff reports
-    make model-loads  # the model bench at typical with 18, 20 and 22 pF at the pad, outside CI
-    make logic      # the register's self-checking testbench with the real-number model, in Icarus
+    make model-loads  # the model bench at typical with 5, 20 and 50 pF at the pad, outside CI
+    make model-speed  # CPU time of the model's wrapper over 1 ms idle, powered down and changing channels
+    make logic      # the register's self-checking testbench through the model's wrapper, in Icarus
     make reset      # the register's reset test, in Icarus
     make flow       # the register through the kit's stock OpenROAD flow into build/flow
     make flow-picture  # redraws doc/sopab_tap.png from the routed register
@@ -143,8 +144,9 @@ sign-off.
 
 The machine needs ngspice with d_cosim, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenSTA and
 OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with numpy, a Python with the klayout module and numpy in
-$PYTHON_EXE, signoff, and the IHP SG13G2 kit under $PDK_ROOT. `make plots` installs Debian's python3-matplotlib
-and draws with /usr/bin/python3. .ci/run checks for them, installs the Debian packages it uses, runs `make test` and prints
-signoff/pending. The tester's procedure and the ports are in doc/datasheet.rst; the design review is in
-doc/design_review.rst and the failures met on the way in doc/failures.rst. The real-number model of the mux and
-buffer (model/sopab_model.sv), its parameters at each corner and its agreement with the transistors are in doc/model.rst.
+$PYTHON_EXE, signoff, and the IHP SG13G2 kit under $PDK_ROOT. `make plots` installs Debian's python3-matplotlib and
+draws with /usr/bin/python3. .ci/run checks for them, installs the Debian packages it uses, runs `make test` and
+prints signoff/pending. The tester's procedure and the ports are in doc/datasheet.rst; the design review is in
+doc/design_review.rst and the failures met on the way in doc/failures.rst. The real-number model of the macro
+(model/sopab.sv around the register and model/sopab_model.sv), its parameters at each corner, its speed and its
+agreement with the transistors are in doc/model.rst.
