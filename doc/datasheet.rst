@@ -145,14 +145,28 @@ above vdda.
 The path resistance depends on the level and on process, supply and temperature. The force_path row gives its
 largest value from 0.3 to 1.6 V at each corner, with 10 uA either way:
 
-«PATH TABLE»
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Largest path, pad to the forced input
+     - 2983 ohm
+     - 3759 ohm
+     - 3026 ohm
+
+These figures come from the forcepath bench of the CI run on 2026-12-26, with the core from its extracted layout
+and the mux from its schematic. At the crossing corners outside CI the path reaches 4888 ohm (sf_hot, 3.0 V and
+125 C; note Crossing corners and mismatch).
 
 To measure this part's own path, select park (word {0, 0, 0}), load the force word {1, 0, 0}, and push 10 uA into
 the pad. The force switch and the park switch, a transmission gate sized like a channel switch, then carry the
 current to vssa, and the pad voltage over the current is the park reading. The channel path at a level is the park
-reading times the ratio below, taken from the typical corner (forcepath bench at tt, where the park reading is
-1716 ohm). Near 0 V the park path is the
-NMOS alone, so the ratio grows with the level.
+reading times the ratio below, taken from the typical corner (forcepath bench at tt, where the park reading is 1716
+ohm). Near 0 V the park path is the NMOS alone, so the ratio grows with the level.
 
 .. list-table::
    :header-rows: 1
@@ -171,9 +185,9 @@ NMOS alone, so the ratio grows with the level.
      - 1.732
      - 2973 ohm
 
-The prediction holds to 6 % at 0.3 and 0.95 V over the corners. At 1.6 V the path is mostly the PMOS, which the
-park reading does not see, and the prediction is off by up to «CAL» (force_calibration row, pending): use the path
-table above to bound the error there.
+The prediction holds to 0.7 % at 0.3 V and to 6.2 % at 0.95 V at ss_cold and ff_hot. At 1.6 V the path is mostly the
+PMOS, which the park reading does not see, and the prediction is off by -29.4 % at ss_cold and +18.3 % at ff_hot
+(force_calibration row, pending): use the path table above to bound the error there.
 
 Electrical figures
 ------------------
@@ -185,7 +199,7 @@ its reason.
 
 .. figures: written by doc/results.py from the signoff reports; edit that script, not this table
 
-From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, run on 2026-12-25.
+From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, run on 2026-12-26.
 
 .. list-table::
    :header-rows: 1
@@ -199,7 +213,7 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
    * - settle
      - channel change through the register between channels 1 V apart, from the load edge to within 1 mV of the final value, 10 kohm sources, 20 pF and 1 Mohm at the pad, worst of four changes up and down at both ends of the input range
      - at most 2 us
-     - 1.137 us
+     - 1.135 us
      - ss_cold, extracted core
    * - pm_5p
      - loop phase margin with 5 pF and 1 Mohm at the pad
@@ -214,22 +228,22 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
    * - psrr_dc
      - rejection of the 3.3 V supply at the pad, DC
      - at least 60 dB
-     - 91.08 dB
+     - 91.44 dB
      - ff_hot, extracted core
    * - psrr_100k
      - rejection of the 3.3 V supply at the pad, 100 kHz
      - at least 30 dB
-     - 59.97 dB
+     - 59.42 dB
      - ss_cold, extracted core
    * - psrr_1m
      - rejection of the 3.3 V supply at the pad, 1 MHz
      - at least 30 dB
-     - 41.72 dB (stretch row)
+     - 41.07 dB (stretch row)
      - ss_cold, extracted core
    * - offset
      - untrimmed input-referred offset from mux input to pad, the largest of 0.3, 0.95 and 1.6 V inputs in each sample
      - within 15 mV
-     - -3.647 mV
+     - -5.036 mV
      - tt, 3sigma of 50 samples, extracted core
    * - feedthrough
      - 1 Vpp at 1 MHz on an open channel through 10 kohm, seen at the pad while another channel is selected
@@ -239,7 +253,7 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
    * - leakage
      - largest pad current when powered down, pad swept from 0 to 3.6 V, at both ends of the analog supply
      - at most 100 nA
-     - 53.47 nA
+     - 55.73 nA
      - ff_hot temp=125 vdd=3.0, extracted core
    * - power
      - both supplies, a channel selected and the buffer settled, taken from a transient
@@ -254,7 +268,7 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
    * - function
      - each of the eight channels, selected through the serial register, read at the pad 3 us after load
      - at most 15 mV
-     - 0.0126 mV
+     - 0.012 mV
      - ss_cold, extracted core
    * - break_before_make
      - shortest time between one switch ceasing to conduct and the next starting, taken from the gate voltages where either device conducts at its channel voltage
@@ -269,7 +283,7 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
    * - startup
      - longest of 1 us and 1 ms supply ramps and power-down releases until the bias current is within 5 % of its final value
      - at most 10 us
-     - 5.758 us
+     - 5.759 us
      - ss_cold, extracted core
    * - one_channel_at_most
      - most switches conducting at once while either supply comes up first and while pd toggles
@@ -279,7 +293,7 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
    * - model_agreement
      - real-number model's 1 mV settling time against the transistors' at the same corner, extracted once drawn
      - within 10 %
-     - 5.361 %
+     - 4.039 %
      - ff_hot, model against extracted core
    * - logic_bench
      - failed checks of the self-checking bench around the model
@@ -289,7 +303,7 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
    * - logic_checks
      - checks made by the self-checking bench
      - at least 100
-     - 10464
+     - 16031
      - no corner, RTL and model
    * - logic_reset
      - outputs unknown after reset
@@ -299,12 +313,12 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
    * - flow_setup
      - worst setup slack over the slow and fast corners
      - at least 0 ns
-     - 8.878 ns
+     - 8.28 ns
      - no corner, routed register
    * - flow_hold
      - worst hold slack over the slow and fast corners
      - at least 0 ns
-     - 0.1873 ns
+     - 0.1922 ns
      - no corner, routed register
    * - flow_violations
      - routing and DRC violations of the routed register
@@ -329,7 +343,7 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
    * - vlok_idle
      - monitor current from vdda with vddl present
      - at most 1 uA
-     - 0.2751 uA
+     - 0.2761 uA
      - ff_hot, schematic
    * - shifter_rise
      - select input to switch enable, closing, within half of the shortest tck high time
@@ -369,17 +383,17 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
    * - esd_gate
      - peak of the input pair's gate (the sense line) over vssa during a 2 kV human-body discharge of either polarity into the unpowered pad, with the kit's rail clamp on vdda
      - at most 5.3 V
-     - 3.172 V
+     - 3.195 V
      - ff_hot, extracted core
    * - esd_drv_vdda
      - peak across the output PMOS, drv to vdda, during a 2 kV human-body discharge of either polarity into the unpowered pad
      - at most 5.3 V
-     - 3.068 V
+     - 3.067 V
      - ss_cold, extracted core
    * - esd_drv_vssa
      - peak across the output NMOS sink, drv to vssa, during a 2 kV human-body discharge of either polarity into the unpowered pad
      - at most 5.3 V
-     - 3.305 V
+     - 3.291 V
      - ff_hot, extracted core
    * - sink_saturation
      - output sink's Vds above its Vdsat with the pad at 0.3 V, from a replica read at the core's nodes
@@ -399,38 +413,103 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
    * - wake_pad
      - highest pad voltage from each supply ramp or power-down release to the end of its window, 5 pF and 1 Mohm, input parked
      - at most 300 mV
-     - 40.05 mV
+     - 40.04 mV
      - ss_cold, extracted core
+   * - settle_5p
+     - the settle bench's channel changes of 1 V with the smallest tester load, 5 pF and 1 Mohm, since the tester procedure promises 2 us at every load
+     - at most 2 us
+     - 1.145 us
+     - ss_cold cload=5p, extracted core
+   * - settle_50p
+     - the settle bench's channel changes of 1 V with the largest tester load, 50 pF and 1 Mohm
+     - at most 2 us
+     - 1.38 us
+     - ss_cold cload=50p, extracted core
    * - dc_loop_gain
      - lowest loop gain at 1 Hz over every load and both inputs, so the gain error stays below 0.05 mV at 1.6 V
      - at least 90 dB
-     - 92.69 dB
+     - 92.7 dB
      - ff_hot, extracted core
    * - psrr_worst
      - lowest rejection of the 3.3 V supply at the pad from DC to 100 MHz, inputs at 0.3 and 1.6 V
      - at least 30 dB
-     - 26.55 dB (pending)
+     - 26.1 dB (pending)
      - ff_hot, extracted core
    * - disturbance
      - pad's largest distance from its final value 2 to 4 us after a 1 V channel change up and down, with 60 mVpp on vdda (16 and 48 MHz tones of 20 mVpp each and 20 mVpp at 50 kHz)
      - at most 1 mV
-     - 0.4545 mV
+     - 0.4498 mV
      - ff_hot, extracted core
    * - model_psrr_100k
      - real-number model's supply rejection at 100 kHz minus the transistors', channel at mid-range
      - within 3 dB
-     - 1.061 dB
+     - 1.043 dB
      - ff_hot, model against extracted core
    * - model_psrr_1m
      - real-number model's supply rejection at 1 MHz minus the transistors', channel at mid-range
      - within 3 dB
-     - -1.687 dB
+     - -1.592 dB
      - ss_cold, model against extracted core
    * - model_psrr_10m
      - real-number model's supply rejection at 10 MHz minus the transistors', where the output stage alone sets it
      - within 3 dB
-     - -0.5464 dB
+     - -0.5438 dB
      - ff_hot, model against extracted core
+   * - model_agreement_5p
+     - real-number model's 1 mV settling time against the transistors' with the smallest tester load, its parameters taken at 20 pF
+     - within 10 %
+     - 3.489 %
+     - ff_hot cload=5p, model against extracted core
+   * - model_agreement_50p
+     - real-number model's 1 mV settling time against the transistors' with the largest tester load, its parameters taken at 20 pF
+     - within 10 %
+     - 7.493 %
+     - ff_hot cload=50p, model against extracted core
+   * - model_force_node
+     - a 10 kohm node at 1.2 V forced from 0.6 V on the pad, the model's node voltage minus the transistors'
+     - within 5 mV
+     - -2.644 mV
+     - ss_cold, model against extracted core
+   * - force_path
+     - largest resistance from the pad to the forced input, 10 uA each way, input from 0.3 to 1.6 V
+     - at most 5000 ohm
+     - 3759 ohm
+     - ss_cold, extracted core
+   * - force_calibration
+     - channel path at 0.3, 0.95 and 1.6 V predicted from the park reading by the typical ratio, against the simulated path, worst signed error
+     - within 10 %
+     - -29.37 % (pending)
+     - ss_cold, extracted core
+   * - force_node
+     - a 10 kohm node at 1.2 V forced from 0.6 V, against the divider of its source and the path measured in the same deck
+     - within 5 mV
+     - 0.9496 mV
+     - ss_cold, extracted core
+   * - force_isolation
+     - largest swing at an unselected input behind 10 kohm, 1 MHz on the pad in force mode
+     - at most -50 dB
+     - -90.26 dB
+     - ss_cold, extracted core
+   * - force_off
+     - pad current in force mode with the forced node at the pad voltage, pad from 0.3 to 1.6 V
+     - at most 100 nA
+     - 18.21 nA
+     - ff_hot temp=125, extracted core
+   * - force_exit
+     - from the load edge that leaves force for a channel 1 V away to the pad within 1 mV of its final value, 20 pF, a wake-up of the buffer
+     - at most 10 us
+     - 7.308 us
+     - ss_cold, extracted core
+   * - force_entry
+     - charge into the forced node's 10 kohm source on entering force, so a node with 10 pF of its own moves by less than 10 mV
+     - at most 0.1 pC
+     - 0.02863 pC
+     - ss_cold, extracted core
+   * - force_most_closed
+     - most channel and park switches conducting at once while entering and leaving force through the register, park with the force switch counted twice
+     - at most 1
+     - 1
+     - tt, extracted core
    * - pm_50p
      - loop phase margin of the core as a unity follower through the pad network, 50 pF and 1 Mohm at the pad, lowest over every 0 dB crossing
      - at least 55 deg
@@ -457,20 +536,20 @@ tones add.
      - Lowest rejection
      - Largest tone on vdda
    * - 100 kHz
-     - 60.0 dB (ss_cold)
-     - 2 Vpp
+     - 59.4 dB (ss_cold)
+     - 1.9 Vpp
    * - 1 MHz
-     - 41.7 dB (ss_cold)
-     - 244 mVpp
+     - 41.1 dB (ss_cold)
+     - 226 mVpp
    * - 10 MHz
-     - 27.6 dB (ff_hot)
-     - 47.8 mVpp
+     - 27.0 dB (ff_hot)
+     - 44.8 mVpp
    * - 100 MHz
-     - 37.8 dB (ss_cold)
-     - 156 mVpp
+     - 37.4 dB (ss_cold)
+     - 148 mVpp
    * - anywhere from DC to 100 MHz
-     - 26.5 dB (ff_hot)
-     - 42.5 mVpp
+     - 26.1 dB (ff_hot)
+     - 40.4 mVpp
 
 .. end of disturbance
 
@@ -573,7 +652,8 @@ pulse's high time before the force switch closes. A load that leaves force drops
 falls with the new channel's closing at its falling edge.
 
 The register goes through the kit's stock OpenROAD flow (flow/run.sh) at the slow (1.08 V, 125 C) and fast
-(1.32 V, -40 C) Liberty corners with a 5 % derate. «FLOW» Its slack and violations are the flow rows above. The
+(1.32 V, -40 C) Liberty corners with a 5 % derate. The routed block, from the flow bench of the CI run on
+2026-12-26, is 112.6 by 112.6 um with 165 cells, 28 of them flops. Its slack and violations are the flow rows above. The
 self-checking testbench (tb/sopab_tap_tb.sv) runs the register inside the model's wrapper against a reference
 written apart from the RTL, and the reset test (tb/sopab_tap_reset.sv) counts unknown outputs over the whole of
 every clear.

@@ -203,7 +203,7 @@ Fourth reading
 After the observe path was signed off, the landed circuits, benches, model, register and flow were read again with
 short runs at one corner in scratch copies, and the plan for force mode and the further drawn blocks was read by
 hand. The cases below were checked against the files before the plan was changed. Force mode was then built to the
-changed plan. Figures in the last column come from `signoff run signoff/sopab.toml` on «DATE», with the core
+changed plan. Figures in the last column come from `signoff run signoff/sopab.toml` on 2026-12-26, with the core
 simulated from its extracted layout and the other blocks from their schematics, as tt / ss_cold / ff_hot.
 
 .. list-table::
@@ -221,8 +221,8 @@ simulated from its extracted layout and the other blocks from their schematics, 
      - Fixed. A load acts only after exactly five shifts since the last load or clear, and any other count parks
        the input, so the slip shows as a pad below 0.3 V. A planted copy of the register without the count
        (unframed_load) fails the logic bench.
-     - logic: «LOGIC»; the four-bit word, the extra edge, the short word and tld held over several edges are
-       directed cases
+     - logic: failures 0 of 16031 checks; the four-bit word, the extra edge, the short word and tld held over
+       several edges are directed cases
    * - A force word after another force word for a different channel kept the force switch closed while the new
        channel closed, so a 0.3 V node met an amux held at 1.5 V.
      - high
@@ -231,21 +231,22 @@ simulated from its extracted layout and the other blocks from their schematics, 
        closed channel. The buffer's power-down, which the first build of this sequence did with the channel
        closed, put 0.5 pC into the node, so the channel now opens for the high time of a load that enters or
        leaves force.
-     - logic (force on another channel acts as observe); forceexit most_closed: «MOST»; entry_pc: «ENTRY» pC
+     - logic (force on another channel acts as observe); forceexit most_closed: 1 / 1 / 1; entry_pc: 0.027 /
+       0.029 / 0.028 pC
    * - Keeping the bias and first stage alive in force mode needs new ports on the drawn core, and the exit still
        waits for the sink gate to recharge.
      - high
      - Fixed. The core is powered down in force exactly as with pd (pd_h is pd or hold, shifted), so the drawn
        core keeps its ports and its layout. The force switch's PMOS has a well of its own that follows the higher
        of vdda and drv. Leaving force is a wake-up.
-     - forceoff off_na at 125 C: «OFF» nA; forceexit exit_us: «EXIT» us; leakage with the force switch: «LEAK»
-       nA; force_well fault fails leakage
+     - forceoff off_na at 125 C: 12.8 / 11.0 / 18.2 nA; forceexit exit_us: 5.17 / 7.31 / 3.87 us; leakage with
+       the force switch: 42.6 / 37.9 / 55.7 nA; force_well fault fails leakage
    * - The model's ports were one-way reals, so neither pad nor ain could be driven from two sides, and a node
        that fights the tester could not be settled.
      - medium
      - Fixed. One-way Thevenin ports: the tester's voltage and resistance come in on ports of their own, and each
        channel gives a force voltage and resistance. The fighting node runs on the model and on the transistors.
-     - forcepath node_error_mv: «NODE» mV; model force_node_error_mv: «MNODE» mV
+     - forcepath node_error_mv: 0.55 / 0.95 / 0.38 mV; model force_node_error_mv: 0.96 / -2.64 / 2.42 mV
    * - One datasheet resistance per corner leaves about 0.9 kohm of doubt in an impedance measurement, 45 % on a
        2 kohm node.
      - medium
@@ -254,7 +255,7 @@ simulated from its extracted layout and the other blocks from their schematics, 
        level. At 1.6 V the ratio does not track, because the park path near 0 V is the NMOS alone and the path at
        1.6 V mostly the PMOS. Three sizings were tried (Design failures, Park reading does not track the path at
        1.6 V), and the row stays on the pending list.
-     - forcepath calibration_pct: «CAL» % (pending); path_ohm: «PATH» ohm
+     - forcepath calibration_pct: 0.0 / -29.4 / 18.3 % (pending); path_ohm: 2983 / 3759 / 3026 ohm
    * - The drawn pad network cannot pass LVS through Magic, since the kit's ESD diodes need an extracted netlist of
        our own with wiring capacitance, and a mux drawn with the monitor and the power-down shifter inside would
        not match the sopab_mux schematic.
@@ -265,23 +266,29 @@ simulated from its extracted layout and the other blocks from their schematics, 
    * - The model matched only at the 20 pF it was fitted at: with 50 pF its falls settled 34 % early, and its slew
        figures came from the changes that the agreement row compares.
      - medium
-     - Fixed. «MODELFIX»
-     - model settle_error_pct at 5, 20 and 50 pF: «MAGREE»
+     - Fixed. The falling slew follows the sink current over the load and the capacitance at drv, and the
+       output pole pair follows the load by a law fitted at 10, 20 and 40 pF. Every parameter comes from block runs
+       at 20 pF, so the rows at 5 and 50 pF test the model away from its fit.
+     - model settle_error_pct at 5, 20 and 50 pF: 5 pF 1.8 / 1.7 / 3.5 %; 20 pF 2.6 / 2.0
+       / 4.0 %; 50 pF -2.3 / 2.0 / 7.5 %
    * - The model did not drop into a chip simulation: it had the inner enables for ports, treated an unknown
        input as open, always drove the pad, and stepped every 0.1 ns even in power-down. T_WAKE was typed in and VOS
        had no spread.
      - medium
-     - Fixed. «WRAPFIX»
+     - Fixed. model/sopab.sv has the macro's pins and holds the register, a model of the vddl monitor and the
+       model. An unknown pin shows on driven, the model steps only while the buffer moves, T_WAKE comes from a
+       power-down release of the transistors at the corner (2.47 / 4.51 / 1.26 us), and VOS_SIGMA with SEED draws
+       a part's offset.
      - model tests; logic bench through the wrapper; `make model-speed` in the model note
    * - The procedure promises 2 us for any load from 5 to 50 pF, but only 20 pF was a row; at 50 pF and ss_cold a
        change takes 1.38 us.
      - medium
      - Fixed. Rows of our own hold the settle bench's changes at 5 and 50 pF to 2 us.
-     - settle at 5 pF: «S5» us; at 50 pF: «S50» us
+     - settle at 5 pF: 0.95 / 1.15 / 0.81 us; at 50 pF: 1.12 / 1.38 / 0.92 us
    * - The logic bench's decode was the RTL's line copied, its level check compared the pad with whichever switch
        was closed, and the reset test sampled three instants a case.
      - low
      - Fixed. The bench's reference is a typed-out channel table with its own shift count, the pad is held to the
        voltage of the channel that the word asks for, and the reset test watches every output at every change from
        the clear to 500 ns after its release.
-     - logic: «LOGIC»; reset: «RESET» unknown outputs over 2406 starting states
+     - logic: failures 0 of 16031 checks; reset: 0 unknown outputs over 2406 starting states

@@ -133,6 +133,9 @@ Supply rejection above crossover
        - 0.816 mW
 
   Attempt 2 is kept. 30 dB from DC to 100 MHz was not reached, so that row stays on the pending list.
+  With the drawn core and, later, the open force switch between drv and amux, the lowest rejection is 26.7 / 27.0 /
+  26.1 dB (psrr bench in the CI run of 2026-12-26, extracted core), against 26.5 dB at ff_hot before the force
+  switch was added.
 
 Pad network
 -----------

@@ -37,37 +37,37 @@ signoff/sopab.toml, the specification's in the locked limits files.
 
 <!-- results: written by doc/results.py from the signoff reports; edit that script, not this table -->
 
-From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, run on 2026-12-25.
+From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, run on 2026-12-26.
 
 | configuration: row | figure | limit | tt | ss_cold | ff_hot | netlist | state |
 |---|---|---|---|---|---|---|---|
-| sopab: settle | settle.settle_us | at most 2 us | 0.9408 | 1.137 | 0.795 | extracted core | met |
+| sopab: settle | settle.settle_us | at most 2 us | 0.9395 | 1.135 | 0.7937 | extracted core | met |
 | sopab: pm_5p | loopgain.pm_5p_deg | at least 55 deg | 84.34 | 86.35 | 81.85 | extracted core | met |
 | sopab: pm_50p | loopgain.pm_50p_deg | at least 55 deg | 72.09 | 75.66 | 67.7 | extracted core | met |
-| sopab: psrr_dc | psrr.dc_db | at least 60 dB | 99.97 | 110.6 | 91.08 | extracted core | met |
-| sopab: psrr_100k | psrr.f100k_db | at least 30 dB | 61.01 | 59.97 | 60.88 | extracted core | met |
-| sopab: psrr_1m | psrr.f1m_db | at least 30 dB | 42.43 | 41.72 | 43.01 | extracted core | met (stretch) |
-| sopab: offset | offset.offset_mv | within 15 mV | -3.647 / 3.412 |  |  | extracted core | met |
+| sopab: psrr_dc | psrr.dc_db | at least 60 dB | 99.97 | 110.6 | 91.44 | extracted core | met |
+| sopab: psrr_100k | psrr.f100k_db | at least 30 dB | 60.44 | 59.42 | 60.34 | extracted core | met |
+| sopab: psrr_1m | psrr.f1m_db | at least 30 dB | 41.78 | 41.07 | 42.33 | extracted core | met (stretch) |
+| sopab: offset | offset.offset_mv | within 15 mV | -5.036 / 4.442 |  |  | extracted core | met |
 | sopab: feedthrough | feedthrough.ft_db | at most -50 dB | -88.6 | -88.82 | -88.28 | extracted core | met |
-| sopab: leakage | leakage.pad_leak_na | at most 100 nA | 41.93 | 37.65 | 53.47 | extracted core | met |
+| sopab: leakage | leakage.pad_leak_na | at most 100 nA | 42.63 | 37.89 | 55.73 | extracted core | met |
 | sopab: power | power.power_mw | at most 1.2 mW | 0.9595 |  |  | extracted core | met |
 | sopab: function_tt | channels.worst_error_mv | at most 15 mV | 0.0051 |  |  | extracted core | met |
-| sopab: function | channels.worst_error_mv | at most 15 mV | 0.0051 | 0.0126 | 0.008 | extracted core | met |
-| sopab: break_before_make | channels.bbm_gap_ns | at least 10 ns | 40.94 | 40.96 | 41.05 | extracted core | met |
-| sopab: stability | loopgain.pm_min_deg | at least 55 deg | 72.07 | 75.65 | 67.68 | extracted core | met |
-| sopab: startup | startup.startup_us | at most 10 us | 3.713 | 5.758 | 1.901 | extracted core | met |
+| sopab: function | channels.worst_error_mv | at most 15 mV | 0.0051 | 0.012 | 0.0119 | extracted core | met |
+| sopab: break_before_make | channels.bbm_gap_ns | at least 10 ns | 40.94 | 40.96 | 41.03 | extracted core | met |
+| sopab: stability | loopgain.pm_min_deg | at least 55 deg | 72.08 | 75.65 | 67.68 | extracted core | met |
+| sopab: startup | startup.startup_us | at most 10 us | 3.713 | 5.759 | 1.901 | extracted core | met |
 | sopab: one_channel_at_most | startup.most_closed | at most 1 | 1 | 1 | 1 | extracted core | met |
-| sopab: model_agreement | model.settle_error_pct | within 10 % | 2.636 | 2.057 | 5.361 | model against extracted core | met |
+| sopab: model_agreement | model.settle_error_pct | within 10 % | 2.615 | 2.03 | 4.039 | model against extracted core | met |
 | sopab: logic_bench | logic.failures | at most 0 | 0 |  |  | RTL and model | met |
-| sopab: logic_checks | logic.checks | at least 100 | 10464 |  |  | RTL and model | met |
+| sopab: logic_checks | logic.checks | at least 100 | 16031 |  |  | RTL and model | met |
 | sopab: logic_reset | reset.unknown_outputs | at most 0 | 0 |  |  | RTL | met |
-| sopab: flow_setup | flow.setup_slack_ns | at least 0 ns | 8.878 |  |  | routed register | met |
-| sopab: flow_hold | flow.hold_slack_ns | at least 0 ns | 0.1873 |  |  | routed register | met |
+| sopab: flow_setup | flow.setup_slack_ns | at least 0 ns | 8.28 |  |  | routed register | met |
+| sopab: flow_hold | flow.hold_slack_ns | at least 0 ns | 0.1922 |  |  | routed register | met |
 | sopab: flow_violations | flow.violations | at most 0 | 0 |  |  | routed register | met |
 | sopab: vlok_trip_up | vlok.trip_up_v | at most 1 V | 0.8707 | 0.8947 | 0.8103 | schematic | met |
 | sopab: vlok_trip_down | vlok.trip_down_v | at least 0.6 V | 0.7782 | 0.824 | 0.6923 | schematic | met |
 | sopab: vlok_hysteresis | vlok.hysteresis_mv | at least 20 mV | 92.59 | 70.64 | 118 | schematic | met |
-| sopab: vlok_idle | vlok.idle_ua | at most 1 uA | 0.2504 | 0.2122 | 0.2751 | schematic | met |
+| sopab: vlok_idle | vlok.idle_ua | at most 1 uA | 0.2504 | 0.2122 | 0.2761 | schematic | met |
 | sopab: shifter_rise | shifter.rise_ns | at most 20 ns | 1.632 | 2.05 | 1.614 | schematic | met |
 | sopab: shifter_fall | shifter.fall_ns | at most 20 ns | 0.608 | 1.015 | 0.455 | schematic | met |
 | sopab: shifter_reset | shifter.reset_ns | at most 20 ns | 0.806 | 0.893 | 0.753 | schematic | met |
@@ -75,19 +75,32 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
 | sopab: core_current | bias.idd_ua | 150 to 600 uA | 236 to 369.7 | 204.4 to 323.3 | 277.3 to 430.4 | extracted core | met |
 | sopab: pad_rs | padnet.rs_ohm | at most 100 ohm | 81.45 | 88.65 | 74.77 | schematic | met |
 | sopab: pad_rsn | padnet.rsn_ohm | at least 500 ohm | 1017 | 1107 | 934.1 | schematic | met |
-| sopab: esd_gate | esd.gate_v | at most 5.3 V | 2.758 | 2.476 | 3.172 | extracted core | met |
-| sopab: esd_drv_vdda | esd.drv_vdda_v | at most 5.3 V | 2.904 | 3.068 | 2.736 | extracted core | met |
-| sopab: esd_drv_vssa | esd.drv_vssa_v | at most 5.3 V | 3.02 | 2.876 | 3.305 | extracted core | met |
+| sopab: esd_gate | esd.gate_v | at most 5.3 V | 2.765 | 2.472 | 3.195 | extracted core | met |
+| sopab: esd_drv_vdda | esd.drv_vdda_v | at most 5.3 V | 2.904 | 3.067 | 2.736 | extracted core | met |
+| sopab: esd_drv_vssa | esd.drv_vssa_v | at most 5.3 V | 3.01 | 2.867 | 3.291 | extracted core | met |
 | sopab: sink_saturation | op.sink_margin_mv | at least 100 mV | 157.9 | 186.8 | 112.1 | extracted core | met |
 | sopab: saturation | op.sat_margin_mv | at least 100 mV | 156.7 | 114.8 | 165.8 | extracted core | met |
 | sopab: bias_current | startup.bias_ua | 2 to 8 uA | 4.187 to 4.188 | 2.964 to 2.965 | 6.167 to 6.167 | extracted core | met |
-| sopab: wake_pad | startup.wake_pad_mv | at most 300 mV | 27.51 | 40.05 | 32.68 | extracted core | met |
-| sopab: dc_loop_gain | loopgain.dc_gain_db | at least 90 dB | 99.87 | 102.4 | 92.69 | extracted core | met |
-| sopab: psrr_worst | psrr.worst_db | at least 30 dB | 27.14 | 27.36 | 26.55 | extracted core | pending |
-| sopab: disturbance | disturb.disturb_mv | at most 1 mV | 0.4272 | 0.4168 | 0.4545 | extracted core | met |
-| sopab: model_psrr_100k | model.psrr_100k_error_db | within 3 dB | 0.04654 | -0.1464 | 1.061 | model against extracted core | met |
-| sopab: model_psrr_1m | model.psrr_1m_error_db | within 3 dB | -1.238 | -1.687 | -1.004 | model against extracted core | met |
-| sopab: model_psrr_10m | model.psrr_10m_error_db | within 3 dB | -0.4625 | -0.4109 | -0.5464 | model against extracted core | met |
+| sopab: wake_pad | startup.wake_pad_mv | at most 300 mV | 28.64 | 40.04 | 32.1 | extracted core | met |
+| sopab: settle_5p | settle.settle_us | at most 2 us | 0.9512 | 1.145 | 0.8081 | extracted core | met |
+| sopab: settle_50p | settle.settle_us | at most 2 us | 1.122 | 1.38 | 0.9218 | extracted core | met |
+| sopab: dc_loop_gain | loopgain.dc_gain_db | at least 90 dB | 99.87 | 102.4 | 92.7 | extracted core | met |
+| sopab: psrr_worst | psrr.worst_db | at least 30 dB | 26.71 | 26.98 | 26.1 | extracted core | pending |
+| sopab: disturbance | disturb.disturb_mv | at most 1 mV | 0.4216 | 0.4348 | 0.4498 | extracted core | met |
+| sopab: model_psrr_100k | model.psrr_100k_error_db | within 3 dB | 0.06646 | -0.1405 | 1.043 | model against extracted core | met |
+| sopab: model_psrr_1m | model.psrr_1m_error_db | within 3 dB | -1.139 | -1.592 | -0.8902 | model against extracted core | met |
+| sopab: model_psrr_10m | model.psrr_10m_error_db | within 3 dB | -0.4606 | -0.4092 | -0.5438 | model against extracted core | met |
+| sopab: model_agreement_5p | model.settle_error_pct | within 10 % | 1.809 | 1.674 | 3.489 | model against extracted core | met |
+| sopab: model_agreement_50p | model.settle_error_pct | within 10 % | -2.294 | 1.966 | 7.493 | model against extracted core | met |
+| sopab: model_force_node | model.force_node_error_mv | within 5 mV | 0.9643 | -2.644 | 2.417 | model against extracted core | met |
+| sopab: force_path | forcepath.path_ohm | at most 5000 ohm | 2983 | 3759 | 3026 | extracted core | met |
+| sopab: force_calibration | forcepath.calibration_pct | within 10 % | 0.00184 | -29.37 | 18.35 | extracted core | pending |
+| sopab: force_node | forcepath.node_error_mv | within 5 mV | 0.547 | 0.9496 | 0.3821 | extracted core | met |
+| sopab: force_isolation | forceiso.isolation_db | at most -50 dB | -90.26 | -90.26 | -90.27 | extracted core | met |
+| sopab: force_off | forceoff.off_na | at most 100 nA | 12.81 | 10.97 | 18.21 | extracted core | met |
+| sopab: force_exit | forceexit.exit_us | at most 10 us | 5.166 | 7.308 | 3.873 | extracted core | met |
+| sopab: force_entry | forceexit.entry_pc | at most 0.1 pC | 0.02709 | 0.02863 | 0.02758 | extracted core | met |
+| sopab: force_most_closed | forceexit.most_closed | at most 1 | 1 | 1 | 1 | extracted core | met |
 | sopab_core: pm_50p | coreloop.pm_50p_deg | at least 55 deg | 72.09 | 75.66 | 67.7 | extracted core | met |
 
 <!-- end of results -->
