@@ -273,23 +273,36 @@ def read_columns(path, columns):
 
 # RUNS
 
-def run(command, log, folder):
-    """Runs a tool in the run folder with its output in log; a failure or an error line stops the bench."""
-    with open(folder / log, "w") as stream:
-        done = subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    text = (folder / log).read_text(errors="replace")
+def start(command, log, folder):
+    """Starts a tool in the run folder with its output in log."""
+    stream = open(folder / log, "w")
+    return command, folder / log, stream, subprocess.Popen(command, cwd=folder, stdout=stream,
+                                                           stderr=subprocess.STDOUT)
+
+
+def finish(started):
+    """Waits for a tool; a failure or an error line stops the bench."""
+    command, log, stream, process = started
+    code = process.wait()
+    stream.close()
+    text = log.read_text(errors="replace")
     errors = [line for line in text.split("\n") if re.search(
         r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|aborted|Timestep too small|no such vector|failed!|"
         r"Unable to open|cannot open|Undefined parameter|not a valid", line)]
-    if done.returncode or errors:
-        cause = errors[0].strip() if errors else f"exit {done.returncode}"
-        raise RuntimeError(f"{command[0]} failed in {folder / log}: {cause}")
+    if code or errors:
+        cause = errors[0].strip() if errors else f"exit {code}"
+        raise RuntimeError(f"{command[0]} failed in {log}: {cause}")
     return text
 
 
-def ngspice(deck, folder, name=None, replace=()):
+def run(command, log, folder):
+    """Runs a tool in the run folder with its output in log; a failure or an error line stops the bench."""
+    return finish(start(command, log, folder))
+
+
+def ngspice(deck, folder, name=None, replace=(), background=False):
     """Copies a deck of benches/ into the run folder, where it finds model.spice, and runs it; name and replace
-    give a variant of the deck its own file and text."""
+    give a variant of the deck its own file and text. In the background it returns the started run for finish()."""
     text = (BENCHES / deck).read_text()
     for old, new in replace:
         if old not in text:
@@ -297,7 +310,8 @@ def ngspice(deck, folder, name=None, replace=()):
         text = text.replace(old, new)
     name = name or deck
     (folder / name).write_text(text)
-    return run(["ngspice", "-b", name], name.replace(".sp", ".log"), folder)
+    command = (["ngspice", "-b", name], name.replace(".sp", ".log"), folder)
+    return start(*command) if background else run(*command)
 
 
 def loads():
@@ -375,7 +389,7 @@ def model_run(folder, name, events, stop, supply, ripple_hz=0.0, start=0.0, para
     return data[:, 0] * 1e-9, data[:, 1], data[:, 3]
 
 
-def main():
+def main(background):
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
     cload = spice_number(os.environ.get("SIGNOFF_CLOAD", "20p"))
@@ -386,6 +400,12 @@ def main():
     selections = [(start, 8 | channel, stimulus.HIGH) for start, channel in zip(starts, ORDER)]
     stimulus.write(folder / "model.stim", selections)
     (folder / "model.stim").write_text((folder / "model.stim").read_text() + f".csparam tstop={stop:g}\n")
+
+    # TRANSISTORS
+    # The transistor runs take no parameter of the model, so they run beside the block runs.
+    background.append(ngspice("model_settle.sp", folder, background=True))
+    if at_reference:
+        background.append(ngspice("model_psrr.sp", folder, background=True))
 
     # BLOCKS
     blocks = printed_values(ngspice("model_blocks.sp", folder), [
@@ -491,12 +511,12 @@ def main():
     model_node = time_average(time, node, *FORCE_READ)
 
     # TRANSISTORS
-    ngspice("model_settle.sp", folder)
+    finish(background[0])
     settle_data = read_columns(folder / "settle.txt", 2)
     transistor_times = [settling_time(settle_data[:, 0], settle_data[:, 1], edges[k])
                         for k in range(len(ORDER)) if MEASURED[k]]
     if at_reference:
-        transistor_psrr = printed_values(ngspice("model_psrr.sp", folder), [f"psrr_{name}_db" for name in RIPPLE_HZ])
+        transistor_psrr = printed_values(finish(background[1]), [f"psrr_{name}_db" for name in RIPPLE_HZ])
 
     # FIGURES
     errors = [100 * (model - transistor) / transistor for model, transistor in zip(model_times, transistor_times)]
@@ -548,4 +568,12 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    started = []
+    try:
+        main(started)
+    finally:
+        for _, _, stream, process in started:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+            stream.close()
