@@ -44,6 +44,8 @@ FINAL = (3.1e-6, 3.3e-6)
 # compared at REFERENCE only.
 REFERENCE = 20e-12
 PAIR_LOADS = (10e-12, 40e-12)
+# a run at REFERENCE also compares the settling at the smallest and largest tester loads
+OTHER_LOADS = (5e-12, 50e-12)
 SINK_LOAD = 40e-12        # the load of model_sink.sp, where the sink sets the whole fall
 
 # FORCED NODE
@@ -403,9 +405,17 @@ def main(background):
 
     # TRANSISTORS
     # The transistor runs take no parameter of the model, so they run beside the block runs.
-    background.append(ngspice("model_settle.sp", folder, background=True))
+    others = OTHER_LOADS if at_reference else ()
+    settles = {cload: ngspice("model_settle.sp", folder, background=True)}
+    for load in others:
+        name = f"settle_{round(load * 1e12)}p"
+        settles[load] = ngspice("model_settle.sp", folder, f"model_{name}.sp", [
+            (".include model.stim", f".include model.stim\n.param cload={load:g}"), ("settle.txt", f"{name}.txt")],
+            background=True)
+    background += settles.values()
     if at_reference:
-        background.append(ngspice("model_psrr.sp", folder, background=True))
+        psrr_run = ngspice("model_psrr.sp", folder, background=True)
+        background.append(psrr_run)
 
     # BLOCKS
     blocks = printed_values(ngspice("model_blocks.sp", folder), [
@@ -490,8 +500,13 @@ def main(background):
     (folder / "model.params").write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
 
     # MODEL
-    time, pad, _ = model_run(folder, "model_settle", "settle.events", stop, supply)
-    model_times = [settling_time(time, pad, edges[k]) for k in range(len(ORDER)) if MEASURED[k]]
+    model_times = {}
+    for load in settles:
+        name = "model_settle" if load == cload else f"model_settle_{round(load * 1e12)}p"
+        (folder / f"{name}.params").write_text("".join(f"{key} {value:.9g}\n" for key, value in
+                                                      dict(parameters, CLOAD=load).items()))
+        time, pad, _ = model_run(folder, name, "settle.events", stop, supply, parameters=f"{name}.params")
+        model_times[load] = [settling_time(time, pad, edges[k]) for k in range(len(ORDER)) if MEASURED[k]]
 
     psrr_start = stimulus.load_edge(FIRST) + RIPPLE_SETTLE
     model_psrr = {}
@@ -511,19 +526,25 @@ def main(background):
     model_node = time_average(time, node, *FORCE_READ)
 
     # TRANSISTORS
-    finish(background[0])
-    settle_data = read_columns(folder / "settle.txt", 2)
-    transistor_times = [settling_time(settle_data[:, 0], settle_data[:, 1], edges[k])
-                        for k in range(len(ORDER)) if MEASURED[k]]
+    transistor_times = {}
+    for load, started in settles.items():
+        finish(started)
+        name = "settle" if load == cload else f"settle_{round(load * 1e12)}p"
+        settle_data = read_columns(folder / f"{name}.txt", 2)
+        transistor_times[load] = [settling_time(settle_data[:, 0], settle_data[:, 1], edges[k])
+                                  for k in range(len(ORDER)) if MEASURED[k]]
     if at_reference:
-        transistor_psrr = printed_values(finish(background[1]), [f"psrr_{name}_db" for name in RIPPLE_HZ])
+        transistor_psrr = printed_values(finish(psrr_run), [f"psrr_{name}_db" for name in RIPPLE_HZ])
 
     # FIGURES
-    errors = [100 * (model - transistor) / transistor for model, transistor in zip(model_times, transistor_times)]
-    print(f"settle_error_pct = {worst(errors):.4g}")
-    for name, transistor, model in zip(NAMES, transistor_times, model_times):
-        print(f"transistor_settle_{name}_us = {transistor * 1e6:.4g}")
-        print(f"model_settle_{name}_us = {model * 1e6:.4g}")
+    for load in settles:
+        suffix = "" if load == cload else f"_{round(load * 1e12)}p"
+        errors = [100 * (model - transistor) / transistor
+                  for model, transistor in zip(model_times[load], transistor_times[load])]
+        print(f"settle_error{suffix}_pct = {worst(errors):.4g}")
+        for name, transistor, model in zip(NAMES, transistor_times[load], model_times[load]):
+            print(f"transistor_settle_{name}{suffix}_us = {transistor * 1e6:.4g}")
+            print(f"model_settle_{name}{suffix}_us = {model * 1e6:.4g}")
     if at_reference:
         for name in RIPPLE_HZ:
             measured = transistor_psrr[f"psrr_{name}_db"]

@@ -226,15 +226,17 @@ measured gain's real part.
 Model bench
 -----------
 
-The command bench ``model`` (benches/model.py) runs once per corner and load in its run folder. It reads the load
-under test from SIGNOFF_CLOAD (20 pF unless set). It simulates the blocks at 20 pF (model_blocks.sp, model_wake.sp,
+The command bench ``model`` (benches/model.py) runs once per corner in its run folder. It reads the load under test
+from SIGNOFF_CLOAD (20 pF unless set), and at 20 pF it also tests 5 and 50 pF. It simulates the blocks at 20 pF (model_blocks.sp, model_wake.sp,
 model_force.sp, model_loop.sp at 10, 20 and 40 pF, model_steps.sp, model_sink.sp), sets WINDUP by ten runs of the
 wrapper into 40 pF, and writes the parameter file with CLOAD set to the load under test. It then runs the wrapper in
 Icarus and the transistors (model_settle.sp) through the same four changes. These are the changes of the settle
 bench: 0.3 to 1.3 V, 1.3 to 0.3 V, 0.6 to 1.6 V and 1.6 to 0.6 V through tdi, tck and tld at 10 MHz with the 40 ns
 load pulse, 10 kohm sources and 1 Mohm. On both waveforms one function takes the final value as the mean from 3.1 to
 3.3 us after the load edge and times the last exit from the 1 mV band from the load edge. settle_error_pct is the
-largest of the four differences, model minus transistors over transistors, with its sign.
+largest of the four differences, model minus transistors over transistors, with its sign, and settle_error_5p_pct
+and settle_error_50p_pct are the same at 5 and 50 pF. The transistor runs take no parameter of the model, so they
+run beside the block runs, one ngspice process each.
 
 At 20 pF the bench also runs the supply rejection on both (a 10 mV sine on vdda, read at the pad by correlation
 over 20 us of whole periods, against model_psrr.sp). At any other load it leaves the rejection out and prints a
@@ -294,10 +296,11 @@ Settling to 1 mV in us, transistors and model, at tt, with the parameters taken 
      -
 
 All three columns come from one run, ``signoff sim -j 2 signoff/sopab.toml model --corner tt``, which ran the bench
-at 20 pF and at the loads of the rows. The run at 20 pF took 5.4 minutes on one core of a busy machine: 2.5 minutes
-in the transistors' settle run, 1.8 minutes in the other block runs, 24 s to set WINDUP and 28 s for the model's
-supply rejection. The runs at 5 and 50 pF leave out the rejection. The rows model_agreement (locked,
-20 pF), model_agreement_5p and model_agreement_50p hold settle_error_pct within 10 %. At 20 pF and below the falls
+at 20 pF and at the loads of the rows, one after another on one core of a busy machine. The run at 20 pF took 5.4
+minutes: 2.5 minutes in the transistors' settle run, 1.8 minutes in the other block runs, 24 s to set WINDUP and
+28 s for the model's supply rejection. The bench now runs the three loads' transistor settle runs and the
+rejection beside the block runs in one run at 20 pF. The rows model_agreement (locked, 20 pF), model_agreement_5p
+and model_agreement_50p hold settle_error_pct, settle_error_5p_pct and settle_error_50p_pct within 10 %. At 20 pF and below the falls
 carry the largest errors. At 50 pF both falls are sink-limited and end with an undershoot.
 
 Supply rejection in dB at 20 pF, whole path for the transistors and the model with channel 0 at 0.95 V, same run as
