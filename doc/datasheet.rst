@@ -664,8 +664,9 @@ every clear.
 Curves
 ------
 
-Each curve is drawn by `make plots` (doc/plots.py, run on 2026-12-25) from the bench runs it names, with the core simulated from its
-extracted layout.
+Each curve is drawn by doc/plots.py from the bench runs it names, with the core simulated from its extracted
+layout. The curves below come from the run folders of the CI run on 2026-12-26; `make plots` reruns the same
+benches and draws them again.
 
 .. image:: settle.png
 
