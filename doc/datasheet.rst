@@ -459,12 +459,12 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
      - real-number model's 1 mV settling time against the transistors' with the smallest tester load, its parameters taken at 20 pF
      - within 10 %
      - 3.489 %
-     - ff_hot cload=5p, model against extracted core
+     - ff_hot, model against extracted core
    * - model_agreement_50p
      - real-number model's 1 mV settling time against the transistors' with the largest tester load, its parameters taken at 20 pF
      - within 10 %
      - 7.493 %
-     - ff_hot cload=50p, model against extracted core
+     - ff_hot, model against extracted core
    * - model_force_node
      - a 10 kohm node at 1.2 V forced from 0.6 V on the pad, the model's node voltage minus the transistors'
      - within 5 mV

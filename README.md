@@ -90,8 +90,8 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
 | sopab: model_psrr_100k | model.psrr_100k_error_db | within 3 dB | 0.06646 | -0.1405 | 1.043 | model against extracted core | met |
 | sopab: model_psrr_1m | model.psrr_1m_error_db | within 3 dB | -1.139 | -1.592 | -0.8902 | model against extracted core | met |
 | sopab: model_psrr_10m | model.psrr_10m_error_db | within 3 dB | -0.4606 | -0.4092 | -0.5438 | model against extracted core | met |
-| sopab: model_agreement_5p | model.settle_error_pct | within 10 % | 1.809 | 1.674 | 3.489 | model against extracted core | met |
-| sopab: model_agreement_50p | model.settle_error_pct | within 10 % | -2.294 | 1.966 | 7.493 | model against extracted core | met |
+| sopab: model_agreement_5p | model.settle_error_5p_pct | within 10 % | 1.809 | 1.674 | 3.489 | model against extracted core | met |
+| sopab: model_agreement_50p | model.settle_error_50p_pct | within 10 % | -2.294 | 1.966 | 7.493 | model against extracted core | met |
 | sopab: model_force_node | model.force_node_error_mv | within 5 mV | 0.9643 | -2.644 | 2.417 | model against extracted core | met |
 | sopab: force_path | forcepath.path_ohm | at most 5000 ohm | 2983 | 3759 | 3026 | extracted core | met |
 | sopab: force_calibration | forcepath.calibration_pct | within 10 % | 0.00184 | -29.37 | 18.35 | extracted core | pending |
