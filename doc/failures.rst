@@ -207,6 +207,14 @@ The co-simulated register loads once a run
   After 'reset' the d_cosim instance reported no inputs or outputs, so Icarus cannot be loaded a second time in one
   ngspice run. The start-up bench runs every case in one transient, with both supplies switched off between cases.
 
+Start-up bench as CI's longest path
+  One 3.5 ms transient held every start-up case and took about 13 minutes at ss_cold, longer than any other bench by
+  far. The sequence is now four decks, each with its own load of the register: the slow vddl ramp with the pd
+  events, the 1 us ramps, and the 1 ms vdda ramp with vddl first and with vdda first. benches/startup.py runs them
+  side by side and prints every deck's figures, so every case and row stays. Alone at ss_cold the bench took 6.5
+  minutes (`signoff sim`), and 13 minutes in the CI run of 2026-12-26, where it shares the cores with every other
+  bench.
+
 Start-up bench began in a state that no supply gives
   The first start-up bench set vdda to its full value at time 0 with 'uic', every node but two latches at 0, and
   gave most_closed of 2 at tt. The likely cause, read from the circuit and not traced in a waveform: the monitor's
