@@ -238,7 +238,9 @@ simulated from its extracted layout and the other blocks from their schematics, 
      - high
      - Fixed. The core is powered down in force exactly as with pd (pd_h is pd or hold, shifted), so the drawn
        core keeps its ports and its layout. The force switch's PMOS has a well of its own that follows the higher
-       of vdda and drv. Leaving force is a wake-up.
+       of vdda and drv. Leaving force is a wake-up. The force switch is ten times a channel switch, wider than the
+       two to four times first planned, since a channel switch alone reaches 4.3 kohm at sf_hot (Design failures,
+       Force path above 5 kohm at 3.0 V and 125 C).
      - forceoff off_na at 125 C: 12.8 / 11.0 / 18.2 nA; forceexit exit_us: 5.17 / 7.31 / 3.87 us; leakage with
        the force switch: 42.6 / 37.9 / 55.7 nA; force_well fault fails leakage
    * - The model's ports were one-way reals, so neither pad nor ain could be driven from two sides, and a node
