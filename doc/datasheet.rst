@@ -135,9 +135,10 @@ switch stays open with the pad at 3.6 V over a 3.0 V vdda while the buffer is do
 4. Force the node anywhere from 0.3 to 1.6 V. While the tester drives, the node sits at the source voltage less
    the path's drop, the current times the path resistance below.
 5. Disconnect the source from the pad before the load pulse that leaves force.
-6. Load any observe word. Its rising edge opens the force switch (and the channel, for another channel), its
-   falling edge closes the new channel and releases the buffer. Leaving force is a wake-up of the buffer: the pad
-   is within 1 mV of its final value within the force_exit row's time, at most 10 us.
+6. Load any observe word. Its rising edge opens the force switch and the channel switch, and its falling edge
+   closes the channel that the word names (the same one, if it names the forced channel) and releases the buffer.
+   Leaving force is a wake-up of the buffer: the pad is within 1 mV of its final value within the force_exit row's
+   time, at most 10 us.
 
 The forced range is the observed range. The channel switches' PMOS wells sit on vdda, so a node cannot be forced
 above vdda.
