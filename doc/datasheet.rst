@@ -326,76 +326,6 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
      - at most 0
      - 0
      - no corner, routed register
-   * - vlok_trip_up
-     - vddl at which the monitor releases, below the lowest vddl of 1.08 V with 80 mV to spare
-     - at most 1 V
-     - 0.8947 V
-     - ss_cold, schematic
-   * - vlok_trip_down
-     - vddl at which the monitor holds everything again, no lower than half of the nominal vddl
-     - at least 0.6 V
-     - 0.6923 V
-     - ff_hot, schematic
-   * - vlok_hysteresis
-     - trip-point hysteresis, so that ripple on a slow vddl ramp cannot toggle the reset
-     - at least 20 mV
-     - 70.64 mV
-     - ss_cold, schematic
-   * - vlok_idle
-     - monitor current from vdda with vddl present
-     - at most 1 uA
-     - 0.2761 uA
-     - ff_hot, schematic
-   * - shifter_rise
-     - select input to switch enable, closing, within half of the shortest tck high time
-     - at most 20 ns
-     - 2.05 ns
-     - ss_cold, schematic
-   * - shifter_fall
-     - select input to switch enable, opening, within half of the shortest tck high time
-     - at most 20 ns
-     - 1.015 ns
-     - ss_cold, schematic
-   * - shifter_reset
-     - monitor reset to switch open with the select input still high
-     - at most 20 ns
-     - 0.893 ns
-     - ss_cold, schematic
-   * - switch_ron
-     - largest on-resistance of a channel switch from 0.3 to 1.6 V, half of the largest source impedance
-     - at most 5000 ohm
-     - 3208 ohm
-     - ss_cold, schematic
-   * - core_current
-     - core supply current after a 1 us vdda ramp with pd low, buffer following 0.95 V; near zero if the bias does not start, above 1 mA if its start-up kick stays on
-     - 150 to 600 uA
-     - 204.4 uA
-     - ss_cold temp=-40, extracted core
-   * - pad_rs
-     - series resistor from the buffer to the pad
-     - at most 100 ohm
-     - 88.65 ohm
-     - ss_cold, schematic
-   * - pad_rsn
-     - sense-line resistor, which limits the current of the sense clamps into the input gate
-     - at least 500 ohm
-     - 934.1 ohm
-     - ff_hot, schematic
-   * - esd_gate
-     - peak of the input pair's gate (the sense line) over vssa during a 2 kV human-body discharge of either polarity into the unpowered pad, with the kit's rail clamp on vdda
-     - at most 5.3 V
-     - 3.195 V
-     - ff_hot, extracted core
-   * - esd_drv_vdda
-     - peak across the output PMOS, drv to vdda, during a 2 kV human-body discharge of either polarity into the unpowered pad
-     - at most 5.3 V
-     - 3.067 V
-     - ss_cold, extracted core
-   * - esd_drv_vssa
-     - peak across the output NMOS sink, drv to vssa, during a 2 kV human-body discharge of either polarity into the unpowered pad
-     - at most 5.3 V
-     - 3.291 V
-     - ff_hot, extracted core
    * - sink_saturation
      - output sink's Vds above its Vdsat with the pad at 0.3 V, from a replica read at the core's nodes
      - at least 100 mV
@@ -511,6 +441,76 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
      - at most 1
      - 1
      - tt, extracted core
+   * - vlok_trip_up
+     - vddl at which the monitor releases, below the lowest vddl of 1.08 V with 80 mV to spare
+     - at most 1 V
+     - 0.8947 V
+     - ss_cold, schematic
+   * - vlok_trip_down
+     - vddl at which the monitor holds everything again, no lower than half of the nominal vddl
+     - at least 0.6 V
+     - 0.6923 V
+     - ff_hot, schematic
+   * - vlok_hysteresis
+     - trip-point hysteresis, so that ripple on a slow vddl ramp cannot toggle the reset
+     - at least 20 mV
+     - 70.64 mV
+     - ss_cold, schematic
+   * - vlok_idle
+     - monitor current from vdda with vddl present
+     - at most 1 uA
+     - 0.2761 uA
+     - ff_hot, schematic
+   * - shifter_rise
+     - select input to switch enable, closing, within half of the shortest tck high time
+     - at most 20 ns
+     - 2.05 ns
+     - ss_cold, schematic
+   * - shifter_fall
+     - select input to switch enable, opening, within half of the shortest tck high time
+     - at most 20 ns
+     - 1.015 ns
+     - ss_cold, schematic
+   * - shifter_reset
+     - monitor reset to switch open with the select input still high
+     - at most 20 ns
+     - 0.893 ns
+     - ss_cold, schematic
+   * - switch_ron
+     - largest on-resistance of a channel switch from 0.3 to 1.6 V, half of the largest source impedance
+     - at most 5000 ohm
+     - 3208 ohm
+     - ss_cold, schematic
+   * - core_current
+     - core supply current after a 1 us vdda ramp with pd low, buffer following 0.95 V; near zero if the bias does not start, above 1 mA if its start-up kick stays on
+     - 150 to 600 uA
+     - 204.4 uA
+     - ss_cold temp=-40, extracted core
+   * - pad_rs
+     - series resistor from the buffer to the pad
+     - at most 100 ohm
+     - 88.65 ohm
+     - ss_cold, schematic
+   * - pad_rsn
+     - sense-line resistor, which limits the current of the sense clamps into the input gate
+     - at least 500 ohm
+     - 934.1 ohm
+     - ff_hot, schematic
+   * - esd_gate
+     - peak of the input pair's gate (the sense line) over vssa during a 2 kV human-body discharge of either polarity into the unpowered pad, with the kit's rail clamp on vdda
+     - at most 5.3 V
+     - 3.195 V
+     - ff_hot, extracted core
+   * - esd_drv_vdda
+     - peak across the output PMOS, drv to vdda, during a 2 kV human-body discharge of either polarity into the unpowered pad
+     - at most 5.3 V
+     - 3.067 V
+     - ss_cold, extracted core
+   * - esd_drv_vssa
+     - peak across the output NMOS sink, drv to vssa, during a 2 kV human-body discharge of either polarity into the unpowered pad
+     - at most 5.3 V
+     - 3.291 V
+     - ff_hot, extracted core
    * - pm_50p
      - loop phase margin of the core as a unity follower through the pad network, 50 pF and 1 Mohm at the pad, lowest over every 0 dB crossing
      - at least 55 deg

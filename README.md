@@ -64,20 +64,6 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
 | sopab: flow_setup | flow.setup_slack_ns | at least 0 ns | 8.28 |  |  | routed register | met |
 | sopab: flow_hold | flow.hold_slack_ns | at least 0 ns | 0.1922 |  |  | routed register | met |
 | sopab: flow_violations | flow.violations | at most 0 | 0 |  |  | routed register | met |
-| sopab: vlok_trip_up | vlok.trip_up_v | at most 1 V | 0.8707 | 0.8947 | 0.8103 | schematic | met |
-| sopab: vlok_trip_down | vlok.trip_down_v | at least 0.6 V | 0.7782 | 0.824 | 0.6923 | schematic | met |
-| sopab: vlok_hysteresis | vlok.hysteresis_mv | at least 20 mV | 92.59 | 70.64 | 118 | schematic | met |
-| sopab: vlok_idle | vlok.idle_ua | at most 1 uA | 0.2504 | 0.2122 | 0.2761 | schematic | met |
-| sopab: shifter_rise | shifter.rise_ns | at most 20 ns | 1.632 | 2.05 | 1.614 | schematic | met |
-| sopab: shifter_fall | shifter.fall_ns | at most 20 ns | 0.608 | 1.015 | 0.455 | schematic | met |
-| sopab: shifter_reset | shifter.reset_ns | at most 20 ns | 0.806 | 0.893 | 0.753 | schematic | met |
-| sopab: switch_ron | switch.ron_ohm | at most 5000 ohm | 2622 | 3208 | 2684 | schematic | met |
-| sopab: core_current | bias.idd_ua | 150 to 600 uA | 236 to 369.7 | 204.4 to 323.3 | 277.3 to 430.4 | extracted core | met |
-| sopab: pad_rs | padnet.rs_ohm | at most 100 ohm | 81.45 | 88.65 | 74.77 | schematic | met |
-| sopab: pad_rsn | padnet.rsn_ohm | at least 500 ohm | 1017 | 1107 | 934.1 | schematic | met |
-| sopab: esd_gate | esd.gate_v | at most 5.3 V | 2.765 | 2.472 | 3.195 | extracted core | met |
-| sopab: esd_drv_vdda | esd.drv_vdda_v | at most 5.3 V | 2.904 | 3.067 | 2.736 | extracted core | met |
-| sopab: esd_drv_vssa | esd.drv_vssa_v | at most 5.3 V | 3.01 | 2.867 | 3.291 | extracted core | met |
 | sopab: sink_saturation | op.sink_margin_mv | at least 100 mV | 157.9 | 186.8 | 112.1 | extracted core | met |
 | sopab: saturation | op.sat_margin_mv | at least 100 mV | 156.7 | 114.8 | 165.8 | extracted core | met |
 | sopab: bias_current | startup.bias_ua | 2 to 8 uA | 4.187 to 4.188 | 2.964 to 2.965 | 6.167 to 6.167 | extracted core | met |
@@ -101,6 +87,20 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
 | sopab: force_exit | forceexit.exit_us | at most 10 us | 5.166 | 7.308 | 3.873 | extracted core | met |
 | sopab: force_entry | forceexit.entry_pc | at most 0.1 pC | 0.02709 | 0.02863 | 0.02758 | extracted core | met |
 | sopab: force_most_closed | forceexit.most_closed | at most 1 | 1 | 1 | 1 | extracted core | met |
+| sopab: vlok_trip_up | vlok.trip_up_v | at most 1 V | 0.8707 | 0.8947 | 0.8103 | schematic | met |
+| sopab: vlok_trip_down | vlok.trip_down_v | at least 0.6 V | 0.7782 | 0.824 | 0.6923 | schematic | met |
+| sopab: vlok_hysteresis | vlok.hysteresis_mv | at least 20 mV | 92.59 | 70.64 | 118 | schematic | met |
+| sopab: vlok_idle | vlok.idle_ua | at most 1 uA | 0.2504 | 0.2122 | 0.2761 | schematic | met |
+| sopab: shifter_rise | shifter.rise_ns | at most 20 ns | 1.632 | 2.05 | 1.614 | schematic | met |
+| sopab: shifter_fall | shifter.fall_ns | at most 20 ns | 0.608 | 1.015 | 0.455 | schematic | met |
+| sopab: shifter_reset | shifter.reset_ns | at most 20 ns | 0.806 | 0.893 | 0.753 | schematic | met |
+| sopab: switch_ron | switch.ron_ohm | at most 5000 ohm | 2622 | 3208 | 2684 | schematic | met |
+| sopab: core_current | bias.idd_ua | 150 to 600 uA | 236 to 369.7 | 204.4 to 323.3 | 277.3 to 430.4 | extracted core | met |
+| sopab: pad_rs | padnet.rs_ohm | at most 100 ohm | 81.45 | 88.65 | 74.77 | schematic | met |
+| sopab: pad_rsn | padnet.rsn_ohm | at least 500 ohm | 1017 | 1107 | 934.1 | schematic | met |
+| sopab: esd_gate | esd.gate_v | at most 5.3 V | 2.765 | 2.472 | 3.195 | extracted core | met |
+| sopab: esd_drv_vdda | esd.drv_vdda_v | at most 5.3 V | 2.904 | 3.067 | 2.736 | extracted core | met |
+| sopab: esd_drv_vssa | esd.drv_vssa_v | at most 5.3 V | 3.01 | 2.867 | 3.291 | extracted core | met |
 | sopab_core: pm_50p | coreloop.pm_50p_deg | at least 55 deg | 72.09 | 75.66 | 67.7 | extracted core | met |
 
 <!-- end of results -->
