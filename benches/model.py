@@ -2,7 +2,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import stimulus  # noqa: E402
+from runs import finish, run, start  # noqa: E402
 
 ROOT = Path.cwd()
 BENCHES = Path(__file__).resolve().parent
@@ -275,33 +275,6 @@ def read_columns(path, columns):
 
 # RUNS
 
-def start(command, log, folder):
-    """Starts a tool in the run folder with its output in log."""
-    stream = open(folder / log, "w")
-    return command, folder / log, stream, subprocess.Popen(command, cwd=folder, stdout=stream,
-                                                           stderr=subprocess.STDOUT)
-
-
-def finish(started):
-    """Waits for a tool; a failure or an error line stops the bench."""
-    command, log, stream, process = started
-    code = process.wait()
-    stream.close()
-    text = log.read_text(errors="replace")
-    errors = [line for line in text.split("\n") if re.search(
-        r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|aborted|Timestep too small|no such vector|failed!|"
-        r"Unable to open|cannot open|Undefined parameter|not a valid", line)]
-    if code or errors:
-        cause = errors[0].strip() if errors else f"exit {code}"
-        raise RuntimeError(f"{command[0]} failed in {log}: {cause}")
-    return text
-
-
-def run(command, log, folder):
-    """Runs a tool in the run folder with its output in log; a failure or an error line stops the bench."""
-    return finish(start(command, log, folder))
-
-
 def ngspice(deck, folder, name=None, replace=(), background=False):
     """Copies a deck of benches/ into the run folder, where it finds model.spice, and runs it; name and replace
     give a variant of the deck its own file and text. In the background it returns the started run for finish()."""
@@ -405,13 +378,14 @@ def main(background):
 
     # TRANSISTORS
     # The transistor runs take no parameter of the model, so they run beside the block runs.
-    others = OTHER_LOADS if at_reference else ()
-    settles = {cload: ngspice("model_settle.sp", folder, background=True)}
-    for load in others:
-        name = f"settle_{round(load * 1e12)}p"
-        settles[load] = ngspice("model_settle.sp", folder, f"model_{name}.sp", [
-            (".include model.stim", f".include model.stim\n.param cload={load:g}"), ("settle.txt", f"{name}.txt")],
-            background=True)
+    # the load under test takes the decks' own names, and each other load a suffix of its own
+    tags = {cload: ""}
+    tags.update({load: f"_{round(load * 1e12)}p" for load in (OTHER_LOADS if at_reference else ())})
+    settles = {}
+    for load, tag in tags.items():
+        variant = [(".include model.stim", f".include model.stim\n.param cload={load:g}"),
+                   ("settle.txt", f"settle{tag}.txt")] if tag else []
+        settles[load] = ngspice("model_settle.sp", folder, f"model_settle{tag}.sp", variant, background=True)
     background += settles.values()
     if at_reference:
         psrr_run = ngspice("model_psrr.sp", folder, background=True)
@@ -501,8 +475,8 @@ def main(background):
 
     # MODEL
     model_times = {}
-    for load in settles:
-        name = "model_settle" if load == cload else f"model_settle_{round(load * 1e12)}p"
+    for load, tag in tags.items():
+        name = f"model_settle{tag}"
         (folder / f"{name}.params").write_text("".join(f"{key} {value:.9g}\n" for key, value in
                                                       dict(parameters, CLOAD=load).items()))
         time, pad, _ = model_run(folder, name, "settle.events", stop, supply, parameters=f"{name}.params")
@@ -529,16 +503,14 @@ def main(background):
     transistor_times = {}
     for load, started in settles.items():
         finish(started)
-        name = "settle" if load == cload else f"settle_{round(load * 1e12)}p"
-        settle_data = read_columns(folder / f"{name}.txt", 2)
+        settle_data = read_columns(folder / f"settle{tags[load]}.txt", 2)
         transistor_times[load] = [settling_time(settle_data[:, 0], settle_data[:, 1], edges[k])
                                   for k in range(len(ORDER)) if MEASURED[k]]
     if at_reference:
         transistor_psrr = printed_values(finish(psrr_run), [f"psrr_{name}_db" for name in RIPPLE_HZ])
 
     # FIGURES
-    for load in settles:
-        suffix = "" if load == cload else f"_{round(load * 1e12)}p"
+    for load, suffix in tags.items():
         errors = [100 * (model - transistor) / transistor
                   for model, transistor in zip(model_times[load], transistor_times[load])]
         print(f"settle_error{suffix}_pct = {worst(errors):.4g}")

@@ -1,19 +1,19 @@
 #!/usr/bin/env python3
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path.cwd()
 BENCHES = Path(__file__).resolve().parent
 
+sys.path.insert(0, str(BENCHES))
+from runs import FAILED, finish, run, start  # noqa: E402
+
 # The sequence of supply ramps and power-down events, split into decks that run side by side, each with its own
 # load of the register.
 DECKS = ("startup_pd", "startup_fast", "startup_slow_vddl", "startup_slow_vdda")
 FIGURES = ("startup_us", "wake_pad_mv", "most_closed", "bias_ua")
-FAILED = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|aborted|Timestep too small|no such vector|failed!|"
-                    r"Unable to open|cannot open|Undefined parameter|not a valid|simulation\(s\) aborted")
 
 
 def prepare(folder):
@@ -31,10 +31,8 @@ def prepare(folder):
         (place / "tap.spice").write_text(tap)
         for name in ("startup.inc", "startup_measure.inc", f"{deck}.stim", f"{deck}.sp"):
             (place / name).write_text((BENCHES / name).read_text())
-        done = subprocess.run(["iverilog", "-g2012", "-o", str(place / "sopab_tap.vvp"), str(ROOT / "rtl/sopab_tap.sv")],
-                              capture_output=True, text=True)
-        if done.returncode:
-            raise RuntimeError(f"iverilog failed: {done.stderr.strip()}")
+        run(["iverilog", "-g2012", "-o", str(place / "sopab_tap.vvp"), str(ROOT / "rtl/sopab_tap.sv")],
+            "iverilog_tap.log", place)
 
 
 def figures(text, deck):
@@ -53,21 +51,17 @@ def figures(text, deck):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     prepare(folder)
-    runs = {}
-    for deck in DECKS:
-        log = open(folder / deck / f"{deck}.log", "w")
-        runs[deck] = (subprocess.Popen(["ngspice", "-b", f"{deck}.sp"], cwd=folder / deck, stdout=log,
-                                       stderr=subprocess.STDOUT), log)
-    failed = []
-    for deck, (process, log) in runs.items():
-        code = process.wait()
-        log.close()
-        if code:
-            failed.append(f"{deck}: ngspice exit {code}")
+    started = {deck: start(["ngspice", "-b", f"{deck}.sp"], f"{deck}.log", folder / deck) for deck in DECKS}
+    texts, failed = {}, []
+    for deck, running in started.items():
+        try:
+            texts[deck] = finish(running)
+        except RuntimeError as error:
+            failed.append(f"{deck}: {error}")
     if failed:
         raise RuntimeError("; ".join(failed))
     for deck in DECKS:
-        for name, value in figures((folder / deck / f"{deck}.log").read_text(errors="replace"), deck):
+        for name, value in figures(texts[deck], deck):
             print(f"{name} = {value:.6g}")
 
 
