@@ -207,6 +207,11 @@ The co-simulated register loads once a run
   After 'reset' the d_cosim instance reported no inputs or outputs, so Icarus cannot be loaded a second time in one
   ngspice run. The start-up bench runs every case in one transient, with both supplies switched off between cases.
 
+Start-up decks without the force switch
+  The first run of the split start-up bench at ss_cold stopped at once with "unknown subckt ... sopab_force" in all
+  four decks, because a command bench's netlist holds only the cells on its own cell list. sopab_force is now on the
+  start-up bench's list, as on the model bench's.
+
 Start-up bench as CI's longest path
   One 3.5 ms transient held every start-up case and took about 13 minutes at ss_cold, longer than any other bench by
   far. The sequence is now four decks, each with its own load of the register: the slow vddl ramp with the pd
