@@ -22,6 +22,8 @@ module sopab_tap (
     logic       framed;
     logic [8:0] selection;
     logic       forced;
+    logic       leaving;  // a framed load while forced that does not force again
+    logic       slipped;  // a load after any other count while forced
     logic [9:0] loaded;   // {force, park, sel}, taken on the rising edge of tck
     logic [9:0] closed;   // taken on the falling edge of tck
     logic       changing; // a load enters or leaves force
@@ -31,9 +33,16 @@ module sopab_tap (
     // DECODE
     // A word of any other length parks, so a framing slip shows at the pad. Force acts only on the selection
     // that is closed now, so the force switch never meets a newly closed channel.
+    // Leaving force parks whatever the word names: the buffer wakes with its input on vssa, and the waking input
+    // pair's charge (about 0.5 pC) never reaches the node that was forced. The tester selects its channel once
+    // the buffer is up.
+    // While forced, the tester holds the pad, so a parked input would not show a framing slip. Such a load
+    // keeps every output as it is instead, and only pd or por releases the node.
     assign framed = count == 3'(WORD);
     assign selection = !framed ? PARKED : shift[3] ? 9'(1) << shift[2:0] : PARKED;
     assign forced = framed && shift[4] && selection == loaded[8:0];
+    assign leaving = loaded[9] && framed && !forced;
+    assign slipped = loaded[9] && !framed;
 
     // SHIFT AND LOAD
     always_ff @(posedge tck or posedge clear) begin
@@ -42,8 +51,11 @@ module sopab_tap (
             count  <= '0;
             loaded <= {1'b0, PARKED};
         end else if (tld) begin
-            count  <= '0;
-            loaded <= {forced, selection};
+            count <= '0;
+            if (leaving)
+                loaded <= {1'b0, PARKED};
+            else if (!slipped)
+                loaded <= {forced, selection};
         end else begin
             shift <= {shift[3:0], tdi};
             if (count <= 3'(WORD))
