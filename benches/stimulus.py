@@ -95,8 +95,14 @@ def main(folder):
     write(folder / "power.stim", [(10e-6, 8 | 3, HIGH)])
 
     # DISTURB
-    # ch1 0.3 V, then ch2 1.3 V and back to ch1, 7 us apart
-    write(folder / "disturb.stim", [(3e-6 + n * 7e-6, 8 | channel, HIGH) for n, channel in enumerate([1, 2, 1])])
+    # ch1 0.3 V 10 us after pd falls, then ch2 1.3 V and back to ch1, 7 us apart, so each final value is read
+    # before the next word's clocks
+    write(folder / "disturb.stim", [(10.2e-6, 8 | 1, HIGH), (14.2e-6, 8 | 2, HIGH), (21.2e-6, 8 | 1, HIGH)])
+
+    # NODE BUMP
+    # ch3 0.6 V 10 us after pd falls, then ch4 1.6 V and back to ch3. A measured change gets 5 us, so the node has
+    # recovered and the final value is read before the next word.
+    write(folder / "node_bump.stim", [(10.2e-6, 8 | 3, HIGH), (13.2e-6, 8 | 4, HIGH), (18.2e-6, 8 | 3, HIGH)])
 
     # FORCE EXIT
     # channel 2 observed, forced, then channel 6 observed
