@@ -10,9 +10,9 @@ vdda vdda 0 {vdd}
 vddl vddl 0 {vddl}
 
 * OBSERVED NODES
-* the open channel 1 carries the aggressor, 1 Vpp about mid-range; the selected channel 0 is quiet
+* the open channel 1 carries the aggressor, 1 Vpp at 1 MHz about mid-range; the selected channel 0 is quiet
 vs0 s0 0 0.95
-vs1 s1 0 0.95 ac 1
+vs1 s1 0 sin(0.95 0.5 1meg)
 vs2 s2 0 0.7
 vs3 s3 0 0.95
 vs4 s4 0 1.1
@@ -36,8 +36,19 @@ rload pad 0 1meg
 
 .control
 set num_threads=1
-ac lin 1 1meg 1meg
-let ft = db(v(pad))
+save v(pad)
+tran 1n 6u 0 1n
+
+* PAD AMPLITUDE AT 1 MHZ
+* correlated with the tone over the last five whole periods, after the first microsecond; the pad's own offset
+* and the solver's slow errors fall out
+linearize v(pad)
+let inside = (time ge 1u) and (time lt 6u)
+let phase = 2 * pi * 1meg * time
+let in_phase = mean(v(pad) * sin(phase) * inside) / mean(inside)
+let quadrature = mean(v(pad) * cos(phase) * inside) / mean(inside)
+let amplitude = 2 * sqrt(in_phase^2 + quadrature^2)
+let ft = 20 * log10(amplitude / 0.5)
 echo "ft_db = $&ft"
 .endc
 .end
