@@ -48,15 +48,16 @@ rload pad 0 1meg
 .control
 set num_threads=1
 save v(pad)
-tran 0.5n 24.5u 0 1n
+tran 0.5n 28.2u 0 1n
 
 * LARGEST DISTANCE FROM THE FINAL VALUE, 2 TO 4 US AFTER THE LOAD EDGE
-* The final value is the mean over 5 to 7 us, 32 periods of the clock ripple.
+* The final value is the mean over 4.4 to 6.4 us, 32 periods of the clock ripple, which ends before the next
+* word's first clock.
 let worst = 0
 foreach k 1 2
   let tl = tload$k
-  let tf0 = tl + 5u
-  let tf1 = tl + 7u
+  let tf0 = tl + 4.4u
+  let tf1 = tl + 6.4u
   meas tran vfinal avg v(pad) from=$&tf0 to=$&tf1
   let tw0 = tl + 2u
   let tw1 = tl + 4u
