@@ -26,6 +26,8 @@ BANDS = (("100 kHz", "f100k_db"), ("1 MHz", "f1m_db"), ("10 MHz", "f10m_db"), ("
          ("anywhere from DC to 100 MHz", "worst_db"))
 # the pad may move 1 mV from its final value
 PAD_BAND_MV = 1.0
+# vdda from 3.0 to 3.6 V, so no tone on it is larger than the supply range
+SUPPLY_RANGE_MVPP = 600.0
 
 
 class ResultError(Exception):
@@ -234,7 +236,8 @@ def figures_table(configs):
 
 
 def disturbance_table(folder):
-    """Lowest rejection of the three corners in each band, and the tone on vdda that moves the pad by 1 mV."""
+    """Lowest rejection of the three corners in each band, and the tone on vdda that moves the pad by 1 mV, at most
+    the supply range."""
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 34 33 33", "", "   * - Band",
              "     - Lowest rejection", "     - Largest tone on vdda"]
     figures = {corner: printed(folder, "psrr", corner) for corner in CORNERS}
@@ -246,7 +249,10 @@ def disturbance_table(folder):
             readings.append((figures[corner][name], corner))
         lowest, corner = min(readings)
         tone_mvpp = 2 * PAD_BAND_MV * 10 ** (lowest / 20)
-        tone = f"{tone_mvpp / 1000:.2g} Vpp" if tone_mvpp >= 1000 else f"{tone_mvpp:.3g} mVpp"
+        if tone_mvpp > SUPPLY_RANGE_MVPP:
+            tone = f"the supply range, {SUPPLY_RANGE_MVPP:.0f} mVpp"
+        else:
+            tone = f"{tone_mvpp:.3g} mVpp"
         lines += [f"   * - {band}", f"     - {lowest:.1f} dB ({corner})", f"     - {tone}"]
     return lines
 

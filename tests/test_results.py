@@ -142,8 +142,16 @@ class Rendering(unittest.TestCase):
             self.assertEqual(results.main(["signoff/amp.toml"]), 0)
             # 40 dB keeps a 1 mV band against 100 mV of peak, 200 mVpp
             self.assertEqual(self.band("anywhere from DC to 100 MHz")[1:], [f"40.0 dB ({lowest})", "200 mVpp"])
-            # 50 dB at 100 kHz: 632 mVpp
-            self.assertEqual(self.band("100 kHz")[1:], [f"50.0 dB ({lowest})", "632 mVpp"])
+            # 50 dB at 100 kHz would allow 632 mVpp, more than the supply range of 600 mVpp
+            self.assertEqual(self.band("100 kHz")[1:], [f"50.0 dB ({lowest})", "the supply range, 600 mVpp"])
+
+    def test_tone_just_inside_the_supply_range(self):
+        self.write([("gain", "tt", 60.0)], [{"name": "gain", "status": "pass"}])
+        # 49 dB keeps 564 mVpp, inside the supply range; 49.6 dB would be 604 mVpp, beyond it
+        for worst_db, text in ((39.0, "564 mVpp"), (39.6, "the supply range, 600 mVpp")):
+            self.rejection({corner: worst_db for corner in results.CORNERS})
+            self.assertEqual(results.main(["signoff/amp.toml"]), 0)
+            self.assertEqual(self.band("100 kHz")[2], text)
 
     def test_garbled_rejection_fails(self):
         self.write([("gain", "tt", 60.0)], [{"name": "gain", "status": "pass"}])
