@@ -21,6 +21,7 @@ module sopab_tap_tb;
     localparam real BAND = 1e-3;
     localparam real OFFSET = 15e-3;
     localparam real PARKED_BELOW = 0.3;
+    localparam real AMUX_BAND = 1e-3;     // amux against vssa once parked and settled
     localparam real FORCE_BAND = 1e-3;    // force_v against the tester's source
     localparam real OPEN = 1e29;          // force_r at or above this is an open path
     localparam real DRIVEN_DELAY = 10.0;
@@ -71,13 +72,14 @@ module sopab_tap_tb;
 
     // COUNTS
     localparam int ONE_HOT = 0, REFERENCE = 1, CLEAR = 2, POWER_DOWN = 3, DECODED = 4, GAP = 5, ORDER = 6,
-                   SETTLING = 7, LEVEL = 8, DIRECTED = 9, FORCE_PORTS = 10, SAFETY = 11;
-    string kinds [12] = '{"at most one switch closed", "outputs against the reference", "clear opens every switch",
+                   SETTLING = 7, LEVEL = 8, DIRECTED = 9, FORCE_PORTS = 10, SAFETY = 11, HELD = 12, PARKED_INPUT = 13;
+    string kinds [14] = '{"at most one switch closed", "outputs against the reference", "clear opens every switch",
                           "buffer off in power-down and hold", "outputs after a load", "break-before-make gap",
                           "order of hold and frc", "pad settled 2 us after the load edge",
                           "pad at the requested channel", "state named by a directed case",
-                          "force ports against the forced channel", "frc only with hold, one switch, buffer off"};
-    int tally [12] = '{0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0};
+                          "force ports against the forced channel", "frc only with hold, one switch, buffer off",
+                          "pad the tester's after a load kept force", "amux on vssa after an exit or clear"};
+    int tally [14] = '{0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0};
     int checks = 0, failures = 0;
     string scenario = "power-up";
 
@@ -154,7 +156,8 @@ module sopab_tap_tb;
     logic [8:0] present = PARKED;  // {park, sel} closed now
     logic present_force = 0;
     logic [10:0] expected = 0;
-    logic [8:0] target;
+    logic framed;
+    logic [8:0] named, target;
     logic target_force;
     int requested;
     logic closing = 0;
@@ -163,6 +166,16 @@ module sopab_tap_tb;
     real load_rise, load_high;
     int events = 0;                // load edges and clear changes, which end a settling window
     real released = -1e9, woken = -1e9;
+
+    // LOAD KINDS
+    localparam int OBSERVED = 0, ENTERED = 1, KEPT = 2, SLIPPED = 3, LEFT_OTHER = 4, LEFT_SAME = 5, LEFT_PARK_WORD = 6,
+                   LEFT_FORCE_WORD = 7, LEFT_PARK = 8;
+    string load_kinds [9] = '{"observe or park", "entering force", "force word on the forced selection",
+                              "slip while forced", "exit naming another channel", "exit naming the forced channel",
+                              "exit by park or en = 0", "exit by a force word naming another selection",
+                              "exit from forced park"};
+    int load_tally [9] = '{0, 0, 0, 0, 0, 0, 0, 0, 0};
+    int load_kind;
 
     // The outputs are unknown until the monitor's first reset.
     initial begin
@@ -190,9 +203,34 @@ module sopab_tap_tb;
     always @(posedge tck)
         if (clear === 1'b0) begin
             if (tld) begin
-                target = count == 5 ? channel_table(bits[3:0]) : PARKED;
+                framed = count == 5;
+                named = framed ? channel_table(bits[3:0]) : PARKED;
+                if (!present_force) begin
+                    // observing: a slip parks, and force takes only what is closed now
+                    target = named;
+                    target_force = framed && bits[4] && named == present;
+                    load_kind = target_force ? ENTERED : OBSERVED;
+                end else if (!framed) begin
+                    // forced: a slip keeps every output
+                    target = present;
+                    target_force = 1;
+                    load_kind = SLIPPED;
+                end else if (bits[4] && named == present) begin
+                    target = present;
+                    target_force = 1;
+                    load_kind = KEPT;
+                end else begin
+                    // forced: every other word leaves force onto park
+                    target = PARKED;
+                    target_force = 0;
+                    if (present == PARKED) load_kind = LEFT_PARK;
+                    else if (bits[4]) load_kind = LEFT_FORCE_WORD;
+                    else if (!bits[3]) load_kind = LEFT_PARK_WORD;
+                    else if (named == present) load_kind = LEFT_SAME;
+                    else load_kind = LEFT_OTHER;
+                end
+                load_tally[load_kind]++;
                 requested = index(target);
-                target_force = count == 5 && bits[4] && target == present;
                 prior = present;
                 prior_force = present_force;
                 // a load that enters or leaves force opens every switch until the falling edge
@@ -203,11 +241,14 @@ module sopab_tap_tb;
                 load_rise = $realtime;
                 load_high = pulse_high;
                 events++;
-                // As in the tester procedure, a load is held to the band only once the buffer has woken.
-                if (!prior_force && !target_force && $realtime - woken >= WAKE && tester_r >= OPEN)
-                    fork check_settle(events, requested, scenario); join_none
-                if (prior_force && !target_force && tester_r >= OPEN)
-                    fork check_exit(events, requested, scenario); join_none
+                // As in the tester procedure, a load is held to the band only once the buffer has woken. A load that
+                // leaves force, or comes while the buffer still wakes, has its level read once the buffer is up.
+                if (!target_force && tester_r >= OPEN) begin
+                    if (!prior_force && $realtime - woken >= WAKE)
+                        fork check_settle(events, requested, scenario); join_none
+                    else
+                        fork check_woken(events, requested, scenario); join_none
+                end
             end else begin
                 bits = {bits[3:0], tdi};
                 if (count < 6) count++;
@@ -225,6 +266,8 @@ module sopab_tap_tb;
             closing = 0;
             if (prior_force && !target_force) woken = $realtime;
             fork check_load(events, prior, prior_force, target, target_force, load_rise, load_high, $realtime, scenario); join_none
+            if (prior_force && target_force)
+                fork check_held(events, scenario); join_none
         end
 
     // 0 to 7 for a forced channel, 8 for forced park
@@ -394,13 +437,31 @@ module sopab_tap_tb;
         check_level(channel, final_value, name);
     endtask
 
+    // amux is read inside the model, which has no port for it.
+    task automatic check_parked_input(input string name, input string what);
+        check(PARKED_INPUT, magnitude(dut.model.amux) <= AMUX_BAND, name,
+              $sformatf("amux at %0.6f V %s, expected vssa", dut.model.amux, what));
+    endtask
+
     // Leaving force is a wake-up of the buffer, so the level is read only once it has had WAKE.
-    task automatic check_exit(input int serial, input int channel, input string name);
+    task automatic check_woken(input int serial, input int channel, input string name);
         #(WAKE + REST);
         if (events != serial) return;
         if (tester_r < OPEN) return;
         check(POWER_DOWN, driven === 1'b1, name, "the buffer does not drive the pad after leaving force");
         check_level(channel, pad, name);
+        if (channel == 8) check_parked_input(name, "after leaving force");
+    endtask
+
+    // A load that keeps force, a slip among them, leaves the buffer off, the pad at the tester's source and the
+    // force ports on the forced channel. Its outputs do not move, so the force ports are read here as well.
+    task automatic check_held(input int serial, input string name);
+        #(PAD_DELAY);
+        if (events != serial) return;
+        check_force_ports();
+        check(HELD, frc === 1'b1 && driven === 1'b0 && (tester_r >= OPEN || magnitude(pad - tester_v) <= FORCE_BAND), name,
+              $sformatf("after a load that keeps force, frc = %b, driven = %b, pad at %0.6f V, tester at %0.6f V behind %g ohm",
+                        frc, driven, pad, tester_v, tester_r));
     endtask
 
     // TESTER
@@ -474,6 +535,10 @@ module sopab_tap_tb;
     endtask
 
     // WORDS
+    function automatic logic [7:0] word(input bit force_bit, enable, input int code);
+        return {3'b000, force_bit, enable, 3'(code)};
+    endfunction
+
     task automatic observe(input int channel, input int expect_channel = -1, input real load = HIGH,
                            input real rest = REST + 500.0);
         load_bits({3'b000, 2'b01, 3'(channel)}, 5, expect_channel < 0 ? channel : expect_channel, 0, load, 1, rest);
@@ -505,10 +570,12 @@ module sopab_tap_tb;
         load_bits({3'b000, 2'b10, 3'(code)}, 5, expect_channel, expect_force, load, 1, rest);
     endtask
 
-    // Leaving force is a wake-up, so the next level is read after WAKE as well.
-    task automatic leave(input int channel, input real load = HIGH);
+    // Every word that leaves force parks, and the buffer wakes on park. Once it is up, CHANNEL is loaded and must
+    // settle like any other change.
+    task automatic leave(input logic [7:0] bits, input int channel, input real load = HIGH, input int holds = 1);
         release_tester;
-        observe(channel, channel, load, WAKE + REST + 500.0);
+        load_bits(bits, 5, 8, 0, load, holds, WAKE + REST + 500.0);
+        observe(channel, channel, load);
     endtask
 
     // The tester lets go of the pad as it clears the part.
@@ -527,6 +594,21 @@ module sopab_tap_tb;
         join_none
     endtask
 
+    // A clear while forced opens every switch, and once pd or vddl is back the buffer wakes on park.
+    task automatic clear_forced(input bit use_por);
+        int start = clears;
+        pulse(use_por, 500.0, 1000.5);
+        quiet;
+        #(STEP);
+        check(DIRECTED, clears == start + 1 && outputs === state(8, 0), scenario,
+              $sformatf("{frc, hold, park, sel} = %b after %0d clears, expected %b after one",
+                        outputs, clears - start, state(8, 0)));
+        #(WAKE + REST);
+        check(POWER_DOWN, driven === 1'b1, scenario, "the buffer does not drive the pad after the clear");
+        check_level(8, pad, scenario);
+        check_parked_input(scenario, "after the clear");
+    endtask
+
     // RANDOM SEQUENCES
     int seed = 7411;
 
@@ -538,15 +620,20 @@ module sopab_tap_tb;
         logic [7:0] bits;
         real period, high, lead, load;
         int length, holds, pause, now_closed;
+        bit forcing;    // the force word of what is closed now
 
         // Force words mostly name what is closed now, so that force lands often.
         now_closed = index(present);
+        forcing = 0;
         case (pick(0, 5))
-            0, 1: bits = {3'b000, 1'b1, now_closed == 8 ? 1'b0 : 1'b1, 3'(now_closed == 8 ? pick(0, 7) : now_closed)};
+            0, 1: begin
+                bits = {3'b000, 1'b1, now_closed == 8 ? 1'b0 : 1'b1, 3'(now_closed == 8 ? pick(0, 7) : now_closed)};
+                forcing = 1;
+            end
             2, 3: bits = {3'b000, 1'b0, pick(0, 4) != 0, 3'(pick(0, 7))};
             default: bits = 8'(pick(0, 255));
         endcase
-        length = pick(0, 7) == 0 ? pick(3, 7) : 5;
+        length = pick(0, present_force ? 3 : 7) == 0 ? pick(3, 7) : 5;
         period = pick(100, 400);
         high = pick(40, period - 40);
         lead = pick(10, period - 10);
@@ -559,6 +646,11 @@ module sopab_tap_tb;
         pause = pick(0, 9) == 0 ? pick(0, length - 1) : -1;
 
 
+        // While a node is forced the tester holds the pad in half the runs. It lets go before a word of five bits
+        // that is not the force word, as the procedure has it before an exit, and holds on through any other word.
+        if (!present_force) release_tester;
+        else if (tester_r >= OPEN && pick(0, 1) == 0) connect;
+
         // Releases fall on half nanoseconds and every edge of tck on whole ones, so none coincide.
         if (pick(0, 5) == 0) pulse(pick(0, 1), pick(0, 7 * period), pick(20, 2000) + 0.5);
 
@@ -569,6 +661,7 @@ module sopab_tap_tb;
                 #(pick(100, 5000));
             end
         end
+        if (length == 5 && !forcing) release_tester;
         for (int i = 0; i < holds; i++) cycle(pick(0, 1), 1'b1, period, load, lead);
 
         case (pick(0, 9))
@@ -613,26 +706,61 @@ module sopab_tap_tb;
 
         scenario = "force every channel";
         for (int channel = 0; channel < 8; channel++) begin
+            int next;
+            next = channel % 2 ? (channel + 3) % 8 : channel;
             observe(channel);
             connect;
             force_channel(channel);
             force_channel(channel);
-            leave(channel % 2 ? (channel + 3) % 8 : channel);
+            leave(word(0, 1, next), next);
         end
+
+        // EXITS
+        scenario = "exit naming another channel";
+        observe(2);
+        connect;
+        force_channel(2);
+        leave(word(0, 1, 5), 5);
+        scenario = "exit naming the forced channel";
+        connect;
+        force_channel(5);
+        leave(word(0, 1, 5), 5);
+        scenario = "exit by a park word";
+        observe(1);
+        connect;
+        force_channel(1);
+        leave(word(0, 0, 0), 1);
+        scenario = "exit by en = 0 with the forced channel's code";
+        connect;
+        force_channel(1);
+        leave(word(0, 0, 1), 6);
+        scenario = "exit by a force word naming another channel";
+        connect;
+        force_channel(6);
+        leave(word(1, 1, 0), 0);
+        scenario = "exit by a force word naming park";
+        connect;
+        force_channel(0);
+        leave(word(1, 0, 0), 3);
+        scenario = "exit word held over two edges";
+        connect;
+        force_channel(3);
+        leave(word(0, 1, 3), 3, HIGH, 2);
 
         scenario = "force on park";
         observe_park(3);
         connect;
         force_park(5);
         force_park(0);
-        leave(2);
+        leave(word(0, 1, 2), 2);
         connect;
         force_park(2, 8, 0);
         force_park(7);
-        release_tester;
-        force_channel(4, 4, 0);
-        #(WAKE);
-        observe(4);
+        leave(word(1, 1, 4), 4);
+        observe_park(1);
+        connect;
+        force_park(1);
+        leave(word(0, 0, 6), 7);
 
         scenario = "force only on the present selection";
         observe(2);
@@ -641,19 +769,59 @@ module sopab_tap_tb;
         connect;
         force_channel(5);
         release_tester;
-        force_channel(6, 6, 0, HIGH, WAKE + REST + 500.0);
+        force_park(1, 8, 0, HIGH, WAKE + REST + 500.0);
+        connect;
+        force_channel(6, 6, 0, HIGH, REST + 500.0);
         connect;
         force_channel(6);
-        release_tester;
-        force_park(1, 8, 0, HIGH, WAKE + REST + 500.0);
-        observe(3);
+        leave(word(0, 0, 6), 3);
+
+        // SLIPS WHILE FORCED
+        // The tester still holds the pad, so each of these keeps every output and the node stays forced.
+        scenario = "force word held over two edges on entry";
+        observe(4);
         connect;
-        force_channel(3);
-        leave(3);
+        load_bits(word(1, 1, 4), 5, 4, 1, HIGH, 2);
+        scenario = "tld held over two edges while forced";
+        load_bits(word(1, 1, 4), 5, 4, 1, HIGH, 2);
+        scenario = "tld held over three edges while forced";
+        load_bits(word(1, 1, 4), 5, 4, 1, LONG_LOAD, 3);
+        scenario = "short word while forced";
+        load_bits(8'b1010, 4, 4, 1);
+        scenario = "long word while forced";
+        load_bits(8'b00_1011, 6, 4, 1);
+        scenario = "load without a shift while forced";
+        load_bits(8'b0, 0, 4, 1);
+        scenario = "exit after slips while forced";
+        leave(word(0, 1, 4), 4);
+
+        scenario = "short word while forced on park";
+        observe_park(0);
         connect;
-        force_channel(3);
-        release_tester;
-        observe_park(6, 8, HIGH, WAKE + REST + 500.0);
+        force_park(0);
+        load_bits(8'b1001, 4, 8, 1);
+        scenario = "long word while forced on park";
+        load_bits(8'b10_1000, 6, 8, 1);
+        leave(word(0, 1, 1), 1);
+
+        // CLEARS WHILE FORCED
+        scenario = "pd while forced";
+        observe(7);
+        connect;
+        force_channel(7);
+        clear_forced(0);
+        observe(7);
+        scenario = "por while forced";
+        connect;
+        force_channel(7);
+        clear_forced(1);
+        observe(2);
+        scenario = "pd while forced on park";
+        observe_park(0);
+        connect;
+        force_park(0);
+        clear_forced(0);
+        observe(6);
 
         // A word of four bits, as before force mode, and every other length parks.
         scenario = "five-shift rule";
@@ -666,17 +834,13 @@ module sopab_tap_tb;
         load_bits(8'b1_1100, 5, 4, 0);
         observe(5);
         load_bits(8'b0, 0, 8, 0);
-        observe(4);
-        connect;
-        force_channel(4);
-        release_tester;
-        load_bits(8'b1100, 4, 8, 0, HIGH, 1, WAKE + REST + 500.0);
 
         scenario = "tld held over 2 edges";
+        observe(4);
         load_bits(8'b01010, 5, 8, 0, HIGH, 2);
         scenario = "tld held over 3 edges";
         observe(6);
-        load_bits(8'b11110, 5, 8, 0, LONG_LOAD, 3, WAKE + REST + 500.0);
+        load_bits(8'b01110, 5, 8, 0, LONG_LOAD, 3);
         scenario = "tld held over 6 edges";
         load_bits(8'b01000, 5, 8, 0, HIGH, 6);
 
@@ -700,14 +864,14 @@ module sopab_tap_tb;
             observe(1, 1, load);
             connect;
             force_channel(1, 1, 1, load);
-            leave(4, load);
+            leave(word(0, 1, 4), 4, load);
             connect;
             force_channel(4, 4, 1, load);
-            leave(4, load);
+            leave(word(0, 1, 4), 4, load);
             observe_park(0, 8, load);
             connect;
             force_park(0, 8, 1, load);
-            leave(7, load);
+            leave(word(0, 1, 7), 7, load);
         end
 
         scenario = "back-to-back loads";
@@ -787,6 +951,8 @@ module sopab_tap_tb;
         #(WAKE + REST + 500.0);
 
         foreach (kinds[i]) $display("%-45s %6d", kinds[i], tally[i]);
+        $display("loads by kind:");
+        foreach (load_kinds[i]) $display("  %-47s %5d", load_kinds[i], load_tally[i]);
         $display("clears by pd or por: %0d, of which por: %0d", clears, por_clears);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
