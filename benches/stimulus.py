@@ -84,12 +84,13 @@ def main(folder):
     write(folder / "channels.stim", [(10e-6 + n * 3.6e-6, 8 | n, HIGH) for n in range(8)])
 
     # SETTLE
-    # ch1 0.3 V, ch2 1.3 V, ch3 0.6 V, ch4 1.6 V, 4 us apart; the set once with the shortest and once with a
-    # 500 ns load pulse, since the new channel closes only when tck falls
-    order = [1, 2, 1, 3, 4, 3]
-    steps = [(10e-6 + n * 4e-6, 8 | channel, HIGH) for n, channel in enumerate(order)]
-    steps += [(10e-6 + (n + len(order)) * 4e-6, 8 | channel, 500e-9) for n, channel in enumerate(order)]
-    write(folder / "settle.stim", steps)
+    # ch1 0.3 V, ch2 1.3 V, ch1, ch3 0.6 V, ch4 1.6 V, ch3, each with the longest load pulse of 500 ns, since the
+    # new channel closes only when tck falls. A selection that only sets up the next change gets 2 us, a measured
+    # one 4 us.
+    starts = [10e-6]
+    for measured in (False, True, True, False, True):
+        starts.append(starts[-1] + (4e-6 if measured else 2e-6))
+    write(folder / "settle.stim", [(start, 8 | channel, 500e-9) for start, channel in zip(starts, [1, 2, 1, 3, 4, 3])])
 
     # POWER
     write(folder / "power.stim", [(10e-6, 8 | 3, HIGH)])

@@ -13,7 +13,7 @@ import numpy as np  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
-# the settle bench's four changes of 1 V with the shortest load pulse: loads 1, 2, 4 and 5 of its stimulus
+# the settle bench's four changes of 1 V with a 500 ns load pulse: loads 1, 2, 4 and 5 of its stimulus
 CHANGES = ((1, "0.3 to 1.3 V", "-"), (2, "1.3 to 0.3 V", "--"), (4, "0.6 to 1.6 V", "-."), (5, "1.6 to 0.6 V", ":"))
 FINAL = (3.1e-6, 3.3e-6)
 STIMULUS = Path(__file__).resolve().parent.parent / "benches" / "settle.stim"
@@ -80,7 +80,7 @@ def change_figure(target, name, draw):
 
 
 def settle(root, target):
-    """The settle bench's four changes with the shortest load pulse at every corner."""
+    """The settle bench's four changes at every corner."""
     edges = load_edges()
 
     def draw(axes):
