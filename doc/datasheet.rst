@@ -108,8 +108,10 @@ Tester procedure
    tck falls again, so the tck high time of the load pulse is also the break-before-make gap. Loading the channel
    that is already selected leaves its switch closed.
 5. Keep the high time of that load pulse between 40 ns and 500 ns. Within that range the pad is within 1 mV of its
-   final value 2 us after the rising edge of the load pulse; the settle bench runs every change at 40 ns and at
-   500 ns high. A longer high time delays the connection by as much; no bench runs it. The final value differs from
+   final value 2 us after the rising edge of the load pulse. The settle bench runs every change at 500 ns high,
+   which closes the channel 460 ns later than the shortest pulse on the same change, and the model bench's
+   transistor runs print the same changes at 40 ns. A longer high time delays the connection by as much; no bench
+   runs it. The final value differs from
    the channel's voltage by the buffer's offset (offset row below), so a reading compares against the channel within
    that offset, not within 1 mV.
 6. tck may stop after the load pulse; the channel stays connected.
@@ -130,15 +132,29 @@ switch stays open with the pad at 3.6 V over a 3.0 V vdda while the buffer is do
 3. Load the force word {1, 1, ch} for the channel that is selected now. A force word for any other channel acts as
    an observe word of that channel, so the force switch never meets a newly closed channel. The load's rising edge
    powers the buffer down and opens the channel switch for the high time of the load pulse, and its falling edge
-   closes the channel and the force switch together. The node sees no step, because the source matches the node,
-   and the power-down of the buffer does not reach it (force_entry row).
+   closes the channel and the force switch together. The power-down of the buffer does not reach the node
+   (force_entry row). The reading carries the buffer's offset, so the node moves once by the offset times the
+   node's share of the divider of its source and the path, R_node / (R_node + R_path). For a 10 kohm node and
+   2.3 kohm of path that is 0.81 of the offset, about 12 mV at the specification's 15 mV.
 4. Force the node anywhere from 0.3 to 1.6 V. While the tester drives, the node sits at the source voltage less
    the path's drop, the current times the path resistance below.
-5. Disconnect the source from the pad before the load pulse that leaves force.
-6. Load any observe word. Its rising edge opens the force switch and the channel switch, and its falling edge
-   closes the channel that the word names (the same one, if it names the forced channel) and releases the buffer.
-   Leaving force is a wake-up of the buffer: the pad is within 1 mV of its final value within the force_exit row's
-   time, at most 10 us.
+5. Disconnect the source from the pad before the load pulse that leaves force. Until that load, the tester's own
+   load hangs on the node through the path, and its 1 Mohm pulls a 10 kohm node at 0.6 V about 6 mV low, so keep
+   that interval short.
+6. Load any observe word to leave force. Its rising edge opens the force switch and the forced channel, and its
+   falling edge closes park and releases the buffer, whatever channel the word names. The buffer wakes with its
+   input on vssa, so the charge of its waking input pair goes to vssa, and the node that was forced sees only the
+   charge of its opening switch (force_exit_charge row, at most 0.1 pC). The pad falls below 0.3 V and is within
+   1 mV of its final value within the force_exit row's time, at most 10 us.
+7. Wait 10 us after the exit load, then load the observe word of the channel wanted. It settles as any channel
+   change. Loading the forced channel again shares amux's charge with the node, as in Observing a node below.
+
+While force is held, a load after any other count than five shifts (tld held over two edges, a short or a long
+word) changes nothing, so a slip never releases the node behind the tester's back. pd and the vddl monitor still
+release it. A slip of the exit word therefore leaves the node forced, and shows as a pad that still reads the node
+through the path, instead of falling below 0.3 V, after the exit time; shift the exit word again. A slip of the
+force word in step 3 parks the input with the buffer still running, and the buffer's sink then pulls against the
+source with about 130 uA, far more than the node's own current.
 
 The forced range is the observed range. The channel switches' PMOS wells sit on vdda, so a node cannot be forced
 above vdda.
@@ -618,20 +634,26 @@ asynchronously and open every switch.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 74
+   :widths: 20 40 40
 
    * - Word {force, en, ch}
-     - Load
+     - Load while observing
+     - Load while forced
    * - 0, 1, n
      - observe channel n
+     - leave force onto park
    * - 0, 0, any
      - park: amux at vssa, the pad below 0.3 V
+     - leave force onto park
    * - 1, 1, n
      - force channel n, if channel n is selected now; otherwise observe channel n
+     - stay forced, if channel n is the forced one; otherwise leave force onto park
    * - 1, 0, any
      - force on park, if park is selected now; otherwise park
+     - stay forced, if park is forced; otherwise leave force onto park
    * - any word, after other than exactly five shifts
      - park
+     - nothing changes
 
 .. list-table::
    :header-rows: 1
@@ -649,8 +671,9 @@ asynchronously and open every switch.
      - buffer power-down, high while either edge register holds force
 
 A load that enters force raises hold at its rising edge and frc at its falling edge, so the buffer is down a load
-pulse's high time before the force switch closes. A load that leaves force drops frc at its rising edge, and hold
-falls with the new channel's closing at its falling edge.
+pulse's high time before the force switch closes. A load that leaves force drops frc and the forced selection at its
+rising edge, and hold falls with park's closing at its falling edge. pd and the power-on reset clear force like
+everything else.
 
 The register goes through the kit's stock OpenROAD flow (flow/run.sh) at the slow (1.08 V, 125 C) and fast
 (1.32 V, -40 C) Liberty corners with a 5 % derate. The routed block, from the flow bench of the CI run on

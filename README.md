@@ -118,7 +118,7 @@ not met or not built yet, with its reason; CI prints it.
 
 | block | file | what it is |
 |---|---|---|
-| sopab_tap | rtl/sopab_tap.sv | 5-bit shift register {force, en, ch[2:0]}, load on tld after exactly five shifts, switch closes on the next falling tck, park when en is 0, force only on the present selection, clear on pd and por |
+| sopab_tap | rtl/sopab_tap.sv | 5-bit shift register {force, en, ch[2:0]}, load on tld after exactly five shifts, switch closes on the next falling tck, park when en is 0, force only on the present selection, leaving force parks, a framing slip while forced changes nothing, clear on pd and por |
 | sopab_ls | circuits/sopab_ls.spice | 1.2 to 3.3 V latch shifter with a reset that forces it open |
 | sopab_vlok | circuits/sopab_vlok.spice | vddl monitor on vdda: holds switches open, buffer off and register in reset while vddl is missing |
 | sopab_pdls | circuits/sopab_pdls.spice | pd or hold shifted to vdda, forced to power-down while vddl is missing |
