@@ -99,8 +99,10 @@ def main(folder):
     write(folder / "disturb.stim", [(3e-6 + n * 7e-6, 8 | channel, HIGH) for n, channel in enumerate([1, 2, 1])])
 
     # FORCE EXIT
-    # channel 2 observed, forced, then channel 6 observed
-    write(folder / "forceexit.stim", [(10e-6, 8 | 2, HIGH), (14e-6, 16 | 8 | 2, HIGH), (20e-6, 8 | 6, HIGH)])
+    # two force cycles on channel 2: observe, force, leave with a word for channel 6, observe again 10 us after
+    # that exit, force, leave with a word for channel 2
+    cycles = [(10e-6, 8 | 2), (13e-6, 24 | 2), (17e-6, 8 | 6), (27e-6, 8 | 2), (31e-6, 24 | 2), (35e-6, 8 | 2)]
+    write(folder / "forceexit.stim", [(start, code, HIGH) for start, code in cycles])
 
     # STARTUP
     # one load in each deck of the start-up sequence, after its last window and before vddl falls

@@ -29,6 +29,33 @@ class Generated(unittest.TestCase):
                 self.assertEqual((Path(folder) / name).read_text(), (BENCHES / name).read_text(), name)
 
 
+class ForceExit(unittest.TestCase):
+    def test_two_force_cycles_on_channel_2(self):
+        text = (BENCHES / "forceexit.stim").read_text()
+        clock, _ = edges(text, "tck")
+        data_rises, data_falls = edges(text, "tdi")
+        load_rises, _ = edges(text, "tld")
+
+        def level(time):
+            last = max([t for t in data_rises + data_falls if t < time], default=None)
+            return int(last in data_rises) if last is not None else 0
+
+        self.assertEqual(len(clock), 36)
+        self.assertEqual(len(load_rises), 6)
+        words = []
+        for load in range(6):
+            bits = [level(time) for time in clock[6 * load:6 * load + 5]]
+            words.append(int("".join(map(str, bits)), 2))
+            self.assertLess(clock[6 * load + 4], load_rises[load])
+            self.assertLess(load_rises[load], clock[6 * load + 5])
+        # observe, force, leave for channel 6; observe, force, leave for channel 2
+        self.assertEqual(words, [0b01010, 0b11010, 0b01110, 0b01010, 0b11010, 0b01010])
+        loads = [float(value) for value in re.findall(r"(?m)^\.csparam tload\d=(\S+)$", text)]
+        self.assertEqual(loads, [clock[6 * load + 5] for load in range(6)])
+        # the second observe waits the force_exit row's 10 us after the first exit
+        self.assertAlmostEqual(loads[3] - loads[2], 10e-6, delta=1e-12)
+
+
 class Selection(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
