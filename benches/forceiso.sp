@@ -1,4 +1,4 @@
-Sopab force isolation: 1 MHz on the pad in force mode seen at the unselected inputs
+Sopab force isolation: 1 MHz on the pad in force mode, and a pad above vdda, seen at the unselected inputs
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include circuits/sopab_mux.spice
 .include circuits/sopab_pdls.spice
@@ -31,6 +31,31 @@ rs7 s7 ain7 10k
 xdut ain0 ain1 ain2 ain3 ain4 ain5 ain6 ain7 pad sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 park frc hold pd por_l
 + vddl vdda 0 sopab
 
+* PAD OVER VDDA
+* A second macro on a 3.0 V vdda at every corner, forced on channel 0 from 1.6 V behind 10 kohm, the highest and
+* weakest node of the range, so amux follows the pad most closely. Its pad is swept up to 3.6 V.
+vddahigh vddahigh 0 3.0
+rhigh0 s7 hiain0 10k
+rhigh1 s1 hiain1 10k
+rhigh2 s2 hiain2 10k
+rhigh3 s3 hiain3 10k
+rhigh4 s4 hiain4 10k
+rhigh5 s5 hiain5 10k
+rhigh6 s6 hiain6 10k
+rhigh7 s7 hiain7 10k
+vhighpad hipad 0 3.6
+xhigh hiain0 hiain1 hiain2 hiain3 hiain4 hiain5 hiain6 hiain7 hipad sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 park
++ frc hold pd hipor_l vddl vddahigh 0 sopab
+.nodeset v(xhigh.xmux.xls0.y)=3.0 v(xhigh.xmux.xls0.x)=0
+.nodeset v(xhigh.xmux.xls1.y)=0 v(xhigh.xmux.xls1.x)=3.0 v(xhigh.xmux.xls2.y)=0 v(xhigh.xmux.xls2.x)=3.0
+.nodeset v(xhigh.xmux.xls3.y)=0 v(xhigh.xmux.xls3.x)=3.0 v(xhigh.xmux.xls4.y)=0 v(xhigh.xmux.xls4.x)=3.0
+.nodeset v(xhigh.xmux.xls5.y)=0 v(xhigh.xmux.xls5.x)=3.0 v(xhigh.xmux.xls6.y)=0 v(xhigh.xmux.xls6.x)=3.0
+.nodeset v(xhigh.xmux.xls7.y)=0 v(xhigh.xmux.xls7.x)=3.0 v(xhigh.xmux.xlspark.y)=0 v(xhigh.xmux.xlspark.x)=3.0
+.nodeset v(xhigh.xmux.xlsforce.y)=3.0 v(xhigh.xmux.xlsforce.x)=0
+.nodeset v(xhigh.xpdls.xls.y)=0 v(xhigh.xpdls.xls.x)=3.0 v(xhigh.ok)=3.0 v(xhigh.okb)=0 v(xhigh.xvlok.det)=0
+.nodeset v(xhigh.pd_h)=3.0 v(xhigh.pdb_h)=0
+.nodeset v(xhigh.xpad.trigger)=3.0 v(xhigh.xpad.clampgate)=0
+
 * TESTER
 * 50 ohm source with a unit AC amplitude, so a swing reads as its ratio to the pad's 1 Vpp
 vtester tester 0 0.95 ac 1
@@ -55,5 +80,19 @@ foreach level 0.45 0.95 1.45
   end
 end
 echo "isolation_db = $&worst"
+
+* CURRENT INTO AN UNSELECTED INPUT
+* largest over the seven unselected inputs at each pad level, and the pad level where it first reaches 100 nA
+dc vhighpad 0 3.6 0.005
+let highest = abs(v(hiain1) - v(s1))
+foreach input 2 3 4 5 6 7
+  let current = abs(v(hiain$input) - v(s$input))
+  let highest = (highest + current + abs(highest - current)) / 2
+end
+let highest = highest / 10k
+meas dc pad_limit when highest=100n rise=1
+let top = highest[length(highest) - 1] * 1e9
+echo "iso_current_na = $&top"
+echo "pad_limit_v = $&pad_limit"
 .endc
 .end
