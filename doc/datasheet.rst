@@ -157,7 +157,30 @@ force word in step 3 parks the input with the buffer still running, and the buff
 source with about 130 uA, far more than the node's own current.
 
 The forced range is the observed range. The channel switches' PMOS wells sit on vdda, so a node cannot be forced
-above vdda.
+above vdda. Above vdda the unselected channels' PMOS, whose gates sit at vdda, start to conduct from amux into
+their inputs, so the pad has a limit in force. The forceiso bench drives the pad of a macro on a 3.0 V vdda, forced
+on a 10 kohm node at 1.6 V, and finds the highest pad voltage at which the largest current into an unselected input
+behind 10 kohm stays below 100 nA:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - vdda at 3.0 V
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Highest pad voltage in force, under 100 nA into an unselected input
+     - 3.40 V
+     - 3.51 V
+     - 3.24 V
+   * - Current into an unselected input with the pad at 3.6 V
+     - 5.2 uA
+     - 1.3 uA
+     - 12.7 uA
+
+Keep the pad at or below 3.2 V in force with vdda at 3.0 V, that is no more than 0.2 V above vdda. These figures come
+from the forceiso bench (`signoff sim` at each corner on 2026-12-26, core extracted), run with vdda at 3.0 V only.
 
 The path resistance depends on the level and on process, supply and temperature. The force_path row gives its
 largest value from 0.3 to 1.6 V at each corner, with 10 uA either way:

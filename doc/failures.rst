@@ -268,6 +268,19 @@ Offset samples without an operating point
   the ESD clamp trigger helped only some. Tighter pivoting in the offset bench (pivtol 1e-15, pivrel 1e-5), which
   changes no device, solves all 50 samples at tt, ss_cold and ff_hot on the extracted core.
 
+Feedthrough as a small-signal run
+  The feedthrough row asks for 1 Vpp at 1 MHz, and the bench was an AC run of unit amplitude, linearised at one
+  level, so it could not show anything that the swing itself turns on. It is now a transient of 1 Vpp at 1 MHz with the pad's amplitude
+  correlated with the tone over five whole periods, after the first microsecond. At tt it reads -88.6 dB, as the AC
+  run did. The first version summed the products with ngspice's sum(), which the control language does not have
+  ("no function as sum with that arity"); it now takes their mean.
+
+Disturbance read across the next word
+  The disturb bench loaded its first word 3.5 us after the pd release, earlier than the tester procedure's 10 us,
+  and averaged each final value from 5 to 7 us after the load edge, while the next word's clocks started 6.5 us
+  after it. The first word now loads 10 us after the release, and the final value is the mean from 4.4 to 6.4 us,
+  32 periods of the 16 MHz ripple, which ends before the next word's first clock (0.43 mV at tt).
+
 Model
 -----
 
@@ -393,3 +406,26 @@ Force path above 5 kohm at 3.0 V and 125 C
   4.3 kohm there. Scratch copies gave 5179 ohm at six times and 4894 ohm at ten times. The force switch is now ten
   times a channel switch (NMOS 10/0.45 um, PMOS 20/0.4 um) with its gate driver doubled, and the path stays at
   4888 ohm at sf_hot; the loop gain, leakage, feedthrough and force rows were run again at tt, ss_cold and ff_hot.
+
+Exit into the forced channel kicked the node
+  A load that left force for the channel that was forced reclosed that channel at the falling edge that releases
+  the buffer, and the waking input pair pushed about 0.48 pC into the node (a scratch copy of forceexit at tt, exit
+  word for the forced channel; the committed bench then left force for another channel and did not show it). A node
+  with 10 pF of its own moved by about 48 mV. A load that leaves force now parks the input whatever the word names,
+  so the buffer wakes on vssa and the tester selects its channel after the exit time. The forceexit bench leaves
+  force once for another channel and once for the forced one, and force_exit_charge holds the charge that crosses
+  from the mux into the node to 0.1 pC (0.0033 pC at tt).
+
+A framing slip while forced released the node
+  While a node was forced, a load after other than five shifts parked, as it does in observe mode. The tester holds
+  the pad, so the pad could not show the slip, while the node was released and the buffer woke against the tester
+  with its sink current (design review, fifth reading). A slip while forced now changes nothing, and the logic bench
+  runs tld held over two and three edges, short and long words and a load with no shift while forced.
+
+Exit charge read through the node's source
+  The first charge figure for the exit was the integral of the current through the node's 10 kohm source from the
+  exit load to 5 us after it. With 10 pF on the node that integral also holds the node's return from the tester's
+  1 Mohm, which pulls the node about 6 mV low through the path between the release of the source and the exit load
+  (-0.066 pC at tt), and it runs against a kick that raises the node. The bench now measures the charge that
+  crosses from the mux into the node with an ammeter at the node's pin, and prints the integral beside it.
+
