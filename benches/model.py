@@ -56,6 +56,13 @@ TESTER_OHMS = 1e-3
 FORCE_AT = 14e-6
 FORCE_READ = (19e-6, 20e-6)
 
+# WAKE-UP
+# pd_h falls at WAKE_RELEASE in model_wake.sp. The parked pad's final value is its mean over WAKE_FINAL after the
+# release, and its tail is timed from TAIL to BAND above it.
+WAKE_RELEASE = 2e-6
+WAKE_FINAL = (10e-6, 12e-6)
+TAIL = 4e-3
+
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -91,19 +98,37 @@ def time_average(time, volts, start, stop):
     return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2 / (stop - start))
 
 
-def settling_time(time, volts, load):
-    """Seconds from the load edge to the last exit from the 1 mV band around the final value."""
-    final = time_average(time, volts, load + FINAL[0], load + FINAL[1])
-    inside = (time >= load) & (time <= load + FINAL[1])
-    times, excess = time[inside], np.abs(volts[inside] - final) - BAND
-    if excess[-1] > 0:
-        raise ValueError(f"the waveform is outside the band at the end of the change at {load:g} s")
+def last_exit(time, volts, start, stop, level, band):
+    """Seconds from start to the last exit of the waveform from the band of half-width band around level, looked
+    for up to stop, interpolated."""
+    inside = (time >= start) & (time <= stop)
+    times, excess = time[inside], np.abs(volts[inside] - level) - band
+    if len(times) < 2 or excess[-1] > 0:
+        raise ValueError(f"the waveform is outside {band:g} V of {level:g} V at {stop:g} s")
     crossings = np.nonzero((excess[:-1] > 0) & (excess[1:] <= 0))[0]
     if len(crossings) == 0:
-        raise ValueError(f"the waveform never leaves the band after the load edge at {load:g} s")
+        raise ValueError(f"the waveform never leaves {band:g} V of {level:g} V after {start:g} s")
     k = crossings[-1]
-    exit_time = times[k] + (times[k + 1] - times[k]) * excess[k] / (excess[k] - excess[k + 1])
-    return exit_time - load
+    return times[k] + (times[k + 1] - times[k]) * excess[k] / (excess[k] - excess[k + 1]) - start
+
+
+def settling_time(time, volts, load, final=FINAL):
+    """Seconds from the load edge to the last exit from the 1 mV band around the final value, the mean over the
+    window final after the edge."""
+    level = time_average(time, volts, load + final[0], load + final[1])
+    return last_exit(time, volts, load, load + final[1], level, BAND)
+
+
+def wake_tail(time, volts, release, final=WAKE_FINAL):
+    """(seconds to the last exit from 1 mV of the final value, final value, time constant of the tail) of a pad
+    after the release of power-down. The final value is the mean over the window final after the release, and the
+    time constant comes from the last exits from TAIL and from BAND, as of an exponential approach."""
+    level = time_average(time, volts, release + final[0], release + final[1])
+    wake = last_exit(time, volts, release, release + final[1], level, BAND)
+    start = last_exit(time, volts, release, release + final[1], level, TAIL)
+    if start >= wake:
+        raise ValueError(f"the pad enters {TAIL:g} V of its final value no earlier than {BAND:g} V")
+    return wake, level, (wake - start) / math.log(TAIL / BAND)
 
 
 def first_crossing(time, volts, start, level, rising):
@@ -250,14 +275,6 @@ def bisect(measure, target, low, high, steps=12):
     return (low + high) / 2
 
 
-def wake_time(text):
-    """Seconds from the power-down release to the last exit of the supply current from its 5 % band."""
-    value = printed_values(text, ["t_wake"])["t_wake"]
-    if not 0 < value < 30e-6:
-        raise ValueError(f"a wake-up time of {value:g} s lies outside the run")
-    return value
-
-
 def worst(values):
     """The value of largest magnitude, sign kept."""
     if not values:
@@ -397,8 +414,10 @@ def main(background):
         "supply_10m_im", "c_in", "c_pad"])
     if blocks["i_sink"] <= 0:
         raise ValueError(f"the sink carries {blocks['i_sink']:g} A out of the pad")
-    wake = wake_time(ngspice("model_wake.sp", folder))
     forced = printed_values(ngspice("model_force.sp", folder), ["force_node", "path_low", "path_mid", "path_high"])
+    ngspice("model_wake.sp", folder)
+    wake_data = read_columns(folder / "wake.txt", 2)
+    wake, floor, wake_tau = wake_tail(wake_data[:, 0], wake_data[:, 1], WAKE_RELEASE)
 
     # LOOP
     # at the reference load for the parameters, and at two more for the pair's law
@@ -452,7 +471,7 @@ def main(background):
         "RS": blocks["rs"], "C_PAD": blocks["c_pad"],
         "G_SUPPLY_LF": open_loop(1.0, "supply_1_re", "supply_1_im"),
         "G_SUPPLY_HF": open_loop(10e6, "supply_10m_re", "supply_10m_im"),
-        "VDDA_NOMINAL": supply, "T_WAKE": wake,
+        "VDDA_NOMINAL": supply, "T_WAKE": wake, "TAU_WAKE": wake_tau, "V_FLOOR": floor,
     }
 
     # WIND-UP
@@ -545,6 +564,8 @@ def main(background):
     print(f"undershoot_40p_mv = {sink_undershoot * 1e3:.4g}")
     print(f"windup_mv = {windup * 1e3:.4g}")
     print(f"wake_us = {wake * 1e6:.4g}")
+    print(f"wake_tail_us = {wake_tau * 1e6:.4g}")
+    print(f"floor_mv = {floor * 1e3:.4g}")
     print(f"dc_gain_db = {20 * math.log10(dc_gain):.4g}")
     print(f"crossover_mhz = {unity * 1e-6:.4g}")
     print(f"pair_mhz = {pair * 1e-6:.4g}")

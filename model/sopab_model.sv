@@ -52,17 +52,22 @@ module sopab_model (
     parameter real G_SUPPLY_LF = -1.349;      // supply_gain_lf_db with its sign, vdda to the pad at 1 Hz, open loop
     parameter real G_SUPPLY_HF = 0.03634;     // supply_gain_hf_db with its sign, vdda to drv at 10 MHz, open loop
     parameter real VDDA_NOMINAL = 3.3;        // supply at which VOS and the supply gains were taken, V
-    parameter real T_WAKE = 2.469e-6;         // wake_us, bias within 5 % after a power-down release, s
+    parameter real T_WAKE = 5.151e-6;         // wake_us, power-down release to the parked pad within 1 mV, s
+    parameter real TAU_WAKE = 1.130e-6;       // wake_tail_us, the parked pad's approach over its last 4 mV, s
+    parameter real V_FLOOR = 0.258e-3;        // floor_mv, the parked pad's final value, where the buffer stops, V
 
     localparam real PI = 3.141592653589793;
     localparam real RELEASED = 1e30;          // tester_r at or above this: tester off the pad
     localparam real LONGEST = 200e-9;         // longest step while a decay runs, s
     localparam real QUIET_RATE = 0.1;         // V/s; below this on every state the buffer is settled
     localparam real QUIET_VOLTS = 1e-7;       // V; decays closer than this to their end stop stepping
+    localparam real WAKE_BAND = 1e-3;         // the pad's distance from its final value at T_WAKE, V
+    localparam real WAKE_STEPS = 200.0;       // long steps per TAU_WAKE while the buffer wakes
 
     real r_source, c_load, r_load, r_on, r_park, r_force, c_in, c_gs, vos, vos_sigma, sr_rise, i_sink, a0, f_u;
     real r_path_low, r_path_mid, r_path_high;
     real f_0, q_0, c_ref, pair_exponent, pair_damping, rs, c_pad, g_supply_lf, g_supply_hf, vdda_nominal, t_wake;
+    real tau_wake, v_floor;
     real sr_fall, c_drv, windup;
     integer seed;
 
@@ -116,6 +121,8 @@ module sopab_model (
                 "G_SUPPLY_HF": g_supply_hf = value;
                 "VDDA_NOMINAL": vdda_nominal = value;
                 "T_WAKE": t_wake = value;
+                "TAU_WAKE": tau_wake = value;
+                "V_FLOOR": v_floor = value;
                 default: $fatal(1, "sopab_model: %0s names an unknown parameter %0s", path, name);
             endcase
         end
@@ -132,6 +139,9 @@ module sopab_model (
     real offset;             // VOS with this part's draw, V
     real w_u, w_0, damping, k_supply, sink;
     realtime released = 0;   // last fall of pd, ns
+    bit fresh = 1'b0;        // pd has fallen since the last update
+    logic pd_before = 1'b1;
+    real pad_released = 0.0; // pad at the fall of pd, V
     realtime last = 0;       // time of the last update, ns
     bit active = 1'b0;       // stepping at STEP
     integer changes = 0;     // input events so far
@@ -144,11 +154,15 @@ module sopab_model (
     real force_v [0:7];
     real force_r [0:7];
 
-    always @(ain0, ain1, ain2, ain3, ain4, ain5, ain6, ain7, vdda, sel, park, frc, pd, tester_v, tester_r)
+    // The release is taken in the same block as the count, so the schedule never sees one without the other.
+    always @(ain0, ain1, ain2, ain3, ain4, ain5, ain6, ain7, vdda, sel, park, frc, pd, tester_v, tester_r) begin
+        if (pd === 1'b0 && pd_before !== 1'b0) begin
+            released = $realtime;
+            fresh = 1'b1;
+        end
+        pd_before = pd;
         changes = changes + 1;
-
-    always @(negedge pd)
-        released = $realtime;
+    end
 
     // INPUTS
     function bit unknown;
@@ -167,6 +181,10 @@ module sopab_model (
     // A step may end up to 1 ps early, since delays round to the time precision.
     function bit running;
         return !bad && pd === 1'b0 && ($realtime - released) * 1e-9 >= t_wake - 1e-12;
+    endfunction
+
+    function bit waking;
+        return !bad && pd === 1'b0 && !running();
     endfunction
 
     function real magnitude(input real value);
@@ -276,6 +294,27 @@ module sopab_model (
         pad_tau = (c_load + c_pad) / conductance;
     endtask
 
+    // WAKE-UP
+    // The register parks the input on every release, and the transistors' pad then ends within 1 mV of its parked
+    // value T_WAKE after the release, from above on a tail of TAU_WAKE. The model drives the pad along that tail,
+    // reached from the pad's level at the release by the sink or the rising slew, and the loop takes over at
+    // T_WAKE. The transistors' pad first drops near vssa and is kicked up by about 10 mV when the output stage is
+    // released, which the tail leaves out. The level is taken ahead by the coming step, at whose end the pad
+    // reaches it.
+    function real wake_level(input real ahead);
+        real elapsed, settled, level;
+        elapsed = ($realtime - released) * 1e-9 + ahead;
+        settled = amux_end + offset;
+        if (settled < v_floor)
+            settled = v_floor;
+        level = settled + WAKE_BAND * $exp((t_wake - elapsed) / tau_wake);
+        if (level < pad_released - sink * elapsed)
+            level = pad_released - sink * elapsed;
+        if (level > pad_released + sr_rise * elapsed)
+            level = pad_released + sr_rise * elapsed;
+        return level;
+    endfunction
+
     task pad_advance(input real span);
         real previous;
         previous = pad_node;
@@ -354,7 +393,8 @@ module sopab_model (
         // SR_FALL, without the rounding of the tail-limited rise. The output falls no faster than the sink
         // current over the load and the capacitance at drv (Cc and the output devices). Meanwhile the output
         // gate swings beyond cut-off, so the first stage runs ahead of the output by up to WINDUP, and a
-        // sink-limited fall ends with an undershoot.
+        // sink-limited fall ends with an undershoot. Near vssa the sink leaves saturation and the loop loses its
+        // gain, so the output stops at V_FLOOR. The first stage is held there too, so a parked buffer comes to rest.
         if (on) begin
             if (error > 0.0)
                 rate = sr_rise * $tanh(error * w_u / sr_rise);
@@ -362,10 +402,14 @@ module sopab_model (
                 rate = w_u * error < -sr_fall ? -sr_fall : w_u * error;
             integrator_rate = rate - integrator * w_u / a0;
             integrator += STEP * integrator_rate;
-            if (integrator > vdda)
+            if (integrator > vdda) begin
                 integrator = vdda;
-            if (integrator < 0.0)
-                integrator = 0.0;
+                integrator_rate = 0.0;
+            end
+            if (integrator < v_floor) begin
+                integrator = v_floor;
+                integrator_rate = 0.0;
+            end
             if (integrator < stage - windup)
                 integrator = stage - windup;
             stage_rate += STEP * (w_0 * w_0 * (integrator - stage) - w_0 * w_0 * damping * stage_rate);
@@ -373,6 +417,8 @@ module sopab_model (
                 stage_rate = -sink;
             stage += STEP * stage_rate;
             drv = stage + g_supply_hf * (vdda - vdda_nominal);
+            if (drv < v_floor)
+                drv = v_floor;
         end else begin
             // off or waking: the amplifier starts from the pad's voltage
             integrator = pad_node;
@@ -413,9 +459,10 @@ module sopab_model (
     // SCHEDULE
     // Steps of STEP while the buffer runs and moves. Otherwise the step doubles up to LONGEST while a decay
     // runs, and the model sleeps once every state is at its end, until an input changes or a wake-up ends.
+    // During a wake-up the step is held to WAKE_STEPS per TAU_WAKE, since the pad follows the tail.
     real span;
     integer seen;
-    bit waking, resting, turning;
+    bit resting, turning;
 
     initial begin
         r_source = RSOURCE;
@@ -450,6 +497,8 @@ module sopab_model (
         g_supply_hf = G_SUPPLY_HF;
         vdda_nominal = VDDA_NOMINAL;
         t_wake = T_WAKE;
+        tau_wake = TAU_WAKE;
+        v_floor = V_FLOOR;
         read_parameters();
         derive();
         offset = vos + vos_sigma * $dist_normal(seed, 0, 1000000) * 1e-6;
@@ -469,12 +518,11 @@ module sopab_model (
                 end
             end else begin
                 sample();
-                waking = !bad && pd === 1'b0 && !running();
                 resting = magnitude(amux - amux_end) < QUIET_VOLTS && magnitude(pad_node - pad_end) < QUIET_VOLTS;
-                if (resting && !waking && changes == seen) begin
+                if (resting && !waking() && changes == seen) begin
                     wait (changes != seen);
                 end else if (changes == seen) begin
-                    if (waking)
+                    if (waking())
                         span = smaller(span, (released - $realtime) * 1e-9 + t_wake);
                     fork : pause
                         #(span * 1e9) disable pause;
@@ -484,6 +532,10 @@ module sopab_model (
                 turning = running() != on_last;
                 coast(($realtime - last) * 1e-9);
                 last = $realtime;
+                if (fresh) begin
+                    pad_released = pad_node;
+                    fresh = 1'b0;
+                end
                 if (changes != seen || turning) begin
                     // new inputs or the end of a wake-up: take their ends and rates
                     seen = changes;
@@ -492,9 +544,16 @@ module sopab_model (
                         active = 1'b1;
                     end else begin
                         mux_node(1'b0, 0.0);
-                        pad_node_end(1'b0, 0.0);
+                        if (waking())
+                            pad_node_end(1'b1, wake_level(span));
+                        else
+                            pad_node_end(1'b0, 0.0);
                         publish(1'b0);
                     end
+                end else if (waking()) begin
+                    span = smaller(2.0 * span, smaller(LONGEST, tau_wake / WAKE_STEPS));
+                    span = smaller(span, (released - $realtime) * 1e-9 + t_wake);
+                    pad_node_end(1'b1, wake_level(span));
                 end else begin
                     span = smaller(2.0 * span, smaller(LONGEST, pad_tau / 200.0));
                 end

@@ -63,6 +63,72 @@ class SettlingTime(unittest.TestCase):
         with self.assertRaises(ValueError):
             model.settling_time(time, np.full_like(time, 0.3), 0.1e-6)
 
+    def test_final_value_from_a_later_window(self):
+        # 1 us time constant: about 6.4 us to the band around the mean 10 to 12 us after the edge
+        time, volts = exponential(10e-6, 0.0, 0.6, 0.0003, 1e-6, stop=12.1e-6)
+        left = 0.5997 * (math.exp(-10) - math.exp(-12)) / 2
+        expected = 1e-6 * math.log(0.5997 / (1e-3 + left))
+        self.assertAlmostEqual(model.settling_time(time, volts, 10e-6, (10e-6, 12e-6)), expected, delta=2e-9)
+        with self.assertRaises(ValueError):
+            model.settling_time(time, volts, 10e-6)
+
+
+class LastExit(unittest.TestCase):
+    def test_from_above_and_below(self):
+        time = np.linspace(0, 10e-6, 10001)
+        for sign in (1, -1):
+            volts = 0.5 + sign * 8e-3 * np.exp(-time / 1e-6)
+            self.assertAlmostEqual(model.last_exit(time, volts, 0.0, 10e-6, 0.5, 2e-3), 1e-6 * math.log(4),
+                                   delta=1e-9)
+            self.assertAlmostEqual(model.last_exit(time, volts, 0.0, 10e-6, 0.5, 4e-3), 1e-6 * math.log(2),
+                                   delta=1e-9)
+
+    def test_timed_from_start(self):
+        time = np.linspace(0, 10e-6, 10001)
+        volts = 0.5 + 8e-3 * np.exp(-time / 1e-6)
+        self.assertAlmostEqual(model.last_exit(time, volts, 0.5e-6, 10e-6, 0.5, 2e-3), 1e-6 * math.log(4) - 0.5e-6,
+                               delta=1e-9)
+
+    def test_outside_at_the_end_or_never_outside_fails(self):
+        time = np.linspace(0, 10e-6, 10001)
+        volts = 0.5 + 8e-3 * np.exp(-time / 1e-6)
+        with self.assertRaises(ValueError):
+            model.last_exit(time, volts, 0.0, 1e-6, 0.5, 2e-3)
+        with self.assertRaises(ValueError):
+            model.last_exit(time, volts, 5e-6, 10e-6, 0.5, 2e-3)
+        with self.assertRaises(ValueError):
+            model.last_exit(time, volts, 20e-6, 30e-6, 0.5, 2e-3)
+
+
+class WakeTail(unittest.TestCase):
+    def tail(self, tau, final=0.255e-3, start=10e-3):
+        """A pad released at 2 us, at 0.6 V until 0.3 us later, then on a tail from final + start."""
+        time = np.linspace(0, 14e-6, 14001)
+        since = time - 2.3e-6
+        volts = np.where(since < 0, 0.6, final + start * np.exp(-np.clip(since, 0, None) / tau))
+        return time, volts
+
+    def test_known_tail(self):
+        for tau in (1.1e-6, 0.55e-6):
+            wake, final, found = model.wake_tail(*self.tail(tau), 2e-6)
+            self.assertAlmostEqual(wake, 0.3e-6 + tau * math.log(10), delta=2e-9)
+            self.assertAlmostEqual(final / 0.255e-3, 1.0, delta=1e-2)
+            self.assertAlmostEqual(found / tau, 1.0, delta=5e-3)
+
+    def test_final_value_keeps_its_sign_and_size(self):
+        _, final, _ = model.wake_tail(*self.tail(1.1e-6, final=4.87e-3), 2e-6)
+        self.assertAlmostEqual(final, 4.87e-3, delta=1e-6)
+        _, final, _ = model.wake_tail(*self.tail(1.1e-6, final=-0.2e-3), 2e-6)
+        self.assertAlmostEqual(final, -0.2e-3, delta=1e-6)
+
+    def test_drifting_or_short_fails(self):
+        # 1.5 mV/us still at the end of the window
+        time, volts = self.tail(1.1e-6)
+        with self.assertRaises(ValueError):
+            model.wake_tail(time, volts + 1.5e3 * time, 2e-6)
+        with self.assertRaises(ValueError):
+            model.wake_tail(time[:12000], volts[:12000], 2e-6)
+
 
 class SlewRate(unittest.TestCase):
     def ramp(self, before, after, rate):
@@ -301,14 +367,46 @@ class Model(unittest.TestCase):
         self.assertAlmostEqual(trace[-1, 1], 0.6, delta=0.1e-3)
         self.assertEqual(trace[-1, 2], 1)
 
-    def test_leaving_force_is_a_wake_up(self):
+    def test_leaving_force_is_a_wake_up_on_park(self):
         words = [(1e-6, 8 | 3), (2e-6, 16 | 8 | 3), (4e-6, 8 | 3)]
-        trace = self.run_model(self.selection(3, words=words), 9000, "T_WAKE 2e-6\nVOS_SIGMA 0\n")
+        trace = self.run_model(self.selection(3, words=words), 9000, "T_WAKE 2e-6\nVOS_SIGMA 0\nV_FLOOR 1e-3\n")
         # hold falls with the falling tck edge of the load that leaves force
         _, _, _, leave = stimulus.selection(4e-6, 8 | 3)
         undriven = trace[(trace[:, 0] > 3000) & (trace[:, 2] == 0), 0]
         self.assertAlmostEqual(undriven[-1], (leave + stimulus.HIGH + stimulus.EDGE / 2) * 1e9 + 2000, delta=2.0)
-        self.assertAlmostEqual(trace[-1, 1], 0.5, delta=0.1e-3)
+        self.assertAlmostEqual(trace[-1, 1], 1e-3, delta=1e-6)
+
+    def release(self, extra=""):
+        """Every channel as in selection, pd released at 201 ns and nothing selected, so the input stays parked."""
+        return "".join(f"0.000 ain{k} {0.2 + 0.1 * k}\n" for k in range(8)) + "201.000 pd 0\n" + extra
+
+    def test_wake_up_follows_the_tail(self):
+        # 1 mV above the floor at T_WAKE, e times that 0.5 us earlier and e squared 1 us earlier
+        parameters = "T_WAKE 3e-6\nTAU_WAKE 0.5e-6\nV_FLOOR 2e-3\nVOS 0\nVOS_SIGMA 0\n"
+        trace = self.run_model(self.release(), 5000, parameters)
+        above = {round(time): volts - 2e-3 for time, volts in zip(trace[:, 0], trace[:, 1])}
+        self.assertAlmostEqual(above[201 + 2000] / 1e-3, math.exp(2), delta=0.15)
+        self.assertAlmostEqual(above[201 + 2500] / 1e-3, math.exp(1), delta=0.06)
+        self.assertLess(abs(above[4900]), 1e-6)
+        driven = trace[trace[:, 2] > 0, 0]
+        self.assertAlmostEqual(driven[0], 201 + 3000, delta=1.0)
+
+    def test_high_pad_falls_at_the_sink_rate_on_wake_up(self):
+        # 100 uA into 20 pF of load and 20 pF at drv, 2.5 V/us from 0.7 V: 0.45 V 0.1 us after the release
+        words = [(1e-6, 8 | 5)]
+        events = self.selection(5, words=words) + "3000.000 pd 1\n3200.000 pd 0\n"
+        parameters = "T_WAKE 0.5e-6\nVOS_SIGMA 0\nI_SINK 100e-6\nC_DRV 20e-12\nC_PAD 0\nRLOAD 1e12\n"
+        trace = self.run_model(events, 4000, parameters)
+        pad = {round(time): volts for time, volts in zip(trace[:, 0], trace[:, 1])}
+        self.assertAlmostEqual(pad[3199], 0.7, delta=1e-3)
+        self.assertAlmostEqual(pad[3300], 0.45, delta=0.015)
+
+    def test_parked_pad_rests_at_the_floor_or_the_offset(self):
+        for vos, floor, expected in ((-1e-3, 2e-3, 2e-3), (3e-3, 2e-3, 3e-3), (3e-3, 4e-3, 4e-3)):
+            parameters = f"T_WAKE 0.5e-6\nVOS_SIGMA 0\nVOS {vos}\nV_FLOOR {floor}\nRLOAD 1e12\n"
+            trace = self.run_model(self.release(), 3000, parameters)
+            self.assertAlmostEqual(trace[-1, 1], expected, delta=1e-6)
+            self.assertEqual(trace[-1, 2], 1)
 
     def test_vddl_monitor_has_its_hysteresis(self):
         # 0.8 V keeps the monitor released, 0.7 V trips it and clears the register, 0.85 V keeps it holding
@@ -406,16 +504,6 @@ class Bisect(unittest.TestCase):
             model.bisect(lambda x: x, 2.0, 0.0, 1.0)
         with self.assertRaises(ValueError):
             model.bisect(lambda x: -x, -0.5, 0.0, 1.0)
-
-
-class WakeTime(unittest.TestCase):
-    def test_printed_time(self):
-        self.assertAlmostEqual(model.wake_time("t_wake = 3.5e-06\n"), 3.5e-6)
-
-    def test_missing_or_outside_fails(self):
-        for text in ("", "t_wake = -1e-07\n", "t_wake = 4e-05\n", "t_wake = nan\n"):
-            with self.assertRaises(ValueError):
-                model.wake_time(text)
 
 
 if __name__ == "__main__":
