@@ -63,6 +63,18 @@ WAKE_RELEASE = 2e-6
 WAKE_FINAL = (10e-6, 12e-6)
 TAIL = 4e-3
 
+# FORCE EXIT
+# Channel 3 (0.6 V) observed, the tester takes the reading at EXIT_READ and connects its source at EXIT_CONNECT,
+# channel 3 forced, the tester lets go at EXIT_RELEASE, and a word that leaves force. The pad's final value is
+# taken over WAKE_FINAL after that word's load edge.
+EXIT_CHANNEL = 3
+EXIT_STARTS = (FIRST, FIRST + 3e-6, FIRST + 6e-6)
+EXIT_CODES = (8 | EXIT_CHANNEL, 16 | 8 | EXIT_CHANNEL, 8 | EXIT_CHANNEL)
+EXIT_READ = FIRST + 2.4e-6
+EXIT_CONNECT = FIRST + 2.5e-6
+EXIT_RELEASE = FIRST + 5.5e-6
+TESTER_RELAY = 50.0
+
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -381,6 +393,13 @@ def model_run(folder, name, events, stop, supply, ripple_hz=0.0, start=0.0, para
     return data[:, 0] * 1e-9, data[:, 1], data[:, 3]
 
 
+def exit_sequence(folder, stop):
+    """The force exit's tester words in exit.stim, with the tester's times for model_exit.sp."""
+    stimulus.write(folder / "exit.stim", [(start, code, stimulus.HIGH) for start, code in zip(EXIT_STARTS, EXIT_CODES)])
+    times = f".param tread={EXIT_READ:g} tconnect={EXIT_CONNECT:g} trelease={EXIT_RELEASE:g}\n"
+    (folder / "exit.stim").write_text((folder / "exit.stim").read_text() + times + f".csparam tstop={stop:g}\n")
+
+
 def main(background):
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
@@ -392,6 +411,9 @@ def main(background):
     selections = [(start, 8 | channel, stimulus.HIGH) for start, channel in zip(starts, ORDER)]
     stimulus.write(folder / "model.stim", selections)
     (folder / "model.stim").write_text((folder / "model.stim").read_text() + f".csparam tstop={stop:g}\n")
+    exit_edge = stimulus.load_edge(EXIT_STARTS[-1])
+    exit_stop = exit_edge + WAKE_FINAL[1] + 0.1e-6
+    exit_sequence(folder, exit_stop)
 
     # TRANSISTORS
     # The transistor runs take no parameter of the model, so they run beside the block runs.
@@ -404,6 +426,8 @@ def main(background):
                    ("settle.txt", f"settle{tag}.txt")] if tag else []
         settles[load] = ngspice("model_settle.sp", folder, f"model_settle{tag}.sp", variant, background=True)
     background += settles.values()
+    exit_run = ngspice("model_exit.sp", folder, background=True)
+    background.append(exit_run)
     if at_reference:
         psrr_run = ngspice("model_psrr.sp", folder, background=True)
         background.append(psrr_run)
@@ -518,6 +542,17 @@ def main(background):
     time, _, node = model_run(folder, "model_force", "force.events", FORCE_READ[1], supply, start=FORCE_READ[0])
     model_node = time_average(time, node, *FORCE_READ)
 
+    # The model's force exit takes the tester's source from its own reading.
+    tester_events(folder / "exit_reading.events", EXIT_STARTS[:1], EXIT_CODES[:1])
+    time, pad, _ = model_run(folder, "model_exit_reading", "exit_reading.events", EXIT_READ, supply,
+                             start=EXIT_READ - 0.1e-6)
+    reading = float(pad[-1])
+    tester = [(EXIT_CONNECT, "tester_v", reading), (EXIT_CONNECT, "tester_r", TESTER_RELAY),
+              (EXIT_RELEASE, "tester_r", 1e30)]
+    tester_events(folder / "exit.events", EXIT_STARTS, EXIT_CODES, tester=tester)
+    time, pad, _ = model_run(folder, "model_exit", "exit.events", exit_stop, supply, start=exit_edge - 0.1e-6)
+    model_exit = settling_time(time, pad, exit_edge, WAKE_FINAL)
+
     # TRANSISTORS
     transistor_times = {}
     for load, started in settles.items():
@@ -527,6 +562,9 @@ def main(background):
                                   for k in range(len(ORDER)) if MEASURED[k]]
     if at_reference:
         transistor_psrr = printed_values(finish(psrr_run), [f"psrr_{name}_db" for name in RIPPLE_HZ])
+    finish(exit_run)
+    exit_data = read_columns(folder / "exit.txt", 2)
+    transistor_exit = settling_time(exit_data[:, 0], exit_data[:, 1], exit_edge, WAKE_FINAL)
 
     # FIGURES
     for load, suffix in tags.items():
@@ -545,6 +583,10 @@ def main(background):
     else:
         print(f"not run at {cload * 1e12:g} pF: the supply rejection, whose figures are measured at "
               f"{REFERENCE * 1e12:g} pF only")
+    print(f"force_exit_error_pct = {100 * (model_exit - transistor_exit) / transistor_exit:.4g}")
+    print(f"transistor_exit_us = {transistor_exit * 1e6:.4g}")
+    print(f"model_exit_us = {model_exit * 1e6:.4g}")
+    print(f"model_exit_reading_v = {reading:.6g}")
     print(f"force_node_v = {forced['force_node']:.5g}")
     print(f"model_force_node_v = {model_node:.5g}")
     print(f"force_node_error_mv = {(model_node - forced['force_node']) * 1e3:.4g}")
