@@ -48,14 +48,6 @@ PAIR_LOADS = (10e-12, 40e-12)
 OTHER_LOADS = (5e-12, 50e-12)
 SINK_LOAD = 40e-12        # the load of model_sink.sp, where the sink sets the whole fall
 
-# FORCED NODE
-# 1.2 V behind 10 kohm on channel 0, the pad held at 0.6 V by the tester from FORCE_AT, read at FORCE_READ
-NODE_VOLTS = 1.2
-TESTER_VOLTS = 0.6
-TESTER_OHMS = 1e-3
-FORCE_AT = 14e-6
-FORCE_READ = (19e-6, 20e-6)
-
 # WAKE-UP
 # pd_h falls at WAKE_RELEASE in model_wake.sp. The parked pad's final value is its mean over WAKE_FINAL after the
 # release, and its tail is timed from TAIL to BAND above it.
@@ -342,25 +334,42 @@ def tester_events(path, starts, codes, channels=CHANNELS, tester=()):
     Path(path).write_text("".join(f"{time * 1e9:.3f} {pin} {level}\n" for time, pin, level in events))
 
 
-def prepare(folder, cload):
-    """The include files of the decks and the compiled register, in the run folder."""
+def includes(folder, cload, register=True):
+    """model.spice in the run folder, which every deck includes: the corner's header, the netlist, the kit's
+    standard cells and, with register, the register through d_cosim."""
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     lines = [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f".param cref={REFERENCE:g}"]
     if not re.search(r"(?im)^\.param\s+cload\s*=", header):
         lines.append(f".param cload={cload:g}")
     lines.append(f'.include "{os.environ["SIGNOFF_NETLIST"]}"')
     lines.append(f'.include "{os.environ["PDK_ROOT"]}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"')
-    lines.append(".include tap.spice")
+    if register:
+        lines.append(".include tap.spice")
+
+        # ngspice lowers the case of a path in sim_args, so the register is compiled into the run folder
+        tap = (BENCHES / "sopab_tap.inc").read_text().replace("$ROOT/build/sopab_tap.vvp", "./sopab_tap.vvp")
+        (folder / "tap.spice").write_text(tap)
+        run(["iverilog", "-g2012", "-o", str(folder / "sopab_tap.vvp"), str(ROOT / "rtl/sopab_tap.sv")],
+            "iverilog_tap.log", folder)
     (folder / "model.spice").write_text("\n".join(lines) + "\n")
 
-    # ngspice lowers the case of a path in sim_args, so the register is compiled into the run folder
-    tap = (BENCHES / "sopab_tap.inc").read_text().replace("$ROOT/build/sopab_tap.vvp", "./sopab_tap.vvp")
-    (folder / "tap.spice").write_text(tap)
-    run(["iverilog", "-g2012", "-o", str(folder / "sopab_tap.vvp"), str(ROOT / "rtl/sopab_tap.sv")], "iverilog_tap.log",
-        folder)
+
+def compile_model(folder):
+    """The model's wrapper behind the tester events of model_tb.sv, compiled into the run folder."""
     run(["iverilog", "-g2012", "-o", str(folder / "model_tb.vvp"), str(BENCHES / "model_tb.sv"),
          str(ROOT / "model/sopab.sv"), str(ROOT / "model/sopab_model.sv"), str(ROOT / "rtl/sopab_tap.sv")],
         "iverilog_model.log", folder)
+
+
+def write_parameters(path, parameters):
+    """A parameter file of the model, one NAME VALUE line each."""
+    Path(path).write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
+
+
+def prepare(folder, cload):
+    """The include files of the decks, the compiled register and the compiled model, in the run folder."""
+    includes(folder, cload)
+    compile_model(folder)
 
     sources = []
     for k, volts in enumerate(CHANNELS):
@@ -434,11 +443,12 @@ def main(background):
 
     # BLOCKS
     blocks = printed_values(ngspice("model_blocks.sp", folder), [
-        "vos", "r_on", "r_park", "r_force", "rs", "i_sink", "supply_1_re", "supply_1_im", "supply_10m_re",
+        "r_on", "r_park", "r_force", "rs", "i_sink", "supply_1_re", "supply_1_im", "supply_10m_re",
         "supply_10m_im", "c_in", "c_pad"])
     if blocks["i_sink"] <= 0:
         raise ValueError(f"the sink carries {blocks['i_sink']:g} A out of the pad")
-    forced = printed_values(ngspice("model_force.sp", folder), ["force_node", "path_low", "path_mid", "path_high"])
+    vos = printed_values(ngspice("model_offset.sp", folder), ["vos"])["vos"]
+    forced = printed_values(ngspice("model_force.sp", folder), ["path_low", "path_mid", "path_high"])
     ngspice("model_wake.sp", folder)
     wake_data = read_columns(folder / "wake.txt", 2)
     wake, floor, wake_tau = wake_tail(wake_data[:, 0], wake_data[:, 1], WAKE_RELEASE)
@@ -488,7 +498,7 @@ def main(background):
         "R_ON": blocks["r_on"], "R_PARK": blocks["r_park"], "R_FORCE": blocks["r_force"],
         "R_PATH_LOW": forced["path_low"], "R_PATH_MID": forced["path_mid"], "R_PATH_HIGH": forced["path_high"],
         "C_IN": blocks["c_in"],
-        "C_GS": gate_source, "VOS": blocks["vos"], "VOS_SIGMA": 0.0,
+        "C_GS": gate_source, "VOS": vos, "VOS_SIGMA": 0.0,
         "SR_RISE": rising, "SR_FALL": falling, "I_SINK": blocks["i_sink"], "C_DRV": c_drv,
         "A0": dc_gain, "F_U": unity, "F_0": pair, "Q_0": quality,
         "C_REF": REFERENCE, "PAIR_EXPONENT": exponent, "PAIR_DAMPING": damping,
@@ -506,22 +516,20 @@ def main(background):
     fall_edge = stimulus.load_edge(FIRST + 2e-6)
 
     def model_undershoot(bound):
-        trial = dict(parameters, CLOAD=SINK_LOAD, WINDUP=bound)
-        (folder / "windup.params").write_text("".join(f"{name} {value:.9g}\n" for name, value in trial.items()))
+        write_parameters(folder / "windup.params", dict(parameters, CLOAD=SINK_LOAD, WINDUP=bound))
         time, pad, _ = model_run(folder, "model_windup", "windup.events", fall_edge + 2e-6, supply,
                                  start=fall_edge - 0.1e-6, parameters="windup.params")
         return undershoot(time, pad, fall_edge, (fall_edge + 1.7e-6, fall_edge + 1.9e-6))
 
     windup = bisect(model_undershoot, sink_undershoot, 0.0, 0.2, steps=8)
     parameters["WINDUP"] = windup
-    (folder / "model.params").write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
+    write_parameters(folder / "model.params", parameters)
 
     # MODEL
     model_times = {}
     for load, tag in tags.items():
         name = f"model_settle{tag}"
-        (folder / f"{name}.params").write_text("".join(f"{key} {value:.9g}\n" for key, value in
-                                                      dict(parameters, CLOAD=load).items()))
+        write_parameters(folder / f"{name}.params", dict(parameters, CLOAD=load))
         time, pad, _ = model_run(folder, name, "settle.events", stop, supply, parameters=f"{name}.params")
         model_times[load] = [settling_time(time, pad, edges[k]) for k in range(len(ORDER)) if MEASURED[k]]
 
@@ -534,13 +542,6 @@ def main(background):
                                      hz, psrr_start)
             model_psrr[name] = -20 * math.log10(amplitude(time, pad, hz, psrr_start, round(RIPPLE_WINDOW * hz))
                                                 / RIPPLE_V)
-
-    # observe channel 0, force it, then the tester takes the pad
-    channels = (NODE_VOLTS,) + CHANNELS[1:]
-    tester = [(FORCE_AT, "tester_r", TESTER_OHMS), (FORCE_AT, "tester_v", TESTER_VOLTS)]
-    tester_events(folder / "force.events", [FIRST, FIRST + 2e-6], [8, 16 | 8], channels, tester)
-    time, _, node = model_run(folder, "model_force", "force.events", FORCE_READ[1], supply, start=FORCE_READ[0])
-    model_node = time_average(time, node, *FORCE_READ)
 
     # The model's force exit takes the tester's source from its own reading.
     tester_events(folder / "exit_reading.events", EXIT_STARTS[:1], EXIT_CODES[:1])
@@ -587,9 +588,6 @@ def main(background):
     print(f"transistor_exit_us = {transistor_exit * 1e6:.4g}")
     print(f"model_exit_us = {model_exit * 1e6:.4g}")
     print(f"model_exit_reading_v = {reading:.6g}")
-    print(f"force_node_v = {forced['force_node']:.5g}")
-    print(f"model_force_node_v = {model_node:.5g}")
-    print(f"force_node_error_mv = {(model_node - forced['force_node']) * 1e3:.4g}")
     print(f"r_on_ohm = {blocks['r_on']:.4g}")
     print(f"r_park_ohm = {blocks['r_park']:.4g}")
     print(f"r_force_ohm = {blocks['r_force']:.4g}")
@@ -597,7 +595,7 @@ def main(background):
         print(f"path_{level}_ohm = {forced[f'path_{level}']:.4g}")
     print(f"c_in_pf = {blocks['c_in'] * 1e12:.4g}")
     print(f"c_gs_pf = {gate_source * 1e12:.4g}")
-    print(f"vos_mv = {blocks['vos'] * 1e3:.4g}")
+    print(f"vos_mv = {vos * 1e3:.4g}")
     print(f"slew_rise_v_per_us = {rising * 1e-6:.4g}")
     print(f"slew_fall_v_per_us = {falling * 1e-6:.4g}")
     print(f"sink_ua = {blocks['i_sink'] * 1e6:.4g}")
@@ -623,13 +621,18 @@ def main(background):
     print(f"supply_gain_hf_db = {20 * math.log10(abs(parameters['G_SUPPLY_HF'])):.4g}")
 
 
+def stop_all(started):
+    """Ends the tool runs that are still going and closes their logs."""
+    for _, _, stream, process in started:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+        stream.close()
+
+
 if __name__ == "__main__":
     started = []
     try:
         main(started)
     finally:
-        for _, _, stream, process in started:
-            if process.poll() is None:
-                process.kill()
-                process.wait()
-            stream.close()
+        stop_all(started)

@@ -1,4 +1,4 @@
-Sopab model bench: offset, input capacitance, supply gain, switches, sink and pad network
+Sopab model bench: input capacitance, supply gain, switches, sink and pad network
 .include model.spice
 .include circuits/sopab_mux.spice
 
@@ -76,13 +76,11 @@ set num_threads=1
 
 * OPERATING POINT
 op
-let vos = v(pad) - v(src)
 let r_on = 0.01 / abs(i(vsonb))
 let r_park = 0.01 / abs(i(vpark))
 let rs = 0.01 / abs(i(vdrv))
 let r_force = 0.01 / abs(i(vfdrv))
 let i_sink = -i(vhold)
-echo "vos = $&vos"
 echo "r_on = $&r_on"
 echo "r_park = $&r_park"
 echo "r_force = $&r_force"

@@ -10,6 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import model  # noqa: E402
+import modeldc  # noqa: E402
 import stimulus  # noqa: E402
 
 
@@ -504,6 +505,52 @@ class Bisect(unittest.TestCase):
             model.bisect(lambda x: x, 2.0, 0.0, 1.0)
         with self.assertRaises(ValueError):
             model.bisect(lambda x: -x, -0.5, 0.0, 1.0)
+
+
+class ReadingMacro(unittest.TestCase):
+    START = (ROOT / "benches/select0.inc").read_text()
+
+    def test_one_channel_selected(self):
+        text = modeldc.reading_macro(5, self.START)
+        buffers = [line.split() for line in text.split("\n") if line.startswith("xb")]
+        self.assertEqual([words[1] for words in buffers if words[2] == "high"], ["sel5"])
+        self.assertEqual(len(buffers), 11)
+        self.assertIn(".nodeset v(xdut.xmux.xls5.y)={vdd} v(xdut.xmux.xls5.x)=0", text)
+        self.assertIn(".nodeset v(xdut.xmux.xls0.y)=0 v(xdut.xmux.xls0.x)={vdd}", text)
+        self.assertNotIn("xls0.y)={vdd}", text)
+        self.assertIn(f"vlevel level 0 {modeldc.LEVELS[5]}", text)
+        self.assertIn("v(xdut.xcore.vbn)=0.81", text)
+
+    def test_levels_behind_their_sources(self):
+        text = modeldc.reading_macro(0, self.START)
+        self.assertIn("vs7 s7 0 1.6", text)
+        self.assertIn("rs7 s7 ain7 10000", text)
+        self.assertIn("vlevel level 0 0.3", text)
+
+    def test_start_without_nodesets_fails(self):
+        with self.assertRaises(ValueError):
+            modeldc.reading_macro(2, "* nothing\n")
+
+
+class ModelReadings(unittest.TestCase):
+    def test_each_reading_less_its_level(self):
+        levels = (0.3, 0.95, 1.6)
+        offsets = (20e-6, -35e-6, 5e-6)
+        edges = [10e-6, 14e-6, 18e-6]
+        time = np.arange(9e-6, 22e-6, 1e-9)
+        pad = np.zeros_like(time)
+        for edge, level, offset in zip(edges, levels, offsets):
+            pad[time >= edge] = level + offset
+        found = modeldc.model_readings(time, pad, edges, levels)
+        for value, offset in zip(found, offsets):
+            self.assertAlmostEqual(value, offset, delta=1e-9)
+
+    def test_edges_and_levels_must_pair(self):
+        time = np.arange(0, 30e-6, 1e-9)
+        with self.assertRaises(ValueError):
+            modeldc.model_readings(time, np.zeros_like(time), [10e-6, 14e-6], (0.3, 0.95, 1.6))
+        with self.assertRaises(ValueError):
+            modeldc.model_readings(time, np.zeros_like(time), [10e-6, 14e-6, 28e-6], (0.3, 0.95, 1.6))
 
 
 if __name__ == "__main__":
