@@ -68,6 +68,8 @@ The model is written as its equations, one state variable each.
   grows by PAIR_DAMPING per farad. It drives the pad through RS into CLOAD, C_PAD, RLOAD and the tester.
 - The offset is VOS plus VOS_SIGMA times a normal draw of $dist_normal with the seed SEED, so each seed is a
   fixed part. The supply enters at drv with G_SUPPLY_HF and at the input with (G_SUPPLY_LF - G_SUPPLY_HF) / A0.
+- Near vssa the sink leaves saturation and the loop loses its gain, so the output stops at V_FLOOR, the parked
+  pad's final value on the transistors. The first stage is held there as well, so a parked buffer comes to rest.
 
 The pad's pole (about 1.7 ns at 20 pF) and amux, whose time constant can be shorter than a step with park closed,
 are solved exactly over each step. The buffer's states are integrated with a step of STEP (0.1 ns) while the buffer
@@ -90,9 +92,23 @@ pad's voltage and force_rn the path, so a node model that joins them to its own 
 Forcing with en = 0 closes the park switch with the force switch, and the pad sees RS, R_FORCE and R_PARK to vssa,
 which is the park reading. No force output moves then.
 
-A load that leaves force opens frc at its rising edge and drops hold at its falling edge, and the buffer drives
-again T_WAKE later, from the pad's voltage. With the tester released and frc closed, the node discharges the pad
+A load that leaves force opens frc at its rising edge, parks the input and drops hold at its falling edge. The
+buffer then wakes as after pd (below). With the tester released and frc closed, the node discharges the pad
 through the path and RLOAD.
+
+Wake-up
+-------
+
+The register parks the input on every release of pd, por or hold, so the buffer always wakes on park. On the
+transistors the pad first drops to about 0 V as the sink comes on, is kicked up by 7 to 15 mV when the output stage
+is released (1.2 to 3.7 us later over the corners), and then approaches its parked value from above on a slow tail,
+while the bias and the first stage settle. It is within 1 mV of its final value T_WAKE after the release.
+
+The model keeps driven low for T_WAKE and drives the pad along that tail, V_FLOOR (or amux plus the offset, if
+higher) plus 1 mV times exp((T_WAKE - t) / TAU_WAKE), which it reaches from the pad's level at the release at the
+sink's falling rate or at SR_RISE. At T_WAKE the loop takes over 1 mV above the final value. The early drop and the
+kick are left out, because only the tail sets the time to the 1 mV band. The tail is followed in long steps of at most
+TAU_WAKE / 200, about a thousand for a wake-up.
 
 Unknowns, power-down and stepping
 ---------------------------------
@@ -125,9 +141,10 @@ before this change stepped every 0.1 ns at about 92 s of CPU per simulated milli
    * - a channel change every 100 us
      - 1.75 to 1.90
 
-The four runs were made with the final model on a machine shared with other simulations. The idle and powered-down
-figures are within the spread of the subtraction, and at least 300 times below the earlier model's. The logic bench
-(``make logic``, 4 ms of simulated time through the wrapper) took 12.3 s of CPU.
+The four runs were made with the model before the wake-up tail, on a machine shared with other simulations, and
+one run with the tail gave 0.023, 0.035 and 1.88 s per ms. The idle and powered-down figures are within the spread
+of the subtraction, and at least 300 times below the earlier model's. The logic bench (``make logic``, 4 ms of
+simulated time through the wrapper) took 12.3 s of CPU.
 
 A channel change keeps the buffer stepping for about 0.83 us (8273 steps, counted in a scratch copy), until every
 rate is below 0.1 V/s. With a supply ripple that keeps it stepping, a step cost about 25 us of CPU, against about
@@ -167,7 +184,8 @@ below come from ``signoff sim signoff/sopab.toml model --corner tt``.
      - lift of amux while the rising block steps slew, over the slew rate and the source resistance
      - 349 fF
    * - VOS
-     - pad minus source at 0.95 V, operating point
+     - pad minus source, every channel at 0.95 V and channel 0 selected, operating point of the macro
+       (model_offset.sp)
      - -3.0 uV
    * - VOS_SIGMA
      - a sixth of the offset row's mean plus and minus 3 sigma at tt (50 samples, extracted core), typed in; the
@@ -214,9 +232,15 @@ below come from ``signoff sim signoff/sopab.toml model --corner tt``.
      - closed-loop supply gain at 10 MHz times 1 + L, taken back through RS and the load to drv
      - 0.0363
    * - T_WAKE
-     - last exit of the core's vdda current from 5 % of its final value after pd_h falls, as the start-up bench
-       times the bias
-     - 2.47 us
+     - last exit of the pad from 1 mV of its final value after pd_h falls, park switch closed, pad at 0.95 V
+       before the release (model_wake.sp), final value the mean 10 to 12 us after the release
+     - 5.15 us
+   * - TAU_WAKE
+     - the same pad's last exit from 4 mV to its last exit from 1 mV, over ln 4
+     - 1.13 us
+   * - V_FLOOR
+     - the same pad's final value
+     - 0.258 mV
 
 The loop gain is that of the loopgain bench, broken at the sense input by the same probe, with the input at
 0.95 V. The fit keeps the pad's pole at its measured place and finds the crossover and the output pair, because the
@@ -227,9 +251,10 @@ Model bench
 -----------
 
 The command bench ``model`` (benches/model.py) runs once per corner in its run folder. It reads the load under test
-from SIGNOFF_CLOAD (20 pF unless set), and at 20 pF it also tests 5 and 50 pF. It simulates the blocks at 20 pF (model_blocks.sp, model_wake.sp,
-model_force.sp, model_loop.sp at 10, 20 and 40 pF, model_steps.sp, model_sink.sp), sets WINDUP by ten runs of the
-wrapper into 40 pF, and writes the parameter file with CLOAD set to the load under test. It then runs the wrapper in
+from SIGNOFF_CLOAD (20 pF unless set), and at 20 pF it also tests 5 and 50 pF. It simulates the blocks at 20 pF
+(model_blocks.sp, model_offset.sp, model_force.sp, model_wake.sp, model_loop.sp at 10, 20 and 40 pF,
+model_steps.sp, model_sink.sp), sets WINDUP by ten runs of the wrapper into 40 pF, and writes the parameter file
+with CLOAD set to the load under test. It then runs the wrapper in
 Icarus and the transistors (model_settle.sp) through the same four changes. These are the changes of the settle
 bench: 0.3 to 1.3 V, 1.3 to 0.3 V, 0.6 to 1.6 V and 1.6 to 0.6 V through tdi, tck and tld at 10 MHz with the 40 ns
 load pulse, 10 kohm sources and 1 Mohm. On both waveforms one function takes the final value as the mean from 3.1 to
@@ -240,8 +265,33 @@ run beside the block runs, one ngspice process each.
 
 At 20 pF the bench also runs the supply rejection on both (a 10 mV sine on vdda, read at the pad by correlation
 over 20 us of whole periods, against model_psrr.sp). At any other load it leaves the rejection out and prints a
-line that says so. At every load it forces channel 0, a node at 1.2 V behind 10 kohm, from a tester at 0.6 V, and
-prints the model's node voltage against the transistors' operating point in model_force.sp (force_node_error_mv).
+line that says so.
+
+At every load it runs a force exit on both, the transistors through the register in d_cosim (model_exit.sp) beside
+the block runs. Channel 3 (0.6 V behind 10 kohm) is observed from 10 us. The tester takes the pad's reading at
+12.4 us, connects that source through 50 ohm at 12.5 us, forces channel 3 with the next word, lets go of the pad at
+15.5 us and sends a word that leaves force at 16 us. On the transistors a sample-and-hold of the pad stands for the
+tester's source, and the model's run takes its own reading first. force_exit_error_pct is the model's time from
+the load edge of that last word to the pad within 1 mV of its final value (the mean 10 to 12 us after the edge),
+less the transistors', over the transistors'.
+
+DC bench
+--------
+
+The command bench ``modeldc`` (benches/modeldc.py) holds the model's rows that need only operating points, so a
+planted fault can reach a model row in well under a minute per corner. It runs model_force.sp, model_offset.sp and
+model_reading.sp once per channel, at most two ngspice processes at once. Each reading run holds the whole macro
+with one channel selected by kit buffers from static levels, the eight channels at 0.3 to 1.6 V in equal steps
+(as in the channels bench) and 1 Mohm at the pad, and starts the operating point from the latches and bias of
+select0.inc. The model takes VOS and the force paths from these runs and keeps its other parameters at their
+defaults, which do not bear on a settled value. It then selects each channel in turn and reads the pad 3.1 to
+3.3 us after each load edge.
+
+- reading_error_mv is the worst of the eight readings of the model less the transistors', with its sign. The model
+  carries the offset at 0.95 V alone, and the transistors' offset moves by about 12 uV over the range (the
+  function row's worst at ff_hot), so our own row model_reading holds it within 0.1 mV, a tenth of the 1 mV band.
+- force_node_error_mv forces channel 0, a node at 1.2 V behind 10 kohm, from a tester at 0.6 V, and compares the
+  model's node with the transistors' operating point in model_force.sp (row model_force_node, within 5 mV).
 
 Agreement
 ---------
@@ -295,13 +345,12 @@ Settling to 1 mV in us, transistors and model, at tt, with the parameters taken 
      - -2.29
      -
 
-All three columns come from one run, ``signoff sim -j 2 signoff/sopab.toml model --corner tt``, which ran the bench
-at 20 pF and at the loads of the rows, one after another on one core of a busy machine. The run at 20 pF took 5.4
-minutes: 2.5 minutes in the transistors' settle run, 1.8 minutes in the other block runs, 24 s to set WINDUP and
-28 s for the model's supply rejection. The bench now runs the three loads' transistor settle runs and the
-rejection beside the block runs in one run at 20 pF. The rows model_agreement (locked, 20 pF), model_agreement_5p
-and model_agreement_50p hold settle_error_pct, settle_error_5p_pct and settle_error_50p_pct within 10 %. At 20 pF and below the falls
-carry the largest errors. At 50 pF both falls are sink-limited and end with an undershoot.
+All three columns come from one run of ``signoff sim signoff/sopab.toml model --corner tt``, the model against
+the extracted core, which runs the three loads' transistor settle runs, the rejection and the force exit beside the
+block runs. It took 3 min 15 s of wall time on a machine shared with other simulations (4 min 33 s on a busier
+one). The rows model_agreement (locked, 20 pF), model_agreement_5p and model_agreement_50p hold settle_error_pct,
+settle_error_5p_pct and settle_error_50p_pct within 10 %. At 20 pF and below the falls carry the largest errors.
+At 50 pF both falls are sink-limited and end with an undershoot.
 
 Supply rejection in dB at 20 pF, whole path for the transistors and the model with channel 0 at 0.95 V, same run as
 the 20 pF column:
@@ -329,15 +378,48 @@ the 20 pF column:
 
 Our own rows model_psrr_100k, model_psrr_1m and model_psrr_10m hold each difference within 3 dB at 20 pF.
 
-The forced node came out at 0.7030 V on the transistors and 0.7040 V in the model, a difference of 1.0 mV (row
-model_force_node, within 5 mV). With the force switch at a third of its present width, and the path taken at
-0.95 V alone, the model had been 12 mV high.
+The force exit at 20 pF, from the load edge of the word that leaves force to the parked pad within 1 mV, same
+runs as the corner table below:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - transistors (us)
+     - model (us)
+     - force_exit_error_pct
+   * - tt
+     - 5.186
+     - 5.196
+     - 0.20
+   * - ss_cold
+     - 7.345
+     - 7.360
+     - 0.20
+   * - ff_hot
+     - 2.468
+     - 2.475
+     - 0.28
+
+Our own row model_force_exit holds the difference within 10 %. The model is 7 to 15 ns late. With T_WAKE taken as
+the bias current within 5 % of its final value, and the pad left undriven until then, the design review of force
+mode as landed found the model leaving force 43 % early at tt, 2.96 us against the transistors' 5.17 us, in an
+exit to a channel 1 V away.
+
+The DC bench at tt read every channel within 5.5 uV of the transistors (reading_error_mv -0.0055). The forced node
+came out at 0.7030 V on the transistors and 0.7040 V in the model, a difference of 1.0 mV (row model_force_node,
+within 5 mV). With the force switch at a third of its present width, and the path taken at 0.95 V alone, the model
+had been 12 mV high. ``signoff sim signoff/sopab.toml modeldc --corner tt`` took 44 s of wall time, the core's
+extraction included, and 34 to 40 s at the other corners.
 
 Corners
 -------
 
-``signoff sim -j 2 signoff/sopab.toml model --corner tt`` and the same with ``--corner ss_cold,ff_hot`` ran the
-bench at every corner, each at 5, 20 and 50 pF with its own parameters taken at 20 pF.
+``signoff sim signoff/sopab.toml model --corner tt`` and the same at ss_cold and at ff_hot, one after another, ran
+the bench at every corner, each at 5, 20 and 50 pF with its own parameters taken at 20 pF, the model against the
+extracted core. They took 3 min 15 s, 3 min 55 s and 4 min 6 s. ``signoff sim signoff/sopab.toml modeldc`` ran the
+DC bench at each corner the same way.
 
 .. list-table::
    :header-rows: 1
@@ -363,14 +445,30 @@ bench at every corner, each at 5, 20 and 50 pF with its own parameters taken at 
      - 0.07, -1.14, -0.46
      - -0.14, -1.59, -0.41
      - 1.04, -0.89, -0.54
-   * - force_node_error_mv
+   * - force_exit_error_pct
+     - 0.20
+     - 0.20
+     - 0.28
+   * - reading_error_mv (DC bench)
+     - -0.0055
+     - -0.0057
+     - -0.0120
+   * - force_node_error_mv (DC bench)
      - 0.96
      - -2.64
      - 2.42
-   * - T_WAKE (us)
-     - 2.47
-     - 4.51
-     - 1.26
+   * - T_WAKE (us), TAU_WAKE (us)
+     - 5.15, 1.13
+     - 7.32, 1.41
+     - 2.43, 0.425
+   * - V_FLOOR (mV)
+     - 0.258
+     - 0.190
+     - 4.87
+   * - VOS (uV)
+     - -3.03
+     - -2.18
+     - -1.00
    * - I_SINK (uA), C_DRV (pF)
      - 133.4, 17.4
      - 94.6, 18.9
@@ -400,19 +498,29 @@ What the model leaves out
   switch dumps on amux when it opens.
 - Any change of the observe-mode parameters with the input level. They are taken at 0.95 V. Only the force path
   follows the level.
-- The wake-up itself. The pad stays undriven for T_WAKE and then follows the loop from wherever it was.
+- The first part of a wake-up, the pad's drop toward vssa as the sink comes on and its kick when the output stage
+  is released. The model follows the tail alone.
 - Leakage with the buffer off and the ESD network's diodes, so the pad is never clamped.
 - vdda below its range. A vdda that is a number is taken as present.
 
 Planted fault
 -------------
 
-The fault model_switch_body (tests/cases/faults/switch_body.patch) ties the body of the channel switch's PMOS to the
-channel input. Every open switch then clamps amux to a diode drop above its own input, so ch2 settles at 1.211 V
-instead of 1.3 V and ch4 at 1.367 V instead of 1.6 V. The model's parameters, measured with every input at mid-range,
-do not change, and settle_error_pct went to 32.2 % at tt in the earlier model, which fails model_agreement. With the
-present bench it gave 32.1 % at tt (``signoff sim signoff/sopab.toml model --corner tt --at cload=20p`` on a scratch
-copy with the patch applied), while the rejection rows and model_force_node were met.
+The patch tests/cases/faults/switch_body.patch ties the body of the channel switch's PMOS to the channel input.
+Each switch's drain junction to amux then conducts once amux is a diode drop above that switch's input, so the
+switches at the lowest open inputs clamp amux, and the current that they draw through the 10 kohm sources pulls a
+high channel's reading down. The patch stands in two entries of the configuration:
+
+- model_switch_body fails model_reading. On a scratch copy with the patch applied, ``signoff sim
+  signoff/sopab.toml modeldc --corner tt`` read 1.3442 V for the channel at 1.6 V, 1.2670 V for 1.4143 V and
+  1.1698 V for 1.2286 V on the transistors. The model's VOS, taken with every input at 0.95 V where no junction
+  conducts, stayed at -3.03 uV, so the model read each channel right and reading_error_mv was 255.8. The run took
+  35 s, and model_force_node stayed met at -3.6 mV.
+- switch_body fails the function row. The channels bench on the same copy gave worst_error_mv 255.8 at tt, in
+  3 min 35 s.
+
+The patch was aimed at model_agreement before, whose bench takes 3 to 4 minutes a corner. There it gave
+settle_error_pct 32.1 % at tt, because the clamped changes are smaller than 1 V and the transistors settle sooner.
 
 Other slips were tried first on the earlier model, each on a scratch copy with ``signoff sim signoff/sopab.toml
 model --corner tt``, and none failed a model row:
