@@ -48,13 +48,24 @@ PAIR_LOADS = (10e-12, 40e-12)
 OTHER_LOADS = (5e-12, 50e-12)
 SINK_LOAD = 40e-12        # the load of model_sink.sp, where the sink sets the whole fall
 
-# FORCED NODE
-# 1.2 V behind 10 kohm on channel 0, the pad held at 0.6 V by the tester from FORCE_AT, read at FORCE_READ
-NODE_VOLTS = 1.2
-TESTER_VOLTS = 0.6
-TESTER_OHMS = 1e-3
-FORCE_AT = 14e-6
-FORCE_READ = (19e-6, 20e-6)
+# WAKE-UP
+# pd_h falls at WAKE_RELEASE in model_wake.sp. The parked pad's final value is its mean over WAKE_FINAL after the
+# release, and its tail is timed from TAIL to BAND above it.
+WAKE_RELEASE = 2e-6
+WAKE_FINAL = (10e-6, 12e-6)
+TAIL = 4e-3
+
+# FORCE EXIT
+# Channel 3 (0.6 V) observed, the tester takes the reading at EXIT_READ and connects its source at EXIT_CONNECT,
+# channel 3 forced, the tester lets go at EXIT_RELEASE, and a word that leaves force. The pad's final value is
+# taken over WAKE_FINAL after that word's load edge.
+EXIT_CHANNEL = 3
+EXIT_STARTS = (FIRST, FIRST + 3e-6, FIRST + 6e-6)
+EXIT_CODES = (8 | EXIT_CHANNEL, 16 | 8 | EXIT_CHANNEL, 8 | EXIT_CHANNEL)
+EXIT_READ = FIRST + 2.4e-6
+EXIT_CONNECT = FIRST + 2.5e-6
+EXIT_RELEASE = FIRST + 5.5e-6
+TESTER_RELAY = 50.0
 
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -91,19 +102,37 @@ def time_average(time, volts, start, stop):
     return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2 / (stop - start))
 
 
-def settling_time(time, volts, load):
-    """Seconds from the load edge to the last exit from the 1 mV band around the final value."""
-    final = time_average(time, volts, load + FINAL[0], load + FINAL[1])
-    inside = (time >= load) & (time <= load + FINAL[1])
-    times, excess = time[inside], np.abs(volts[inside] - final) - BAND
-    if excess[-1] > 0:
-        raise ValueError(f"the waveform is outside the band at the end of the change at {load:g} s")
+def last_exit(time, volts, start, stop, level, band):
+    """Seconds from start to the last exit of the waveform from the band of half-width band around level, looked
+    for up to stop, interpolated."""
+    inside = (time >= start) & (time <= stop)
+    times, excess = time[inside], np.abs(volts[inside] - level) - band
+    if len(times) < 2 or excess[-1] > 0:
+        raise ValueError(f"the waveform is outside {band:g} V of {level:g} V at {stop:g} s")
     crossings = np.nonzero((excess[:-1] > 0) & (excess[1:] <= 0))[0]
     if len(crossings) == 0:
-        raise ValueError(f"the waveform never leaves the band after the load edge at {load:g} s")
+        raise ValueError(f"the waveform never leaves {band:g} V of {level:g} V after {start:g} s")
     k = crossings[-1]
-    exit_time = times[k] + (times[k + 1] - times[k]) * excess[k] / (excess[k] - excess[k + 1])
-    return exit_time - load
+    return times[k] + (times[k + 1] - times[k]) * excess[k] / (excess[k] - excess[k + 1]) - start
+
+
+def settling_time(time, volts, load, final=FINAL):
+    """Seconds from the load edge to the last exit from the 1 mV band around the final value, the mean over the
+    window final after the edge."""
+    level = time_average(time, volts, load + final[0], load + final[1])
+    return last_exit(time, volts, load, load + final[1], level, BAND)
+
+
+def wake_tail(time, volts, release, final=WAKE_FINAL):
+    """(seconds to the last exit from 1 mV of the final value, final value, time constant of the tail) of a pad
+    after the release of power-down. The final value is the mean over the window final after the release, and the
+    time constant comes from the last exits from TAIL and from BAND, as of an exponential approach."""
+    level = time_average(time, volts, release + final[0], release + final[1])
+    wake = last_exit(time, volts, release, release + final[1], level, BAND)
+    start = last_exit(time, volts, release, release + final[1], level, TAIL)
+    if start >= wake:
+        raise ValueError(f"the pad enters {TAIL:g} V of its final value no earlier than {BAND:g} V")
+    return wake, level, (wake - start) / math.log(TAIL / BAND)
 
 
 def first_crossing(time, volts, start, level, rising):
@@ -250,14 +279,6 @@ def bisect(measure, target, low, high, steps=12):
     return (low + high) / 2
 
 
-def wake_time(text):
-    """Seconds from the power-down release to the last exit of the supply current from its 5 % band."""
-    value = printed_values(text, ["t_wake"])["t_wake"]
-    if not 0 < value < 30e-6:
-        raise ValueError(f"a wake-up time of {value:g} s lies outside the run")
-    return value
-
-
 def worst(values):
     """The value of largest magnitude, sign kept."""
     if not values:
@@ -313,25 +334,42 @@ def tester_events(path, starts, codes, channels=CHANNELS, tester=()):
     Path(path).write_text("".join(f"{time * 1e9:.3f} {pin} {level}\n" for time, pin, level in events))
 
 
-def prepare(folder, cload):
-    """The include files of the decks and the compiled register, in the run folder."""
+def includes(folder, cload, register=True):
+    """model.spice in the run folder, which every deck includes: the corner's header, the netlist, the kit's
+    standard cells and, with register, the register through d_cosim."""
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     lines = [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f".param cref={REFERENCE:g}"]
     if not re.search(r"(?im)^\.param\s+cload\s*=", header):
         lines.append(f".param cload={cload:g}")
     lines.append(f'.include "{os.environ["SIGNOFF_NETLIST"]}"')
     lines.append(f'.include "{os.environ["PDK_ROOT"]}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"')
-    lines.append(".include tap.spice")
+    if register:
+        lines.append(".include tap.spice")
+
+        # ngspice lowers the case of a path in sim_args, so the register is compiled into the run folder
+        tap = (BENCHES / "sopab_tap.inc").read_text().replace("$ROOT/build/sopab_tap.vvp", "./sopab_tap.vvp")
+        (folder / "tap.spice").write_text(tap)
+        run(["iverilog", "-g2012", "-o", str(folder / "sopab_tap.vvp"), str(ROOT / "rtl/sopab_tap.sv")],
+            "iverilog_tap.log", folder)
     (folder / "model.spice").write_text("\n".join(lines) + "\n")
 
-    # ngspice lowers the case of a path in sim_args, so the register is compiled into the run folder
-    tap = (BENCHES / "sopab_tap.inc").read_text().replace("$ROOT/build/sopab_tap.vvp", "./sopab_tap.vvp")
-    (folder / "tap.spice").write_text(tap)
-    run(["iverilog", "-g2012", "-o", str(folder / "sopab_tap.vvp"), str(ROOT / "rtl/sopab_tap.sv")], "iverilog_tap.log",
-        folder)
+
+def compile_model(folder):
+    """The model's wrapper behind the tester events of model_tb.sv, compiled into the run folder."""
     run(["iverilog", "-g2012", "-o", str(folder / "model_tb.vvp"), str(BENCHES / "model_tb.sv"),
          str(ROOT / "model/sopab.sv"), str(ROOT / "model/sopab_model.sv"), str(ROOT / "rtl/sopab_tap.sv")],
         "iverilog_model.log", folder)
+
+
+def write_parameters(path, parameters):
+    """A parameter file of the model, one NAME VALUE line each."""
+    Path(path).write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
+
+
+def prepare(folder, cload):
+    """The include files of the decks, the compiled register and the compiled model, in the run folder."""
+    includes(folder, cload)
+    compile_model(folder)
 
     sources = []
     for k, volts in enumerate(CHANNELS):
@@ -364,6 +402,13 @@ def model_run(folder, name, events, stop, supply, ripple_hz=0.0, start=0.0, para
     return data[:, 0] * 1e-9, data[:, 1], data[:, 3]
 
 
+def exit_sequence(folder, stop):
+    """The force exit's tester words in exit.stim, with the tester's times for model_exit.sp."""
+    stimulus.write(folder / "exit.stim", [(start, code, stimulus.HIGH) for start, code in zip(EXIT_STARTS, EXIT_CODES)])
+    times = f".param tread={EXIT_READ:g} tconnect={EXIT_CONNECT:g} trelease={EXIT_RELEASE:g}\n"
+    (folder / "exit.stim").write_text((folder / "exit.stim").read_text() + times + f".csparam tstop={stop:g}\n")
+
+
 def main(background):
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
@@ -375,6 +420,9 @@ def main(background):
     selections = [(start, 8 | channel, stimulus.HIGH) for start, channel in zip(starts, ORDER)]
     stimulus.write(folder / "model.stim", selections)
     (folder / "model.stim").write_text((folder / "model.stim").read_text() + f".csparam tstop={stop:g}\n")
+    exit_edge = stimulus.load_edge(EXIT_STARTS[-1])
+    exit_stop = exit_edge + WAKE_FINAL[1] + 0.1e-6
+    exit_sequence(folder, exit_stop)
 
     # TRANSISTORS
     # The transistor runs take no parameter of the model, so they run beside the block runs.
@@ -387,18 +435,23 @@ def main(background):
                    ("settle.txt", f"settle{tag}.txt")] if tag else []
         settles[load] = ngspice("model_settle.sp", folder, f"model_settle{tag}.sp", variant, background=True)
     background += settles.values()
+    exit_run = ngspice("model_exit.sp", folder, background=True)
+    background.append(exit_run)
     if at_reference:
         psrr_run = ngspice("model_psrr.sp", folder, background=True)
         background.append(psrr_run)
 
     # BLOCKS
     blocks = printed_values(ngspice("model_blocks.sp", folder), [
-        "vos", "r_on", "r_park", "r_force", "rs", "i_sink", "supply_1_re", "supply_1_im", "supply_10m_re",
+        "r_on", "r_park", "r_force", "rs", "i_sink", "supply_1_re", "supply_1_im", "supply_10m_re",
         "supply_10m_im", "c_in", "c_pad"])
     if blocks["i_sink"] <= 0:
         raise ValueError(f"the sink carries {blocks['i_sink']:g} A out of the pad")
-    wake = wake_time(ngspice("model_wake.sp", folder))
-    forced = printed_values(ngspice("model_force.sp", folder), ["force_node", "path_low", "path_mid", "path_high"])
+    vos = printed_values(ngspice("model_offset.sp", folder), ["vos"])["vos"]
+    forced = printed_values(ngspice("model_force.sp", folder), ["path_low", "path_mid", "path_high"])
+    ngspice("model_wake.sp", folder)
+    wake_data = read_columns(folder / "wake.txt", 2)
+    wake, floor, wake_tau = wake_tail(wake_data[:, 0], wake_data[:, 1], WAKE_RELEASE)
 
     # LOOP
     # at the reference load for the parameters, and at two more for the pair's law
@@ -445,14 +498,14 @@ def main(background):
         "R_ON": blocks["r_on"], "R_PARK": blocks["r_park"], "R_FORCE": blocks["r_force"],
         "R_PATH_LOW": forced["path_low"], "R_PATH_MID": forced["path_mid"], "R_PATH_HIGH": forced["path_high"],
         "C_IN": blocks["c_in"],
-        "C_GS": gate_source, "VOS": blocks["vos"], "VOS_SIGMA": 0.0,
+        "C_GS": gate_source, "VOS": vos, "VOS_SIGMA": 0.0,
         "SR_RISE": rising, "SR_FALL": falling, "I_SINK": blocks["i_sink"], "C_DRV": c_drv,
         "A0": dc_gain, "F_U": unity, "F_0": pair, "Q_0": quality,
         "C_REF": REFERENCE, "PAIR_EXPONENT": exponent, "PAIR_DAMPING": damping,
         "RS": blocks["rs"], "C_PAD": blocks["c_pad"],
         "G_SUPPLY_LF": open_loop(1.0, "supply_1_re", "supply_1_im"),
         "G_SUPPLY_HF": open_loop(10e6, "supply_10m_re", "supply_10m_im"),
-        "VDDA_NOMINAL": supply, "T_WAKE": wake,
+        "VDDA_NOMINAL": supply, "T_WAKE": wake, "TAU_WAKE": wake_tau, "V_FLOOR": floor,
     }
 
     # WIND-UP
@@ -463,22 +516,20 @@ def main(background):
     fall_edge = stimulus.load_edge(FIRST + 2e-6)
 
     def model_undershoot(bound):
-        trial = dict(parameters, CLOAD=SINK_LOAD, WINDUP=bound)
-        (folder / "windup.params").write_text("".join(f"{name} {value:.9g}\n" for name, value in trial.items()))
+        write_parameters(folder / "windup.params", dict(parameters, CLOAD=SINK_LOAD, WINDUP=bound))
         time, pad, _ = model_run(folder, "model_windup", "windup.events", fall_edge + 2e-6, supply,
                                  start=fall_edge - 0.1e-6, parameters="windup.params")
         return undershoot(time, pad, fall_edge, (fall_edge + 1.7e-6, fall_edge + 1.9e-6))
 
     windup = bisect(model_undershoot, sink_undershoot, 0.0, 0.2, steps=8)
     parameters["WINDUP"] = windup
-    (folder / "model.params").write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
+    write_parameters(folder / "model.params", parameters)
 
     # MODEL
     model_times = {}
     for load, tag in tags.items():
         name = f"model_settle{tag}"
-        (folder / f"{name}.params").write_text("".join(f"{key} {value:.9g}\n" for key, value in
-                                                      dict(parameters, CLOAD=load).items()))
+        write_parameters(folder / f"{name}.params", dict(parameters, CLOAD=load))
         time, pad, _ = model_run(folder, name, "settle.events", stop, supply, parameters=f"{name}.params")
         model_times[load] = [settling_time(time, pad, edges[k]) for k in range(len(ORDER)) if MEASURED[k]]
 
@@ -492,12 +543,16 @@ def main(background):
             model_psrr[name] = -20 * math.log10(amplitude(time, pad, hz, psrr_start, round(RIPPLE_WINDOW * hz))
                                                 / RIPPLE_V)
 
-    # observe channel 0, force it, then the tester takes the pad
-    channels = (NODE_VOLTS,) + CHANNELS[1:]
-    tester = [(FORCE_AT, "tester_r", TESTER_OHMS), (FORCE_AT, "tester_v", TESTER_VOLTS)]
-    tester_events(folder / "force.events", [FIRST, FIRST + 2e-6], [8, 16 | 8], channels, tester)
-    time, _, node = model_run(folder, "model_force", "force.events", FORCE_READ[1], supply, start=FORCE_READ[0])
-    model_node = time_average(time, node, *FORCE_READ)
+    # The model's force exit takes the tester's source from its own reading.
+    tester_events(folder / "exit_reading.events", EXIT_STARTS[:1], EXIT_CODES[:1])
+    time, pad, _ = model_run(folder, "model_exit_reading", "exit_reading.events", EXIT_READ, supply,
+                             start=EXIT_READ - 0.1e-6)
+    reading = float(pad[-1])
+    tester = [(EXIT_CONNECT, "tester_v", reading), (EXIT_CONNECT, "tester_r", TESTER_RELAY),
+              (EXIT_RELEASE, "tester_r", 1e30)]
+    tester_events(folder / "exit.events", EXIT_STARTS, EXIT_CODES, tester=tester)
+    time, pad, _ = model_run(folder, "model_exit", "exit.events", exit_stop, supply, start=exit_edge - 0.1e-6)
+    model_exit = settling_time(time, pad, exit_edge, WAKE_FINAL)
 
     # TRANSISTORS
     transistor_times = {}
@@ -508,6 +563,9 @@ def main(background):
                                   for k in range(len(ORDER)) if MEASURED[k]]
     if at_reference:
         transistor_psrr = printed_values(finish(psrr_run), [f"psrr_{name}_db" for name in RIPPLE_HZ])
+    finish(exit_run)
+    exit_data = read_columns(folder / "exit.txt", 2)
+    transistor_exit = settling_time(exit_data[:, 0], exit_data[:, 1], exit_edge, WAKE_FINAL)
 
     # FIGURES
     for load, suffix in tags.items():
@@ -526,9 +584,10 @@ def main(background):
     else:
         print(f"not run at {cload * 1e12:g} pF: the supply rejection, whose figures are measured at "
               f"{REFERENCE * 1e12:g} pF only")
-    print(f"force_node_v = {forced['force_node']:.5g}")
-    print(f"model_force_node_v = {model_node:.5g}")
-    print(f"force_node_error_mv = {(model_node - forced['force_node']) * 1e3:.4g}")
+    print(f"force_exit_error_pct = {100 * (model_exit - transistor_exit) / transistor_exit:.4g}")
+    print(f"transistor_exit_us = {transistor_exit * 1e6:.4g}")
+    print(f"model_exit_us = {model_exit * 1e6:.4g}")
+    print(f"model_exit_reading_v = {reading:.6g}")
     print(f"r_on_ohm = {blocks['r_on']:.4g}")
     print(f"r_park_ohm = {blocks['r_park']:.4g}")
     print(f"r_force_ohm = {blocks['r_force']:.4g}")
@@ -536,7 +595,7 @@ def main(background):
         print(f"path_{level}_ohm = {forced[f'path_{level}']:.4g}")
     print(f"c_in_pf = {blocks['c_in'] * 1e12:.4g}")
     print(f"c_gs_pf = {gate_source * 1e12:.4g}")
-    print(f"vos_mv = {blocks['vos'] * 1e3:.4g}")
+    print(f"vos_mv = {vos * 1e3:.4g}")
     print(f"slew_rise_v_per_us = {rising * 1e-6:.4g}")
     print(f"slew_fall_v_per_us = {falling * 1e-6:.4g}")
     print(f"sink_ua = {blocks['i_sink'] * 1e6:.4g}")
@@ -545,6 +604,8 @@ def main(background):
     print(f"undershoot_40p_mv = {sink_undershoot * 1e3:.4g}")
     print(f"windup_mv = {windup * 1e3:.4g}")
     print(f"wake_us = {wake * 1e6:.4g}")
+    print(f"wake_tail_us = {wake_tau * 1e6:.4g}")
+    print(f"floor_mv = {floor * 1e3:.4g}")
     print(f"dc_gain_db = {20 * math.log10(dc_gain):.4g}")
     print(f"crossover_mhz = {unity * 1e-6:.4g}")
     print(f"pair_mhz = {pair * 1e-6:.4g}")
@@ -560,13 +621,18 @@ def main(background):
     print(f"supply_gain_hf_db = {20 * math.log10(abs(parameters['G_SUPPLY_HF'])):.4g}")
 
 
+def stop_all(started):
+    """Ends the tool runs that are still going and closes their logs."""
+    for _, _, stream, process in started:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+        stream.close()
+
+
 if __name__ == "__main__":
     started = []
     try:
         main(started)
     finally:
-        for _, _, stream, process in started:
-            if process.poll() is None:
-                process.kill()
-                process.wait()
-            stream.close()
+        stop_all(started)
