@@ -18,7 +18,7 @@ it vssa probe dc 0 ac {inj}
 .control
 * VOLTAGE INJECTION
 * Tv = -v(sense)/v(inn)
-ac dec 100 1 2g
+ac dec 50 1 2g
 foreach leg $legs
   let tv_$leg = -v(x{$leg}.sense)/v(x{$leg}.inn)
 end
@@ -27,7 +27,7 @@ end
 * Ti = i(into sense)/i(into inn)
 alterparam inj=1
 reset
-ac dec 100 1 2g
+ac dec 50 1 2g
 
 * CROSSINGS
 * lowest margin of each leg over all its 0 dB crossings, 1000 where it has none
