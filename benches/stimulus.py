@@ -80,8 +80,10 @@ def main(folder):
     folder = Path(folder)
 
     # CHANNELS
-    # every channel in turn, 3.6 us apart, read 3 us after each load edge
-    write(folder / "channels.stim", [(10e-6 + n * 3.6e-6, 8 | n, HIGH) for n in range(8)])
+    # channels 0 to 3 and 4 to 7 in decks of their own, each channel 3.6 us after the one before, read 3 us after its
+    # load edge
+    write(folder / "channels_low.stim", [(10e-6 + n * 3.6e-6, 8 | n, HIGH) for n in range(4)])
+    write(folder / "channels_high.stim", [(10e-6 + n * 3.6e-6, 8 | (n + 4), HIGH) for n in range(4)])
 
     # SETTLE
     # ch1 0.3 V, ch2 1.3 V, ch1, ch3 0.6 V, ch4 1.6 V, ch3, each with the longest load pulse of 500 ns, since the

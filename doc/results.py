@@ -19,7 +19,8 @@ FIGURES_END = ".. end of figures"
 DISTURBANCE_BEGIN = ".. disturbance: written by doc/results.py from the psrr runs; edit that script, not this table"
 DISTURBANCE_END = ".. end of disturbance"
 # what a command bench simulates, since it leaves no netlist of its own to read
-COMMAND_SOURCES = {"model": "model against extracted core", "startup": "extracted core", "logic": "RTL and model",
+COMMAND_SOURCES = {"model": "model against extracted core", "startup": "extracted core",
+                   "channels": "extracted core", "modeldc": "model against extracted core", "logic": "RTL and model",
                    "reset": "RTL", "flow": "routed register"}
 # rejection bands of the datasheet, by the psrr bench's printed names
 BANDS = (("100 kHz", "f100k_db"), ("1 MHz", "f1m_db"), ("10 MHz", "f10m_db"), ("100 MHz", "f100m_db"),

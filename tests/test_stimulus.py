@@ -24,7 +24,7 @@ class Generated(unittest.TestCase):
     def test_committed_files_are_current(self):
         with tempfile.TemporaryDirectory() as folder:
             stimulus.main(folder)
-            for name in ("channels.stim", "settle.stim", "power.stim", "disturb.stim", "node_bump.stim", "forceexit.stim",
+            for name in ("channels_low.stim", "channels_high.stim", "settle.stim", "power.stim", "disturb.stim", "node_bump.stim", "forceexit.stim",
                          "startup_pd.stim", "startup_fast.stim", "startup_slow_vddl.stim", "startup_slow_vdda.stim"):
                 self.assertEqual((Path(folder) / name).read_text(), (BENCHES / name).read_text(), name)
 
