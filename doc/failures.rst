@@ -336,6 +336,14 @@ Undershoot at 50 pF and ff_hot
   bench sets so that the model's fall into 40 pF undershoots as far as the transistors' block fall (27.1 mV at tt).
   That gave -2.32 % at tt and 7.33 % at ff_hot with 50 pF, and 4.05 % at ff_hot with 20 pF.
 
+Force exit 43 % early
+  T_WAKE was the time for the core's supply current to enter a 5 % band after a power-down release, 2.47 us at tt,
+  and the model drove the pad from then on, so it left force in 2.96 us against the transistors' 5.17 us (forceexit
+  at tt). The bias is up well before the output stage has pulled the pad to its parked level. T_WAKE is now the
+  time from the release of hold to the pad within 1 mV of its final value with park closed (5.15 us at tt), the
+  model follows the pad onto that level along a tail fitted to the same run, and the model bench compares the two
+  exits (model_force_exit, 0.2 % at tt with signoff sim).
+
 Register flow
 -------------
 
