@@ -117,6 +117,48 @@ Tester procedure
 6. tck may stop after the load pulse; the channel stays connected.
 7. Setting pd opens every switch at once and makes the pad high impedance.
 
+Observing a node
+----------------
+
+Closing a channel joins the node to amux, which still holds the previous channel's voltage and the buffer's input
+capacitance, so the node takes a share of that charge and steps before its source restores it. The pad follows the
+node, and settles within 1 mV once the node has recovered. The node_bump bench gives every observed node 10 kohm
+with 10 pF and then with 100 pF to ground, as a decoupled bias or reference node, and closes its channel after a
+channel 1 V away, up and down:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Node with 10 kohm and
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 10 pF: largest step of the node
+     - -38.3 mV
+     - -36.9 mV
+     - -40.2 mV
+   * - 10 pF: pad within 1 mV after the load edge
+     - 0.61 us
+     - 0.73 us
+     - 0.50 us
+   * - 100 pF: largest step of the node
+     - -4.23 mV
+     - -4.09 mV
+     - -4.42 mV
+   * - 100 pF: pad within 1 mV after the load edge
+     - 0.50 us
+     - 0.68 us
+     - 0.37 us
+
+The step is the node's largest distance from its source within 2 us of the load edge. In a scratch run of the
+bench at tt with 100 pF that kept the waveforms, the node was back within 0.7 mV of its source 0.3 us after the load
+edge, faster than its own 1 us time constant, because the input pair's gate charge goes back while the pad slews
+towards the node. A node with more capacitance steps less, in proportion, and a node with none is the case of the
+settle rows. The figures come from the node_bump bench of the CI run on 2026-12-26, with the core from its
+extracted layout and the mux from its schematic. Rows of our own, node_bump_10p and node_bump_100p, hold the
+settling to 2 us.
+
 Force mode
 ----------
 
@@ -134,8 +176,9 @@ switch stays open with the pad at 3.6 V over a 3.0 V vdda while the buffer is do
    powers the buffer down and opens the channel switch for the high time of the load pulse, and its falling edge
    closes the channel and the force switch together. The power-down of the buffer does not reach the node
    (force_entry row). The reading carries the buffer's offset, so the node moves once by the offset times the
-   node's share of the divider of its source and the path, R_node / (R_node + R_path). For a 10 kohm node and
-   2.3 kohm of path that is 0.81 of the offset, about 12 mV at the specification's 15 mV.
+   node's share of the divider of its source and the path, R_node / (R_node + R_path), with the tester's own
+   source resistance in the path. For a 10 kohm node at 0.6 V and a source 15 mV off, the forceexit bench gives
+   12.4, 12.6 and 12.0 mV at tt, ss_cold and ff_hot, about 0.83 of the offset.
 4. Force the node anywhere from 0.3 to 1.6 V. While the tester drives, the node sits at the source voltage less
    the path's drop, the current times the path resistance below.
 5. Disconnect the source from the pad before the load pulse that leaves force. Until that load, the tester's own
@@ -180,7 +223,8 @@ behind 10 kohm stays below 100 nA:
      - 12.7 uA
 
 Keep the pad at or below 3.2 V in force with vdda at 3.0 V, that is no more than 0.2 V above vdda. These figures come
-from the forceiso bench (`signoff sim` at each corner on 2026-12-26, core extracted), run with vdda at 3.0 V only.
+from the forceiso bench of the CI run on 2026-12-26, with the core from its extracted layout, and were run with
+vdda at 3.0 V only.
 
 The path resistance depends on the level and on process, supply and temperature. The force_path row gives its
 largest value from 0.3 to 1.6 V at each corner, with 10 uA either way:
@@ -253,7 +297,7 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
    * - settle
      - channel change through the register between channels 1 V apart, from the load edge to within 1 mV of the final value, 10 kohm sources, 20 pF and 1 Mohm at the pad, worst of four changes up and down at both ends of the input range
      - at most 2 us
-     - 1.135 us
+     - 1.134 us
      - ss_cold, extracted core
    * - pm_5p
      - loop phase margin with 5 pF and 1 Mohm at the pad
@@ -303,12 +347,12 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
    * - function_tt
      - each of the eight channels, selected through the serial register, read at the pad 3 us after load
      - at most 15 mV
-     - 0.0051 mV
+     - 0.006 mV
      - tt, extracted core
    * - function
      - each of the eight channels, selected through the serial register, read at the pad 3 us after load
      - at most 15 mV
-     - 0.012 mV
+     - 0.018 mV
      - ss_cold, extracted core
    * - break_before_make
      - shortest time between one switch ceasing to conduct and the next starting, taken from the gate voltages where either device conducts at its channel voltage
@@ -333,7 +377,7 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
    * - model_agreement
      - real-number model's 1 mV settling time against the transistors' at the same corner, extracted once drawn
      - within 10 %
-     - 4.039 %
+     - 4.054 %
      - ff_hot, model against extracted core
    * - logic_bench
      - failed checks of the self-checking bench around the model
@@ -343,7 +387,7 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
    * - logic_checks
      - checks made by the self-checking bench
      - at least 100
-     - 16031
+     - 17629
      - no corner, RTL and model
    * - logic_reset
      - outputs unknown after reset
@@ -353,18 +397,68 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
    * - flow_setup
      - worst setup slack over the slow and fast corners
      - at least 0 ns
-     - 8.28 ns
+     - 8.335 ns
      - no corner, routed register
    * - flow_hold
      - worst hold slack over the slow and fast corners
      - at least 0 ns
-     - 0.1922 ns
+     - 0.1906 ns
      - no corner, routed register
    * - flow_violations
      - routing and DRC violations of the routed register
      - at most 0
      - 0
      - no corner, routed register
+   * - force_exit
+     - from the load edge that leaves force to the pad within 1 mV of its final value with the input parked, 20 pF, a wake-up of the buffer, worst of an exit word for another channel and one for the forced channel
+     - at most 10 us
+     - 7.132 us
+     - ss_cold, extracted core
+   * - force_entry
+     - a node with 10 pF of its own behind 10 kohm, the tester's source at the pad reading plus and minus 15 mV: the node's largest excursion outside the static step times 10 pF, worst of both entries
+     - at most 0.1 pC
+     - 0.07485 pC
+     - ss_cold, extracted core
+   * - force_exit_charge
+     - charge that crosses from the mux into a node with 10 pF of its own from the exit load to 5 us after it, exit word for the forced channel
+     - at most 0.1 pC
+     - 0.003795 pC
+     - ff_hot, extracted core
+   * - force_reload
+     - the forced channel observed again 10 us after the exit load, from that load edge to the pad within 1 mV of its final value, 20 pF, so the buffer is fully up
+     - at most 2 us
+     - 0.4464 us
+     - tt, extracted core
+   * - force_most_closed
+     - most channel and park switches conducting at once while entering and leaving force through the register, park with the force switch counted twice
+     - at most 1
+     - 1
+     - tt, extracted core
+   * - disturbance
+     - pad's largest distance from its final value 2 to 4 us after a 1 V channel change up and down, with 60 mVpp on vdda (16 and 48 MHz tones of 20 mVpp each and 20 mVpp at 50 kHz)
+     - at most 1 mV
+     - 0.4543 mV
+     - ff_hot, extracted core
+   * - settle_5p
+     - the settle bench's channel changes of 1 V with the smallest tester load, 5 pF and 1 Mohm, since the tester procedure promises 2 us at every load
+     - at most 2 us
+     - 1.145 us
+     - ss_cold cload=5p, extracted core
+   * - settle_50p
+     - the settle bench's channel changes of 1 V with the largest tester load, 50 pF and 1 Mohm
+     - at most 2 us
+     - 1.38 us
+     - ss_cold cload=50p, extracted core
+   * - node_bump_10p
+     - pad's settling after a channel change of 1 V up and down, each observed node decoupled by 10 pF behind its 10 kohm, so the charge that the closing channel shares with it must recover first
+     - at most 2 us
+     - 0.7332 us
+     - ss_cold cnode=10p, extracted core
+   * - node_bump_100p
+     - the same with 100 pF at each node, where the node recovers with a 1 us time constant
+     - at most 2 us
+     - 0.6845 us
+     - ss_cold cnode=100p, extracted core
    * - sink_saturation
      - output sink's Vds above its Vdsat with the pad at 0.3 V, from a replica read at the core's nodes
      - at least 100 mV
@@ -385,16 +479,6 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
      - at most 300 mV
      - 40.04 mV
      - ss_cold, extracted core
-   * - settle_5p
-     - the settle bench's channel changes of 1 V with the smallest tester load, 5 pF and 1 Mohm, since the tester procedure promises 2 us at every load
-     - at most 2 us
-     - 1.145 us
-     - ss_cold cload=5p, extracted core
-   * - settle_50p
-     - the settle bench's channel changes of 1 V with the largest tester load, 50 pF and 1 Mohm
-     - at most 2 us
-     - 1.38 us
-     - ss_cold cload=50p, extracted core
    * - dc_loop_gain
      - lowest loop gain at 1 Hz over every load and both inputs, so the gain error stays below 0.05 mV at 1.6 V
      - at least 90 dB
@@ -405,41 +489,46 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
      - at least 30 dB
      - 26.1 dB (pending)
      - ff_hot, extracted core
-   * - disturbance
-     - pad's largest distance from its final value 2 to 4 us after a 1 V channel change up and down, with 60 mVpp on vdda (16 and 48 MHz tones of 20 mVpp each and 20 mVpp at 50 kHz)
-     - at most 1 mV
-     - 0.4498 mV
-     - ff_hot, extracted core
    * - model_psrr_100k
      - real-number model's supply rejection at 100 kHz minus the transistors', channel at mid-range
      - within 3 dB
-     - 1.043 dB
+     - 1.044 dB
      - ff_hot, model against extracted core
    * - model_psrr_1m
      - real-number model's supply rejection at 1 MHz minus the transistors', channel at mid-range
      - within 3 dB
-     - -1.592 dB
+     - -1.59 dB
      - ss_cold, model against extracted core
    * - model_psrr_10m
      - real-number model's supply rejection at 10 MHz minus the transistors', where the output stage alone sets it
      - within 3 dB
-     - -0.5438 dB
+     - -0.5405 dB
      - ff_hot, model against extracted core
    * - model_agreement_5p
      - real-number model's 1 mV settling time against the transistors' with the smallest tester load, its parameters taken at 20 pF
      - within 10 %
-     - 3.489 %
+     - 3.5 %
      - ff_hot, model against extracted core
    * - model_agreement_50p
      - real-number model's 1 mV settling time against the transistors' with the largest tester load, its parameters taken at 20 pF
      - within 10 %
-     - 7.493 %
+     - 7.443 %
+     - ff_hot, model against extracted core
+   * - model_force_exit
+     - real-number model's force exit against the transistors', from the load edge of the word that leaves force to the parked pad within 1 mV of its final value, after a forced node at 0.6 V that the tester released, 20 pF
+     - within 10 %
+     - 0.2753 %
      - ff_hot, model against extracted core
    * - model_force_node
      - a 10 kohm node at 1.2 V forced from 0.6 V on the pad, the model's node voltage minus the transistors'
      - within 5 mV
      - -2.644 mV
      - ss_cold, model against extracted core
+   * - model_reading
+     - worst of each channel's settled pad reading on the model minus the transistors', channels spread from 0.3 to 1.6 V. The model carries its offset at 0.95 V alone, while the transistors' offset moves by about 12 uV over the range (function row at ff_hot), so the bound is a tenth of the 1 mV band, eight times that
+     - within 0.1 mV
+     - -0.01203 mV
+     - ff_hot, model against extracted core
    * - force_path
      - largest resistance from the pad to the forced input, 10 uA each way, input from 0.3 to 1.6 V
      - at most 5000 ohm
@@ -465,21 +554,6 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
      - at most 100 nA
      - 18.21 nA
      - ff_hot temp=125, extracted core
-   * - force_exit
-     - from the load edge that leaves force for a channel 1 V away to the pad within 1 mV of its final value, 20 pF, a wake-up of the buffer
-     - at most 10 us
-     - 7.308 us
-     - ss_cold, extracted core
-   * - force_entry
-     - charge into the forced node's 10 kohm source on entering force, so a node with 10 pF of its own moves by less than 10 mV
-     - at most 0.1 pC
-     - 0.02863 pC
-     - ss_cold, extracted core
-   * - force_most_closed
-     - most channel and park switches conducting at once while entering and leaving force through the register, park with the force switch counted twice
-     - at most 1
-     - 1
-     - tt, extracted core
    * - vlok_trip_up
      - vddl at which the monitor releases, below the lowest vddl of 1.08 V with 80 mV to spare
      - at most 1 V
@@ -577,7 +651,7 @@ tones add.
      - Largest tone on vdda
    * - 100 kHz
      - 59.4 dB (ss_cold)
-     - 1.9 Vpp
+     - the supply range, 600 mVpp
    * - 1 MHz
      - 41.1 dB (ss_cold)
      - 226 mVpp
@@ -635,16 +709,21 @@ Its parameters default to the typical corner. For another corner, pass ``+sopab_
      - series resistor and the pad network's capacitance, which with the load give the third pole
    * - G_SUPPLY_LF, G_SUPPLY_HF, VDDA_NOMINAL
      - open-loop supply gain at 1 Hz and at 10 MHz, and the supply at which they were taken
-   * - T_WAKE
-     - time from the release of pd or hold to a driven pad, from a power-down release of the transistors
+   * - T_WAKE, TAU_WAKE, V_FLOOR
+     - time from the release of pd or hold to the pad within 1 mV of its final value with the input parked, the
+       time constant of the pad's last 4 mV on the way there, and the parked pad's final value, from a release of
+       the transistors' power-down with park closed
    * - STEP
      - integration step while the buffer moves, 0.1 ns
 
 The model's settling against the transistors is held at 5, 20 and 50 pF (rows model_agreement_5p, model_agreement
-and model_agreement_50p), its rejection by model_psrr_100k, model_psrr_1m and model_psrr_10m, and a node fighting
-the tester by model_force_node. It leaves out the level shifters' delay of about 2 ns, the switches' charge
-injection, the change of the buffer's parameters with the input level (taken at 0.95 V), the wake-up transient and
-the leakage in power-down.
+and model_agreement_50p), its rejection by model_psrr_100k, model_psrr_1m and model_psrr_10m, and its exit from
+force by model_force_exit, all from the model bench. A short bench of operating points, modeldc, holds each
+channel's settled reading (model_reading) and a node fighting the tester (model_force_node). The wake-up follows the
+transistors' pad from the release to T_WAKE as a slew at the sink's or the rising rate onto an exponential tail,
+and the model drives from T_WAKE on. It leaves out the level shifters' delay of about 2 ns, the switches' charge injection, the
+change of the buffer's parameters with the input level (taken at 0.95 V), any other shape of the wake-up and the
+leakage in power-down.
 
 Register
 --------

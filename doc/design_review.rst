@@ -3,10 +3,10 @@ Design review
 
 The plan was read against the specification before any circuit was drawn, and a second reading added five cases. A
 third reading covered the plan for the drawn core, the supply disturbance, the model and the logic, after the first
-whole channel had met every row on the schematic, and a fourth the plan for force mode, after the observe path was
-signed off. Each case below was worked through step by step; the last column names the bench or run that must show
-the fix. A case of the specification that is covered only by a bench that does not exist yet is also on the pending
-list.
+whole channel had met every row on the schematic, a fourth the plan for force mode, after the observe path was
+signed off, and a fifth force mode as built. Each case below was worked through step by step; the last column names
+the bench or run that must show the fix. A case of the specification that is covered only by a bench that does not
+exist yet is also on the pending list.
 
 First reading
 -------------
@@ -294,3 +294,78 @@ simulated from its extracted layout and the other blocks from their schematics, 
        voltage of the channel that the word asks for, and the reset test watches every output at every change from
        the clear to 500 ns after its release.
      - logic: failures 0 of 16031 checks; reset: 0 unknown outputs over 2406 starting states
+
+Fifth reading
+-------------
+
+Force mode as built was read again, looking for failures at its limits, its errors and its mode changes, with four
+cases run at tt on scratch copies of the force benches with the core extracted, and the procedure followed on a node
+with 10 pF and with 100 pF of its own. Two bench cases of the fourth reading are recorded here as well, since they
+were repaired with these. Figures in the last column come from `signoff run signoff/sopab.toml` on 2026-12-26, with
+the core simulated from its extracted layout and the other blocks from their schematics, as tt / ss_cold / ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Leaving force with a word that names the forced channel, the commonest exit, reclosed that channel at the
+       falling edge that releases the buffer, and the waking input pair pushed 0.48 pC into the node, about 48 mV
+       on a node with 10 pF of its own. The forceexit bench left force for another channel and hid it.
+     - high
+     - Fixed. A load that leaves force parks the input whatever the word names, so the buffer wakes on vssa, and the
+       tester loads its channel 10 us after the exit. The forceexit bench leaves force once for another channel and
+       once for the forced one, and a row of our own holds the charge that crosses from the mux into the node. A
+       planted register that takes the word's selection on an exit (exit_selects) fails the logic bench.
+     - forceexit exit_charge_pc: 0.0033 / 0.0032 / 0.0038 pC; exit_us: 5.17 / 7.13 / 2.47 us; reload_us: 0.45 /
+       0.44 / 0.35 us
+   * - The model left force in 2.96 us against the transistors' 5.17 us at tt, because T_WAKE was the bias within
+       5 %, not the pad within 1 mV, and no row compared the exits.
+     - medium
+     - Fixed. T_WAKE is the time from the release of hold to the pad within 1 mV of its final value with park
+       closed, from the model bench's own transistor run, and the model follows the pad onto its parked level along
+       a tail fitted to that run. A row of our own compares the model's force exit with a transistor force exit that
+       the same bench runs.
+     - model force_exit_error_pct: 0.20 / 0.20 / 0.28 %; T_WAKE 5.15 / 7.32 / 2.43 us
+   * - While a node was forced, a load after other than five shifts parked. The pad is held by the tester, so the
+       slip could not show, while the node was released and the buffer woke against the tester.
+     - medium
+     - Fixed. While force is held, a load after any other count changes nothing; pd and the monitor still clear.
+       The datasheet says that a slipped exit word shows as a pad that stays at the node's level. A planted register
+       whose slip rule misses a long word (slip_long_word) fails the logic bench.
+     - logic: failures 0 of 17629 checks; tld over two and three edges, short and long words and a load
+       with no shift while forced are directed cases
+   * - Forcing with vdda at 3.0 V and the pad at 3.6 V turns on every unselected channel's PMOS, whose gate sits at
+       vdda, and each unselected input takes microamps. The datasheet gave no pad limit in force.
+     - medium
+     - Stated. The forceiso bench runs a macro on a 3.0 V vdda with the pad swept to 3.6 V, and the datasheet gives
+       the highest pad voltage at which an unselected input behind 10 kohm takes less than 100 nA. Making the
+       unselected gates follow the higher of vdda and amux would also need their wells to follow, since the drains
+       on amux would forward-bias into a well on vdda.
+     - forceiso pad_limit_v: 3.40 / 3.51 / 3.24 V; iso_current_na at 3.6 V: 5173 / 1323 / 12670 nA
+   * - The procedure sets the source to the pad reading, which carries the buffer's offset, while the bench set it
+       to the node's true voltage, which no tester knows.
+     - low
+     - Fixed. The bench sets the source to the reading plus and minus 15 mV, on a node with 10 pF of its own.
+       force_entry now holds the transient beyond the static step, as charge on the node's 10 pF, and the datasheet
+       gives the static step as the offset's share of the divider of the node's source and the path.
+     - forceexit entry_pc: 0.062 / 0.075 / 0.050 pC; static step at +15 mV: 12.4 / 12.6 / 12.0 mV
+   * - The switch-body fault moved the transistors' settling, not the model's, and its patch said the model did
+       not see it while r_on and c_in moved.
+     - low
+     - Fixed. Partly. The patch stands in two entries whose comments say what moves. model_switch_body fails
+       model_reading, from a short bench of operating points that reads every channel on the model and on the
+       transistors: the open switches at the lowest inputs clamp amux and read a 1.6 V channel as 1.344 V, which the
+       model has no junction for. switch_body fails the function row at typical. The planted open start-up kick
+       against bias_current is not built yet; it belongs to the layout script and comes with the drawn blocks.
+     - faults: model_switch_body and switch_body caught (reading_error_mv and worst_error_mv 255.8 at tt)
+   * - The feedthrough row asks for 1 Vpp and the bench was a small-signal AC run. The disturb bench loaded its
+       first word 3.2 us after the pd release, and its final-value window held the next word's clocks. The
+       datasheet tolerated a 2 Vpp tone at 100 kHz, outside the supply range.
+     - low
+     - Fixed. A transient of 1 Vpp at 1 MHz with the amplitude correlated over five whole periods; the first word
+       10 us after the release and the final value read before the next word; tones capped at the supply range.
+     - feedthrough ft_db: -88.6 / -88.8 / -88.3 dB; disturb: 0.43 / 0.42 / 0.45 mV

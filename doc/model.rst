@@ -419,7 +419,9 @@ Corners
 ``signoff sim signoff/sopab.toml model --corner tt`` and the same at ss_cold and at ff_hot, one after another, ran
 the bench at every corner, each at 5, 20 and 50 pF with its own parameters taken at 20 pF, the model against the
 extracted core. They took 3 min 15 s, 3 min 55 s and 4 min 6 s. ``signoff sim signoff/sopab.toml modeldc`` ran the
-DC bench at each corner the same way.
+DC bench at each corner the same way. The loop-gain sweeps then went from 100 to 50 points a decade, and the table
+gives the figures of the CI run on 2026-12-26 (``signoff run signoff/sopab.toml`` on a clean clone), which moved
+the settling figures by at most 0.05 points and left the others as they were.
 
 .. list-table::
    :header-rows: 1
@@ -432,15 +434,15 @@ DC bench at each corner the same way.
    * - settle_error_pct at 5 pF
      - 1.81
      - 1.67
-     - 3.49
+     - 3.50
    * - settle_error_pct at 20 pF
      - 2.62
-     - 2.03
-     - 4.04
+     - 2.02
+     - 4.05
    * - settle_error_pct at 50 pF
-     - -2.29
-     - 1.97
-     - 7.49
+     - -2.30
+     - 1.96
+     - 7.44
    * - psrr differences at 100 kHz, 1 MHz, 10 MHz (dB)
      - 0.07, -1.14, -0.46
      - -0.14, -1.59, -0.41
@@ -486,8 +488,8 @@ DC bench at each corner the same way.
      - -0.175, 0.102
      - -0.239, 0.112
 
-The largest figure, 7.49 % at ff_hot with 50 pF, comes from the rises, which the model takes 7 % longer to settle
-there (0.3100 against 0.2884 us from 0.3 to 1.3 V), while its falls agree within 1.2 %.
+The largest figure, 7.44 % at ff_hot with 50 pF, comes from the rises, which the model takes 7 % longer to settle
+there (0.3098 against 0.2884 us from 0.3 to 1.3 V), while its falls agree within 1.2 %.
 
 What the model leaves out
 -------------------------
@@ -516,8 +518,9 @@ high channel's reading down. The patch stands in two entries of the configuratio
   1.1698 V for 1.2286 V on the transistors. The model's VOS, taken with every input at 0.95 V where no junction
   conducts, stayed at -3.03 uV, so the model read each channel right and reading_error_mv was 255.8. The run took
   35 s, and model_force_node stayed met at -3.6 mV.
-- switch_body fails the function row. The channels bench on the same copy gave worst_error_mv 255.8 at tt, in
-  3 min 35 s.
+- switch_body fails the function row at typical (function_tt), since a fault's row runs its corners one after
+  another. The channels bench on the same copy gave worst_error_mv 255.8 at tt, in 3 min 35 s as one deck; in the
+  CI run on 2026-12-26 the fault took 200 s with the bench's two decks side by side.
 
 The patch was aimed at model_agreement before, whose bench takes 3 to 4 minutes a corner. There it gave
 settle_error_pct 32.1 % at tt, because the clamped changes are smaller than 1 V and the transistors settle sooner.

@@ -42,10 +42,10 @@ module sopab_model (
     parameter real WINDUP = 0.0621;           // windup_mv, first stage's lead in a sink-limited fall, V
     parameter real A0 = 2.033e5;              // dc_gain_db, loop gain at 1 Hz
     parameter real F_U = 3.950e6;             // crossover_mhz, loop gain fit
-    parameter real F_0 = 29.19e6;             // pair_mhz, loop gain fit at C_REF, output pole pair
+    parameter real F_0 = 29.15e6;             // pair_mhz, loop gain fit at C_REF, output pole pair
     parameter real Q_0 = 1.157;               // pair_q, loop gain fit at C_REF, quality of that pair
     parameter real C_REF = 20e-12;            // load of the fits, F
-    parameter real PAIR_EXPONENT = -0.2058;   // pair_exponent, F_0 against the pad's capacitance, power law
+    parameter real PAIR_EXPONENT = -0.2055;   // pair_exponent, F_0 against the pad's capacitance, power law
     parameter real PAIR_DAMPING = 104.3;      // pair_damping_ns_per_pf, 1 / (Q_0 omega_0) against the load, s/F
     parameter real RS = 81.45;                // rs_ohm, series resistor from drv to the pad
     parameter real C_PAD = 0.271e-12;         // c_pad_pf, pad network at the pad

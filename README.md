@@ -41,8 +41,8 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
 
 | configuration: row | figure | limit | tt | ss_cold | ff_hot | netlist | state |
 |---|---|---|---|---|---|---|---|
-| sopab: settle | settle.settle_us | at most 2 us | 0.9395 | 1.135 | 0.7937 | extracted core | met |
-| sopab: pm_5p | loopgain.pm_5p_deg | at least 55 deg | 84.34 | 86.35 | 81.85 | extracted core | met |
+| sopab: settle | settle.settle_us | at most 2 us | 0.9392 | 1.134 | 0.7937 | extracted core | met |
+| sopab: pm_5p | loopgain.pm_5p_deg | at least 55 deg | 84.34 | 86.34 | 81.85 | extracted core | met |
 | sopab: pm_50p | loopgain.pm_50p_deg | at least 55 deg | 72.09 | 75.66 | 67.7 | extracted core | met |
 | sopab: psrr_dc | psrr.dc_db | at least 60 dB | 99.97 | 110.6 | 91.44 | extracted core | met |
 | sopab: psrr_100k | psrr.f100k_db | at least 30 dB | 60.44 | 59.42 | 60.34 | extracted core | met |
@@ -51,42 +51,48 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
 | sopab: feedthrough | feedthrough.ft_db | at most -50 dB | -88.6 | -88.82 | -88.28 | extracted core | met |
 | sopab: leakage | leakage.pad_leak_na | at most 100 nA | 42.63 | 37.89 | 55.73 | extracted core | met |
 | sopab: power | power.power_mw | at most 1.2 mW | 0.9595 |  |  | extracted core | met |
-| sopab: function_tt | channels.worst_error_mv | at most 15 mV | 0.0051 |  |  | extracted core | met |
-| sopab: function | channels.worst_error_mv | at most 15 mV | 0.0051 | 0.012 | 0.0119 | extracted core | met |
-| sopab: break_before_make | channels.bbm_gap_ns | at least 10 ns | 40.94 | 40.96 | 41.03 | extracted core | met |
-| sopab: stability | loopgain.pm_min_deg | at least 55 deg | 72.08 | 75.65 | 67.68 | extracted core | met |
+| sopab: function_tt | channels.worst_error_mv | at most 15 mV | 0.006 |  |  | extracted core | met |
+| sopab: function | channels.worst_error_mv | at most 15 mV | 0.006 | 0.018 | 0.0119 | extracted core | met |
+| sopab: break_before_make | channels.bbm_gap_ns | at least 10 ns | 40.94 | 40.94 | 41.03 | extracted core | met |
+| sopab: stability | loopgain.pm_min_deg | at least 55 deg | 72.07 | 75.65 | 67.68 | extracted core | met |
 | sopab: startup | startup.startup_us | at most 10 us | 3.713 | 5.759 | 1.901 | extracted core | met |
 | sopab: one_channel_at_most | startup.most_closed | at most 1 | 1 | 1 | 1 | extracted core | met |
-| sopab: model_agreement | model.settle_error_pct | within 10 % | 2.615 | 2.03 | 4.039 | model against extracted core | met |
+| sopab: model_agreement | model.settle_error_pct | within 10 % | 2.616 | 2.023 | 4.054 | model against extracted core | met |
 | sopab: logic_bench | logic.failures | at most 0 | 0 |  |  | RTL and model | met |
-| sopab: logic_checks | logic.checks | at least 100 | 16031 |  |  | RTL and model | met |
+| sopab: logic_checks | logic.checks | at least 100 | 17629 |  |  | RTL and model | met |
 | sopab: logic_reset | reset.unknown_outputs | at most 0 | 0 |  |  | RTL | met |
-| sopab: flow_setup | flow.setup_slack_ns | at least 0 ns | 8.28 |  |  | routed register | met |
-| sopab: flow_hold | flow.hold_slack_ns | at least 0 ns | 0.1922 |  |  | routed register | met |
+| sopab: flow_setup | flow.setup_slack_ns | at least 0 ns | 8.335 |  |  | routed register | met |
+| sopab: flow_hold | flow.hold_slack_ns | at least 0 ns | 0.1906 |  |  | routed register | met |
 | sopab: flow_violations | flow.violations | at most 0 | 0 |  |  | routed register | met |
+| sopab: force_exit | forceexit.exit_us | at most 10 us | 5.169 | 7.132 | 2.468 | extracted core | met |
+| sopab: force_entry | forceexit.entry_pc | at most 0.1 pC | 0.06238 | 0.07485 | 0.05034 | extracted core | met |
+| sopab: force_exit_charge | forceexit.exit_charge_pc | at most 0.1 pC | 0.003279 | 0.003198 | 0.003795 | extracted core | met |
+| sopab: force_reload | forceexit.reload_us | at most 2 us | 0.4464 | 0.4448 | 0.3496 | extracted core | met |
+| sopab: force_most_closed | forceexit.most_closed | at most 1 | 1 | 1 | 1 | extracted core | met |
+| sopab: disturbance | disturb.disturb_mv | at most 1 mV | 0.4255 | 0.4249 | 0.4543 | extracted core | met |
+| sopab: settle_5p | settle.settle_us | at most 2 us | 0.9508 | 1.145 | 0.808 | extracted core | met |
+| sopab: settle_50p | settle.settle_us | at most 2 us | 1.122 | 1.38 | 0.9218 | extracted core | met |
+| sopab: node_bump_10p | node_bump.settle_us | at most 2 us | 0.6084 | 0.7332 | 0.4959 | extracted core | met |
+| sopab: node_bump_100p | node_bump.settle_us | at most 2 us | 0.502 | 0.6845 | 0.3685 | extracted core | met |
 | sopab: sink_saturation | op.sink_margin_mv | at least 100 mV | 157.9 | 186.8 | 112.1 | extracted core | met |
 | sopab: saturation | op.sat_margin_mv | at least 100 mV | 156.7 | 114.8 | 165.8 | extracted core | met |
 | sopab: bias_current | startup.bias_ua | 2 to 8 uA | 4.187 to 4.188 | 2.964 to 2.965 | 6.167 to 6.167 | extracted core | met |
 | sopab: wake_pad | startup.wake_pad_mv | at most 300 mV | 28.64 | 40.04 | 32.1 | extracted core | met |
-| sopab: settle_5p | settle.settle_us | at most 2 us | 0.9512 | 1.145 | 0.8081 | extracted core | met |
-| sopab: settle_50p | settle.settle_us | at most 2 us | 1.122 | 1.38 | 0.9218 | extracted core | met |
 | sopab: dc_loop_gain | loopgain.dc_gain_db | at least 90 dB | 99.87 | 102.4 | 92.7 | extracted core | met |
 | sopab: psrr_worst | psrr.worst_db | at least 30 dB | 26.71 | 26.98 | 26.1 | extracted core | pending |
-| sopab: disturbance | disturb.disturb_mv | at most 1 mV | 0.4216 | 0.4348 | 0.4498 | extracted core | met |
-| sopab: model_psrr_100k | model.psrr_100k_error_db | within 3 dB | 0.06646 | -0.1405 | 1.043 | model against extracted core | met |
-| sopab: model_psrr_1m | model.psrr_1m_error_db | within 3 dB | -1.139 | -1.592 | -0.8902 | model against extracted core | met |
-| sopab: model_psrr_10m | model.psrr_10m_error_db | within 3 dB | -0.4606 | -0.4092 | -0.5438 | model against extracted core | met |
-| sopab: model_agreement_5p | model.settle_error_5p_pct | within 10 % | 1.809 | 1.674 | 3.489 | model against extracted core | met |
-| sopab: model_agreement_50p | model.settle_error_50p_pct | within 10 % | -2.294 | 1.966 | 7.493 | model against extracted core | met |
-| sopab: model_force_node | model.force_node_error_mv | within 5 mV | 0.9643 | -2.644 | 2.417 | model against extracted core | met |
+| sopab: model_psrr_100k | model.psrr_100k_error_db | within 3 dB | 0.06529 | -0.139 | 1.044 | model against extracted core | met |
+| sopab: model_psrr_1m | model.psrr_1m_error_db | within 3 dB | -1.14 | -1.59 | -0.8892 | model against extracted core | met |
+| sopab: model_psrr_10m | model.psrr_10m_error_db | within 3 dB | -0.4625 | -0.4086 | -0.5405 | model against extracted core | met |
+| sopab: model_agreement_5p | model.settle_error_5p_pct | within 10 % | 1.81 | 1.667 | 3.5 | model against extracted core | met |
+| sopab: model_agreement_50p | model.settle_error_50p_pct | within 10 % | -2.297 | 1.963 | 7.443 | model against extracted core | met |
+| sopab: model_force_exit | model.force_exit_error_pct | within 10 % | 0.2017 | 0.2033 | 0.2753 | model against extracted core | met |
+| sopab: model_force_node | modeldc.force_node_error_mv | within 5 mV | 0.9643 | -2.644 | 2.417 | model against extracted core | met |
+| sopab: model_reading | modeldc.reading_error_mv | within 0.1 mV | -0.005459 | -0.0057 | -0.01203 | model against extracted core | met |
 | sopab: force_path | forcepath.path_ohm | at most 5000 ohm | 2983 | 3759 | 3026 | extracted core | met |
 | sopab: force_calibration | forcepath.calibration_pct | within 10 % | 0.00184 | -29.37 | 18.35 | extracted core | pending |
 | sopab: force_node | forcepath.node_error_mv | within 5 mV | 0.547 | 0.9496 | 0.3821 | extracted core | met |
 | sopab: force_isolation | forceiso.isolation_db | at most -50 dB | -90.26 | -90.26 | -90.27 | extracted core | met |
 | sopab: force_off | forceoff.off_na | at most 100 nA | 12.81 | 10.97 | 18.21 | extracted core | met |
-| sopab: force_exit | forceexit.exit_us | at most 10 us | 5.166 | 7.308 | 3.873 | extracted core | met |
-| sopab: force_entry | forceexit.entry_pc | at most 0.1 pC | 0.02709 | 0.02863 | 0.02758 | extracted core | met |
-| sopab: force_most_closed | forceexit.most_closed | at most 1 | 1 | 1 | 1 | extracted core | met |
 | sopab: vlok_trip_up | vlok.trip_up_v | at most 1 V | 0.8707 | 0.8947 | 0.8103 | schematic | met |
 | sopab: vlok_trip_down | vlok.trip_down_v | at least 0.6 V | 0.7782 | 0.824 | 0.6923 | schematic | met |
 | sopab: vlok_hysteresis | vlok.hysteresis_mv | at least 20 mV | 92.59 | 70.64 | 118 | schematic | met |
@@ -101,7 +107,7 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
 | sopab: esd_gate | esd.gate_v | at most 5.3 V | 2.765 | 2.472 | 3.195 | extracted core | met |
 | sopab: esd_drv_vdda | esd.drv_vdda_v | at most 5.3 V | 2.904 | 3.067 | 2.736 | extracted core | met |
 | sopab: esd_drv_vssa | esd.drv_vssa_v | at most 5.3 V | 3.01 | 2.867 | 3.291 | extracted core | met |
-| sopab_core: pm_50p | coreloop.pm_50p_deg | at least 55 deg | 72.09 | 75.66 | 67.7 | extracted core | met |
+| sopab_core: pm_50p | coreloop.pm_50p_deg | at least 55 deg | 72.08 | 75.66 | 67.7 | extracted core | met |
 
 <!-- end of results -->
 
@@ -139,6 +145,11 @@ The project needs the machine's `signoff` command: it judges every row above fro
 against signoff/sopab.limits.toml, a byte copy of the locked limits. Only a run whose last line reads SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending; CI passes on it, and it is not a
 sign-off.
+
+CI misses its aim of 30 minutes. .ci/run on a clean clone with 8 cores took 2227 s on 2026-12-26: about 33 minutes
+of benches, bound by CPU and mostly transients of the whole macro (the model bench's transistor runs, the start-up
+decks with their 1 ms ramps, the settle, disturb, force and node benches), then 3.4 minutes of planted faults, led
+by the function row's rerun of the channels bench at typical.
 
 ## Commands
 
