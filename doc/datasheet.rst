@@ -103,7 +103,8 @@ Tester procedure
 3. Shift the five-bit word {force, en, ch[2:0]} into tdi, MSB first, with tld low, one bit on each rising edge of
    tck. For observation force is 0. en = 0 parks the buffer input at vssa, so the pad reads below 0.3 V. A load
    acts only when exactly five bits were shifted since the last load, pd or power-on, and any other count parks the
-   input, so a framing slip shows at once as a pad below 0.3 V.
+   input, so a framing slip shows at once as a pad below 0.3 V. While a node is forced, such a load changes nothing
+   (Force mode below).
 4. Hold tld high for one rising edge of tck. The closed switch opens at that edge, and the new channel connects when
    tck falls again, so the tck high time of the load pulse is also the break-before-make gap. Loading the channel
    that is already selected leaves its switch closed.
