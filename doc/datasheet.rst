@@ -797,9 +797,8 @@ benches and draws them again.
 
 .. image:: settle.png
 
-The four 1 V channel changes of the settle bench with the shortest load pulse at tt, ss_cold and ff_hot, 20 pF and
-1 Mohm (settle bench). The settle row's worst figure comes from the same changes with a 500 ns load pulse, which
-closes the new channel 460 ns later.
+The four 1 V channel changes of the settle bench at tt, ss_cold and ff_hot, 20 pF and 1 Mohm, each with a 500 ns
+load pulse, so the new channel closes 0.5 us after the load edge and amux floats until then (settle bench).
 
 .. image:: loopgain.png
 
