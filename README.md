@@ -146,7 +146,7 @@ against signoff/sopab.limits.toml, a byte copy of the locked limits. Only a run 
 signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending; CI passes on it, and it is not a
 sign-off.
 
-CI misses its aim of 30 minutes. .ci/run on a clean clone with 8 cores took 2227 s and 2424 s in two runs on
+CI misses its aim of 30 minutes. .ci/run on a clean clone with 8 cores took 2227 to 2424 s in three runs on
 2026-12-26: 33 to 37 minutes of benches, bound by CPU and mostly transients of the whole macro (the model bench's
 transistor runs, the start-up decks with their 1 ms ramps, the settle, disturb, force and node benches), then 2 to
 3.4 minutes of planted faults, led by the function row's rerun of the channels bench at typical.
