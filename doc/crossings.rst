@@ -353,8 +353,10 @@ which runs through the register, was not run at the crossing corners.
      - -90.3
      - -50 max
 
-The path stays below 5 kohm at every crossing, closest at sf_hot. The calibration misses at every crossing, as it
-does at ss_cold and ff_hot, and stays on the pending list.
+The path stays below 5 kohm at every crossing run here, closest at sf_hot. With slow transistors at 3.0 V and
+125 C it exceeds 5 kohm; that corner is not among the crossings above, and one scratch run of the forcepath bench
+there, with vddl at 1.08 V, showed it without keeping a figure. The calibration misses at every crossing, as it does
+at ss_cold and ff_hot, and stays on the pending list.
 
 Mismatch
 --------

@@ -47,7 +47,8 @@ Ports
    * - ain0 to ain7
      - 0.3 to 1.6 V
      - analog in
-     - observed nodes, up to 10 kohm source impedance
+     - observed nodes, up to 10 kohm source impedance; they must come up with vdda or after it (Tester procedure,
+       step 1)
    * - pad
      - 0.3 to 1.6 V
      - analog out
@@ -96,7 +97,9 @@ Tester procedure
 ----------------
 
 1. Bring up vdda and vddl in either order, with any ramp from 1 us to 1 ms. While vddl is missing the macro holds
-   every switch open, the buffer off and the register in reset.
+   every switch open, the buffer off and the register in reset. The observed nodes must come up with vdda or after
+   it. A node that is up while vdda is missing turns on the channel switches' PMOS, whose gates and wells then sit
+   near vssa, and joins the nodes to one another and to the pad.
 2. Release pd and wait 10 us. The supply current settles within the startup row's time after the release or after
    the end of a supply ramp, and until the bias is up the output stage is held off, so the pad stays below 0.3 V
    (wake_pad row, 5 pF).
@@ -125,7 +128,9 @@ Closing a channel joins the node to amux, which still holds the previous channel
 capacitance, so the node takes a share of that charge and steps before its source restores it. The pad follows the
 node, and settles within 1 mV once the node has recovered. The node_bump bench gives every observed node 10 kohm
 with 10 pF and then with 100 pF to ground, as a decoupled bias or reference node, and closes its channel after a
-channel 1 V away, up and down:
+channel 1 V away, up and down, with a 40 ns load pulse. The new channel closes when tck falls, so a longer pulse
+delays each settling time below and the force_exit and force_reload times by its extra high time, and leaves as much
+less of the 2 us before the disturbance row's window.
 
 .. list-table::
    :header-rows: 1
@@ -244,8 +249,9 @@ largest value from 0.3 to 1.6 V at each corner, with 10 uA either way:
      - 3026 ohm
 
 These figures come from the forcepath bench of the CI run on 2026-12-26, with the core from its extracted layout
-and the mux from its schematic. At the crossing corners outside CI the path reaches 4888 ohm (sf_hot, 3.0 V and
-125 C; note Crossing corners and mismatch).
+and the mux from its schematic. At the crossing corners run outside CI the path reaches 4888 ohm (sf_hot, 3.0 V and
+125 C; note Crossing corners and mismatch). With slow transistors at 3.0 V and 125 C it exceeds the force_path row's
+5000 ohm.
 
 To measure this part's own path, select park (word {0, 0, 0}), load the force word {1, 0, 0}, and push 10 uA into
 the pad. The force switch and the park switch, a transmission gate sized like a channel switch, then carry the
@@ -371,7 +377,7 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
      - 5.759 us
      - ss_cold, extracted core
    * - one_channel_at_most
-     - most switches conducting at once while either supply comes up first and while pd toggles
+     - most switches conducting at once while either supply comes up first and while pd toggles, observed nodes supplied from vdda
      - at most 1
      - 1
      - tt, extracted core
@@ -411,7 +417,7 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
      - 0
      - no corner, routed register
    * - force_exit
-     - from the load edge that leaves force to the pad within 1 mV of its final value with the input parked, 20 pF, a wake-up of the buffer, worst of an exit word for another channel and one for the forced channel
+     - from the load edge that leaves force to the pad within 1 mV of its final value with the input parked, 20 pF, 40 ns load pulse, a wake-up of the buffer, worst of an exit word for another channel and one for the forced channel
      - at most 10 us
      - 7.132 us
      - ss_cold, extracted core
@@ -426,7 +432,7 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
      - 0.003795 pC
      - ff_hot, extracted core
    * - force_reload
-     - the forced channel observed again 10 us after the exit load, from that load edge to the pad within 1 mV of its final value, 20 pF, so the buffer is fully up
+     - the forced channel observed again 10 us after the exit load, from that load edge to the pad within 1 mV of its final value, 20 pF, 40 ns load pulse, so the buffer is fully up
      - at most 2 us
      - 0.4464 us
      - tt, extracted core
@@ -436,7 +442,7 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
      - 1
      - tt, extracted core
    * - disturbance
-     - pad's largest distance from its final value 2 to 4 us after a 1 V channel change up and down, with 60 mVpp on vdda (16 and 48 MHz tones of 20 mVpp each and 20 mVpp at 50 kHz)
+     - pad's largest distance from its final value 2 to 4 us after a 1 V channel change up and down, 40 ns load pulse, with 60 mVpp on vdda (16 and 48 MHz tones of 20 mVpp each and 20 mVpp at 50 kHz)
      - at most 1 mV
      - 0.4543 mV
      - ff_hot, extracted core
@@ -451,12 +457,12 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
      - 1.38 us
      - ss_cold cload=50p, extracted core
    * - node_bump_10p
-     - pad's settling after a channel change of 1 V up and down, each observed node decoupled by 10 pF behind its 10 kohm, so the charge that the closing channel shares with it must recover first
+     - pad's settling after a channel change of 1 V up and down, 40 ns load pulse, each observed node decoupled by 10 pF behind its 10 kohm, so the charge that the closing channel shares with it must recover first
      - at most 2 us
      - 0.7332 us
      - ss_cold cnode=10p, extracted core
    * - node_bump_100p
-     - the same with 100 pF at each node, where the node recovers with a 1 us time constant
+     - the same with 100 pF at each node, 40 ns load pulse, where the node recovers with a 1 us time constant
      - at most 2 us
      - 0.6845 us
      - ss_cold cnode=100p, extracted core
@@ -476,7 +482,7 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
      - 2.964 uA
      - ss_cold, extracted core
    * - wake_pad
-     - highest pad voltage from each supply ramp or power-down release to the end of its window, 5 pF and 1 Mohm, input parked
+     - highest pad voltage from each supply ramp or power-down release to the end of its window, 5 pF and 1 Mohm, input parked, observed nodes supplied from vdda
      - at most 300 mV
      - 40.04 mV
      - ss_cold, extracted core
@@ -486,7 +492,7 @@ From `signoff run signoff/sopab.toml`, `signoff run signoff/sopab_core.toml`, ru
      - 92.7 dB
      - ff_hot, extracted core
    * - psrr_worst
-     - lowest rejection of the 3.3 V supply at the pad from DC to 100 MHz, inputs at 0.3 and 1.6 V
+     - lowest rejection of the 3.3 V supply at the pad from DC to 100 MHz, inputs at 0.3 and 1.6 V, 20 pF and 1 Mohm at the pad
      - at least 30 dB
      - 26.1 dB (pending)
      - ff_hot, extracted core
@@ -637,9 +643,10 @@ Supply disturbance
 ------------------
 
 Above the loop's crossover the rejection rests on the output stage alone and falls to its lowest between 10 and
-100 MHz. The table gives, for each band, the lowest rejection of the three corners (psrr bench, inputs at 0.3 and
-1.6 V) and the largest single tone on vdda that keeps the pad within 1 mV of its final value. The peaks of several
-tones add.
+100 MHz. The table is taken with 20 pF and 1 Mohm at the pad, and gives, for each band, the lowest rejection of the
+three corners (psrr bench, inputs at 0.3 and 1.6 V) and the largest single tone on vdda that keeps the pad within
+1 mV of its final value. The peaks of several tones add. With 5 pF at the pad the output stage rejects less between
+10 and 100 MHz and the largest tone there is smaller, so the table does not hold for the smallest tester load.
 
 .. disturbance: written by doc/results.py from the psrr runs; edit that script, not this table
 
@@ -668,8 +675,8 @@ tones add.
 
 .. end of disturbance
 
-The disturb row holds the pad within 1 mV from 2 to 4 us after a 1 V channel change with 20 mVpp at 16 MHz,
-20 mVpp at 48 MHz and 20 mVpp at 50 kHz on vdda at once.
+The disturb row holds the pad, with 20 pF and 1 Mohm, within 1 mV from 2 to 4 us after a 1 V channel change with a
+40 ns load pulse and 20 mVpp at 16 MHz, 20 mVpp at 48 MHz and 20 mVpp at 50 kHz on vdda at once.
 
 Real-number model
 -----------------

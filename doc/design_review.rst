@@ -369,3 +369,8 @@ the core simulated from its extracted layout and the other blocks from their sch
      - Fixed. A transient of 1 Vpp at 1 MHz with the amplitude correlated over five whole periods; the first word
        10 us after the release and the final value read before the next word; tones capped at the supply range.
      - feedthrough ft_db: -88.6 / -88.8 / -88.3 dB; disturb: 0.43 / 0.42 / 0.45 mV
+   * - Four datasheet statements were wider than their runs: nodes up before vdda, the rejection table's 20 pF, the
+       force path at slow, 3.0 V and 125 C, and the 40 ns load pulse.
+     - medium
+     - Stated.
+     - no bench; documents only

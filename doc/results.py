@@ -29,6 +29,9 @@ BANDS = (("100 kHz", "f100k_db"), ("1 MHz", "f1m_db"), ("10 MHz", "f10m_db"), ("
 PAD_BAND_MV = 1.0
 # vdda from 3.0 to 3.6 V, so no tone on it is larger than the supply range
 SUPPLY_RANGE_MVPP = 600.0
+# conditions of the project's benches that a row's text in a locked limits file leaves out; the project copies that
+# file unchanged, so the datasheet adds them to the row's figure text
+CONDITIONS = {"one_channel_at_most": "observed nodes supplied from vdda"}
 
 
 class ResultError(Exception):
@@ -209,12 +212,14 @@ def figures_table(configs):
     """The datasheet's list-table: each row's worst figure, where it was met and what was simulated."""
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 16 40 14 12 18", "",
              "   * - Row", "     - Figure", "     - Limit", "     - Worst", "     - Where, from"]
+    named = set()
     for config in configs:
         folder = ROOT / "build" / "signoff" / Path(config).stem
         entries = entries_of(folder)
         states, _ = states_of(folder)
         benches = benches_of(config)
         for row_name, row in rows_of(config).items():
+            named.add(row_name)
             found = entries.get(row_name)
             if found:
                 where, value = min(found, key=lambda entry: margin(row, entry[1]))
@@ -231,8 +236,13 @@ def figures_table(configs):
             elif state != "met":
                 worst_text += f" ({state})"
             about = " ".join(row.get("about", row["figure"]).split())
+            if row_name in CONDITIONS:
+                about += f", {CONDITIONS[row_name]}"
             lines += [f"   * - {row_name}", f"     - {about}", f"     - {limit_text(row)}", f"     - {worst_text}",
                       f"     - {origin}"]
+    stale = sorted(set(CONDITIONS) - named)
+    if stale:
+        raise ResultError(f"CONDITIONS names rows that no configuration holds: {', '.join(stale)}")
     return lines
 
 

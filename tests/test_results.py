@@ -32,8 +32,9 @@ class Rendering(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
         self.root = Path(self.folder.name)
-        self.saved = results.ROOT
+        self.saved = results.ROOT, results.CONDITIONS
         results.ROOT = self.root
+        results.CONDITIONS = {}
         (self.root / "signoff").mkdir()
         (self.root / "signoff" / "amp.toml").write_text(CONFIG)
         (self.root / "README.md").write_text(f"# Amp\n\n{results.BEGIN}\n{results.END}\n\nmore\n")
@@ -57,7 +58,7 @@ class Rendering(unittest.TestCase):
             (folder / "run.log").write_text("\n".join(lines) + "\n")
 
     def tearDown(self):
-        results.ROOT = self.saved
+        results.ROOT, results.CONDITIONS = self.saved
         self.folder.cleanup()
 
     def write(self, values, items):
@@ -132,6 +133,20 @@ class Rendering(unittest.TestCase):
         self.assertEqual(results.main(["signoff/amp.toml"]), 0)
         self.assertEqual(self.entry("gain")[3], "40 dB (missed)")
         self.assertEqual(self.entry("noise")[3:], ["not measured (pending)", "not run"])
+
+    def test_condition_follows_the_figure_text(self):
+        results.CONDITIONS = {"noise": "input shorted"}
+        items = [{"name": "gain", "status": "pass"}, {"name": "noise", "status": "pass"}]
+        self.write([("gain", "tt", 60.0), ("noise", "tt", 3.0)], items)
+        self.assertEqual(results.main(["signoff/amp.toml"]), 0)
+        # a row without an about text shows its figure, and a condition follows that text
+        self.assertEqual(self.entry("noise")[1], "ac.noise_uv, input shorted")
+        self.assertEqual(self.entry("gain")[1], "ac.gain_db")
+
+    def test_condition_for_a_missing_row_fails(self):
+        results.CONDITIONS = {"offset": "input shorted"}
+        self.write([("gain", "tt", 60.0)], [{"name": "gain", "status": "pass"}])
+        self.assertEqual(results.main(["signoff/amp.toml"]), 1)
 
     def test_disturbance_follows_the_lowest_corner(self):
         self.write([("gain", "tt", 60.0)], [{"name": "gain", "status": "pass"}])
